@@ -1,0 +1,84 @@
+# ---------------------------------------------------------------------------
+# Makefile            Petacap build, benches and sign-off
+# ---------------------------------------------------------------------------
+
+SHELL    := /bin/bash
+PYTHON   ?= python3
+XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES    = bias_gen ota stab_ota stab_cm pseudo_res
+CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TOOLS     = ngspice xschem iverilog vvp signoff $(PYTHON)
+
+NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
+SCHEMS    = $(LEAVES:%=cells/%.sch)
+
+.PHONY: all tools netlists rtl typ test test-measure test-seq signoff pending blocks
+.DELETE_ON_ERROR:
+
+all: netlists rtl
+
+tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Leaf schematics and netlists
+# ---------------------------------------------------------------------------
+schematics: $(SCHEMS)
+
+cells/%.sch: cells/%.cell cells/mksch.py
+	$(PYTHON) cells/mksch.py $< $@
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/netlist/%.spice: cells/%.sch | tools
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no netlist for $*"; exit 1; }
+
+netlists: $(NETLISTS)
+
+# ---------------------------------------------------------------------------
+# Sequencer
+# ---------------------------------------------------------------------------
+rtl: build/rtl/seq.vvp
+
+build/rtl/seq.vvp: rtl/seq.sv | tools
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+build/rtl/seq_clear.vvp: tests/seq_clear_tb.sv rtl/seq.sv | tools
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# ---------------------------------------------------------------------------
+# Typical run
+# ---------------------------------------------------------------------------
+typ: netlists rtl
+	signoff sim signoff/petacap.toml channel --corner tt
+	signoff sim signoff/petacap.toml ac --corner tt
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+test-measure:
+	$(PYTHON) -m pytest -q tests
+
+test-seq: build/rtl/seq_clear.vvp
+	vvp -n $< | tee build/rtl/seq_clear.log
+	@grep -q ' 0 failed' build/rtl/seq_clear.log
+
+signoff: netlists rtl
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: tools netlists rtl test-measure test-seq signoff pending

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# ac.py               Phase, band edge and headroom at the settled point
+# ---------------------------------------------------------------------------
+import numpy as np
+
+import common
+from common import measure
+
+SWEEP = "ac dec 40 1 1meg"
+
+
+def main():
+    corner = common.Corner()
+    finals, drift, node, _ = common.settled_finals(corner)
+    common.figure("settle_drift_mv", drift * 1e3)
+    print(f"settle_drift_node = {node}")
+
+    analyses = "\n".join([
+        common.op_check(finals),
+        "let sum_cm = (v(xchan.sump) + v(xchan.sumn)) / 2",
+        'echo "sum_cm_v = $&sum_cm"',
+        'echo "shunt_p_v = $&v(xchan.vsp)"',
+        'echo "shunt_n_v = $&v(xchan.vsn)"',
+        f'let tail_vsd = v(vdd) - v({common.TAIL_NODE})',
+        'echo "tail_vsd_v = $&tail_vsd"',
+        SWEEP,
+        "wrdata sweep.txt v(outp) v(outn) v(inp) v(inn) v(drivep) v(driven)",
+    ])
+    log = common.stage_two(corner, "settled", finals, analyses)
+    values = common.printed(log, ["op_match_mv", "sum_cm_v", "shunt_p_v", "shunt_n_v",
+                                  "tail_vsd_v"])
+    for name, value in values.items():
+        common.figure(name, value)
+
+    sweep = measure.read_table(corner.folder / "sweep.txt")
+    freq = sweep["frequency"].real
+    pins = (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inp)"] - sweep["v(inn)"])
+    source = (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(drivep)"] - sweep["v(driven)"])
+
+    def phase_at(response, hertz):
+        value = np.interp(np.log(hertz), np.log(freq), np.unwrap(np.angle(response)))
+        return common.wrap(np.degrees(value) - 180.0)
+
+    common.figure("phase_8k_deg", phase_at(pins, 8e3))
+    common.figure("phase_25k_deg", phase_at(pins, 25e3))
+    common.figure("phase_25k_source_deg", phase_at(source, 25e3))
+    common.figure("gain_8k", np.interp(np.log(8e3), np.log(freq), np.abs(pins)))
+    common.figure("highpass_hz", measure.highpass_corner(freq, np.abs(pins), 8e3))
+
+
+if __name__ == "__main__":
+    main()

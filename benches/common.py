@@ -1,0 +1,289 @@
+# ---------------------------------------------------------------------------
+# common.py           Wake, settle and settled-point runs for benches
+# ---------------------------------------------------------------------------
+"""Shared steps of the command benches.
+
+Stage one runs the whole top level (sequencer included) from a supply ramp
+through wake, stops the clock, holds the signal off and settles with coarse
+steps. Stage two rebuilds the channel alone, with its controls at their RUN
+levels, takes the end of that settle as .nodeset and runs .op, .ac or .noise
+there. The analog devices are instantiated in the same order in both stages,
+so a mismatch sample draws the same values twice; the match is printed.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Timeline, seconds
+# ---------------------------------------------------------------------------
+T_RAMP     = 10e-6      # supply ramp from 0 V
+T_RESET    = 15e-6      # rst_n released
+T_ENABLE   = 30e-6      # en rises
+CLOCK      = 1e-6       # 1 MHz
+CLOCKS     = 180        # clock stops after RUN (release near 112 us)
+T_SETTLE   = 0.6        # settle with clock stopped and signal off
+DRIFT_SPAN = 20e-3      # drift window at the end of the settle
+DRIFT_MAX  = 2e-3       # volts
+
+FREQ       = 25e3
+VCM_IN     = 0.9        # sensor drive common mode
+
+# channel nets handed from stage one to stage two
+CHANNEL_NETS = ["sump", "sumn", "vsp", "vsn", "outp", "outn", "vocm", "vsum_ref",
+                "cmc", "vbp", "vbpc", "vbnc", "vbn", "ibstab_p", "ibstab_n",
+                "ibcm", "ibcmfb"]
+SETTLE_NETS  = ["sump", "sumn", "vsp", "vsn"]
+PINS         = {"outp", "outn"}
+
+
+def net_in(instance, net):
+    """A channel net as seen from the deck: pins keep their own name."""
+    return net if net in PINS else f"{instance}.{net}"
+
+
+class Corner:
+    """What signoff hands a command bench for one corner or sample."""
+
+    def __init__(self):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                   "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+                   if not os.environ.get(key)]
+        if missing:
+            raise SystemExit(f"bench: not run by signoff, missing {' '.join(missing)}")
+        self.header  = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder  = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd     = float(os.environ["SIGNOFF_VDD"])
+        self.temp    = float(os.environ["SIGNOFF_TEMP"])
+        self.name    = os.environ["SIGNOFF_CORNER"]
+        self.seed    = os.environ.get("SIGNOFF_SEED", "")
+
+    def header_at(self, temp):
+        """The corner's header with another temperature, for drift runs."""
+        text = self.header.read_text()
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
+        if count != 1:
+            raise SystemExit("bench: the header has no single .temp line")
+        path = self.folder / f"header_{temp:g}.spice"
+        path.write_text(text)
+        return path
+
+
+def project_file(name):
+    """A SPICE file of the project with $ROOT filled in."""
+    return (ROOT / name).read_text().replace("$ROOT", str(ROOT))
+
+
+def includes(corner, header=None):
+    return "\n".join([
+        f".include {header or corner.header}",
+        f".include {corner.netlist}",
+        project_file("spice/channel.spice"),
+        project_file("spice/top.spice"),
+        project_file("benches/fixture.spice"),
+    ])
+
+
+# ---------------------------------------------------------------------------
+# ngspice
+# ---------------------------------------------------------------------------
+FATAL = re.compile(r"(?im)^(error|.*\berror:|.*timestep too small|.*singular matrix"
+                   r"|.*simulation\(s\) aborted|.*could not find a valid modelname)")
+
+
+def ngspice(corner, name, deck):
+    """Run one deck in the corner's folder; raise on any failure."""
+    folder = corner.folder
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                       "set ngbehavior=hsa\nset wr_singlescale\n"
+                                       "set wr_vecnames\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = FATAL.search(log)
+    if result.returncode != 0 or bad:
+        reason = bad.group(0).strip() if bad else f"exit {result.returncode}"
+        raise SystemExit(f"bench: ngspice failed in {name}: {reason} (see {folder / name}.log)")
+    return log
+
+
+def printed(log, names):
+    """Values a deck's control block echoed as 'NAME = VALUE'."""
+    values = {}
+    for name in names:
+        match = re.search(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+        if not match:
+            raise SystemExit(f"bench: ngspice printed no {name}")
+        values[name] = float(match.group(1))
+    return values
+
+
+def final_values(log, names):
+    """The channel nets at the end of stage one."""
+    values = printed(log, [f"final_{name}" for name in names])
+    return {name: values[f"final_{name}"] for name in names}
+
+
+def wrap(degrees):
+    return (degrees + 180.0) % 360.0 - 180.0
+
+
+# ---------------------------------------------------------------------------
+# Sources
+# ---------------------------------------------------------------------------
+def tone_pwl(windows, amplitude, step=100e-9):
+    """PWL points of a sine at FREQ on in each (start, periods) window.
+
+    The fine points also force the time step where the tone is on.
+    """
+    points = [(0.0, 0.0)]
+    for start, periods in windows:
+        count = int(round(periods / FREQ / step))
+        if start - step > points[-1][0]:
+            points.append((start - step, 0.0))
+        elif start <= points[-1][0]:
+            points.pop()
+        for index in range(count + 1):
+            time = start + index * step
+            points.append((time, amplitude * math.sin(2 * math.pi * FREQ * (time - start))))
+        points.append((start + count * step + step, 0.0))
+    return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+
+
+def fixture(corner, *, amplitude=0.0, windows=(), ileakp=20e-12, ileakn=20e-12,
+            start_high=False):
+    """Supply, clocks, sensor, sampler and leakage around the top level."""
+    vdd = corner.vdd
+    lines = [
+        f"vsup vdd 0 pwl(0 0 {T_RAMP:g} {vdd:g})",
+        "xdut vdd 0 inp inn outp outn en clk rst_n ready petacap",
+        f"xhost clk rst_n en 0 host clocks={CLOCKS} t_reset={T_RESET:g} t_enable={T_ENABLE:g}",
+        "crdy ready 0 50f",
+        f"vcm drive_cm 0 {VCM_IN:g}",
+    ]
+    if windows:
+        lines += [f"vdrivep drivep drive_cm pwl({tone_pwl(windows, amplitude / 2)})",
+                  f"vdriven driven drive_cm pwl({tone_pwl(windows, -amplitude / 2)})"]
+    else:
+        lines += ["vdrivep drivep drive_cm 0", "vdriven driven drive_cm 0"]
+    lines += [
+        "xsensor drivep driven inp inn 0 sensor",
+        "xloadp outp 0 sampler",
+        "xloadn outn 0 sampler",
+        f"ileakp 0 xdut.xchan.sump dc {ileakp:g}",
+        f"ileakn 0 xdut.xchan.sumn dc {ileakn:g}",
+    ]
+    if start_high:
+        # summing and shunt nodes charged to vdd, as after a long power-down
+        lines.append(".ic " + " ".join(f"v(xdut.xchan.{net})={vdd:g}" for net in SETTLE_NETS))
+    return "\n".join(lines)
+
+
+def stage_one(corner, name, *, stop, extra_saves=(), amplitude=0.0, windows=(),
+              ileakp=20e-12, ileakn=20e-12, start_high=False, header=None):
+    """Wake and settle; returns the log and the file of saved waveforms."""
+    nets = [net_in("xdut.xchan", net) for net in CHANNEL_NETS]
+    saves = ["v(inp)", "v(inn)", "i(vsup)"] + [f"v({net})" for net in nets] + \
+            list(extra_saves)
+    finals = "\n".join(f"let final = v({net})[length(time) - 1]\n"
+                       f"echo \"final_{net.split('.')[-1]} = $&final\""
+                       for net in nets)
+    uic = " uic" if start_high else ""
+    deck = f"""* {name}: wake and settle at {corner.name}
+{includes(corner, header)}
+{fixture(corner, amplitude=amplitude, windows=windows, ileakp=ileakp, ileakn=ileakn,
+         start_high=start_high)}
+.control
+save {' '.join(saves)}
+tran 1u {stop:g} 0 1m{uic}
+{finals}
+wrdata {name}.txt {' '.join(saves)}
+.endc
+.end
+"""
+    log = ngspice(corner, name, deck)
+    return log, corner.folder / f"{name}.txt"
+
+
+def settle_drift(table, stop):
+    """Largest change of a summing or shunt node over the drift window."""
+    nodes = {net: table[f"v(xdut.xchan.{net})"] for net in SETTLE_NETS}
+    time = table["time"]
+    if time[-1] < stop * 0.999:
+        raise SystemExit(f"bench: transient ended at {time[-1]:g} s, before {stop:g} s")
+    return measure.settle_drift(time, nodes, DRIFT_SPAN)
+
+
+BALANCED = """vdrivep drivep drive_cm dc 0 ac 0.5
+vdriven drive_cm driven dc 0 ac 0.5"""
+# one source for .noise, which refers the output to a single input
+SINGLE = """vdm drivep driven dc 0 ac 1
+vdriven driven drive_cm dc 0"""
+TAIL_NODE = "xchan.xota.tail"
+
+
+def stage_two(corner, name, finals, analyses, *, sampler=True, ileakp=20e-12,
+              ileakn=20e-12, header=None, extra="", drive=BALANCED):
+    """The channel at its RUN controls, from the settled point."""
+    vdd = corner.vdd
+    nodesets = " ".join(f"v({net_in('xchan', net)})={value:.6g}" for net, value in finals.items())
+    loads = "xloadp outp 0 sampler\nxloadn outn 0 sampler" if sampler else \
+            "* sampler switch open"
+    deck = f"""* {name}: settled point at {corner.name}
+{includes(corner, header)}
+vsup vdd 0 {vdd:g}
+xchan vdd 0 inp inn outp outn bias_en precharge bypass channel
+vbias_en bias_en 0 {vdd:g}
+vprecharge precharge 0 0
+vbypass bypass 0 0
+vcm drive_cm 0 {VCM_IN:g}
+{drive}
+xsensor drivep driven inp inn 0 sensor
+{loads}
+ileakp 0 xchan.sump dc {ileakp:g}
+ileakn 0 xchan.sumn dc {ileakn:g}
+{extra}
+.nodeset {nodesets}
+.control
+{analyses}
+.endc
+.end
+"""
+    return ngspice(corner, name, deck)
+
+
+def op_check(finals):
+    """Control lines printing how far .op lands from the settle."""
+    lines = ["op", "let worst = 0"]
+    for net, value in finals.items():
+        lines.append(f"let delta = abs(v({net_in('xchan', net)}) - {value:.6g})")
+        lines.append("if delta > worst\n  let worst = delta\nend")
+    lines.append("let worst_mv = worst * 1000")
+    lines.append('echo "op_match_mv = $&worst_mv"')
+    return "\n".join(lines)
+
+
+def settled_finals(corner, name="settle", **kwargs):
+    """Stage one with the signal off; returns finals, drift and log."""
+    stop = T_ENABLE + CLOCKS * CLOCK + T_SETTLE
+    log, path = stage_one(corner, name, stop=stop, **kwargs)
+    table = measure.read_table(path)
+    drift, node = settle_drift(table, stop)
+    return final_values(log, CHANNEL_NETS), drift, node, table
+
+
+def figure(name, value):
+    if value is None or not math.isfinite(value):
+        raise SystemExit(f"bench: {name} is not a number")
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,36 @@
+* idle: supply current with enable low and the clock stopped
+.include $ROOT/spice/channel.spice
+.include $ROOT/spice/top.spice
+.include $ROOT/benches/fixture.spice
+
+* ---------------------------------------------------------------------------
+* Wake at 30 us, clock stops at 180 us, en falls at 300 us
+* ---------------------------------------------------------------------------
+vsup vdd 0 pwl(0 0 10u {vdd})
+xdut vdd 0 inp inn outp outn en clk rst_n ready petacap
+xhost clk rst_n en 0 host clocks=180 t_disable=300u
+crdy ready 0 50f
+
+vcm drive_cm 0 0.9
+xsensor drive_cm drive_cm inp inn 0 sensor
+xloadp outp 0 sampler
+xloadn outn 0 sampler
+ileakp 0 xdut.xchan.sump dc 20p
+ileakn 0 xdut.xchan.sumn dc 20p
+
+.control
+save i(vsup) v(ready) v(en) v(clk) v(xdut.xchan.sump) v(xdut.xchan.vsp)
+tran 1u 3m 0 20u
+meas tran ready_run find v(ready) at=250u
+meas tran ready_off find v(ready) at=3m
+meas tran supply avg i(vsup) from=2m to=3m
+meas tran sum_off find v(xdut.xchan.sump) at=3m
+meas tran shunt_off find v(xdut.xchan.vsp) at=3m
+let ipd = -supply * 1e6
+echo "ipd_ua = $&ipd"
+echo "ready_run_v = $&ready_run"
+echo "ready_off_v = $&ready_off"
+echo "sum_off_v = $&sum_off"
+echo "shunt_off_v = $&shunt_off"
+.endc
+.end

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# loop.py             Phase margins of the main, CMFB and stabilizer loops
+# ---------------------------------------------------------------------------
+"""Loop gains from closed-loop responses at the settled point.
+
+Each loop is read from its closed-loop response with its own ideal: the main
+loop from H = -(Cin/Cf) T/(1+T), the common-mode loops from the tracking of
+an injected reference, and the differential stabilizer from H = H0/(1+T),
+where H0 is the mid-band gain. No element is inserted into the channel.
+"""
+import numpy as np
+
+import common
+from common import measure
+
+CIN_OVER_CF = 10.0          # 10 unit capacitors against one
+MIDBAND     = 2e3           # stabilizer loop gain is 0.03 here
+QUIET       = "vdrivep drivep drive_cm dc 0\nvdriven drive_cm driven dc 0"
+
+
+def sweep(corner, name, finals, low, high, saves, *, sampler=True, extra="",
+          drive=common.BALANCED):
+    analyses = "\n".join([common.op_check(finals),
+                          f"ac dec 40 {low:g} {high:g}",
+                          f"wrdata {name}.txt {' '.join(saves)}"])
+    log = common.stage_two(corner, name, finals, analyses, sampler=sampler,
+                           extra=extra, drive=drive)
+    common.printed(log, ["op_match_mv"])
+    table = measure.read_table(corner.folder / f"{name}.txt")
+    return table["frequency"].real, table
+
+
+def main():
+    corner = common.Corner()
+    finals, drift, node, _ = common.settled_finals(corner)
+    common.figure("settle_drift_mv", drift * 1e3)
+    print(f"settle_drift_node = {node}")
+    pins = ["v(outp)", "v(outn)", "v(inp)", "v(inn)"]
+
+    # main differential loop, sampler connected and open
+    margins = {}
+    for sampler in (True, False):
+        freq, table = sweep(corner, f"main_{int(sampler)}", finals, 1e4, 1e9, pins,
+                            sampler=sampler)
+        response = (table["v(outp)"] - table["v(outn)"]) / (table["v(inp)"] - table["v(inn)"])
+        loop = response / (-CIN_OVER_CF - response)
+        margin, crossing = measure.phase_margin(freq, loop)
+        label = "sampler" if sampler else "open"
+        margins[label] = margin
+        common.figure(f"pm_main_{label}_deg", margin)
+        common.figure(f"ugf_main_{label}_mhz", crossing / 1e6)
+    common.figure("pm_main_deg", measure.worst(margins, "min")[1])
+
+    # output common-mode loop, reference injected at vocm
+    margins = {}
+    inject = "iinject 0 xchan.vocm dc 0 ac 1"
+    for sampler in (True, False):
+        freq, table = sweep(corner, f"cmfb_{int(sampler)}", finals, 1e4, 1e9,
+                            ["v(outp)", "v(outn)", "v(xchan.vocm)"], sampler=sampler,
+                            extra=inject, drive=QUIET)
+        response = (table["v(outp)"] + table["v(outn)"]) / 2 / table["v(xchan.vocm)"]
+        loop = response / (1 - response)
+        margin, crossing = measure.phase_margin(freq, loop)
+        label = "sampler" if sampler else "open"
+        margins[label] = margin
+        common.figure(f"pm_cmfb_{label}_deg", margin)
+        common.figure(f"ugf_cmfb_{label}_mhz", crossing / 1e6)
+    common.figure("pm_cmfb_deg", measure.worst(margins, "min")[1])
+
+    # differential stabilizer loop, H = H0 / (1 + T)
+    freq, table = sweep(corner, "stabilizer", finals, 0.05, 2e4, pins)
+    response = (table["v(outp)"] - table["v(outn)"]) / (table["v(inp)"] - table["v(inn)"])
+    midband = -np.interp(np.log(MIDBAND), np.log(freq), np.abs(response))
+    loop = midband / response - 1
+    stabilizer = {}
+    stabilizer["differential"], crossing = measure.phase_margin(freq, loop)
+    common.figure("pm_stab_diff_deg", stabilizer["differential"])
+    common.figure("f1_stab_diff_hz", crossing)
+
+    # summing-node common-mode loop, reference injected at vsum_ref
+    freq, table = sweep(corner, "stab_cm", finals, 0.05, 2e4,
+                        ["v(xchan.sump)", "v(xchan.sumn)", "v(xchan.vsum_ref)"],
+                        extra="iinject 0 xchan.vsum_ref dc 0 ac 1", drive=QUIET)
+    response = (table["v(xchan.sump)"] + table["v(xchan.sumn)"]) / 2 / table["v(xchan.vsum_ref)"]
+    loop = response / (1 - response)
+    stabilizer["common mode"], crossing = measure.phase_margin(freq, loop)
+    common.figure("pm_stab_cm_deg", stabilizer["common mode"])
+    common.figure("f1_stab_cm_hz", crossing)
+    common.figure("pm_stabilizer_deg", measure.worst(stabilizer, "min")[1])
+
+    # pseudo-resistor at the settled leakage, from a 10 % step of it
+    log = common.stage_two(corner, "rd", finals, "\n".join([
+        common.op_check(finals),
+        "let drop_a = v(xchan.sump) - v(xchan.vsp)",
+        "alter ileakp dc = 22p",
+        "op",
+        "let drop_b = v(xchan.sump) - v(xchan.vsp)",
+        "let rd = (drop_b - op1.drop_a) / 2e-12 / 1e9",
+        'echo "rd_gohm = $&rd"',
+        'echo "rd_drop_v = $&op1.drop_a"',
+    ]))
+    values = common.printed(log, ["rd_gohm", "rd_drop_v"])
+    common.figure("rd_gohm", values["rd_gohm"])
+    common.figure("rd_drop_v", values["rd_drop_v"])
+
+
+if __name__ == "__main__":
+    main()

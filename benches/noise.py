@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# noise.py            Input-referred noise at 8 kHz by device group
+# ---------------------------------------------------------------------------
+import re
+from collections import defaultdict
+
+import common
+
+# leaf instance of the channel -> group; OTA devices by role
+GROUPS = {
+    "xota":    "ota",
+    "xbias":   "bias",
+    "xres_p":  "pseudo_res",
+    "xres_n":  "pseudo_res",
+    "xstab_p": "stabilizer",
+    "xstab_n": "stabilizer",
+    "xcm":     "stabilizer",
+}
+OTA_ROLES = {}
+
+
+def group_of(device):
+    parts = device.split(".")
+    if len(parts) < 2 or parts[0] != "xchan":
+        return "outside the channel"
+    group = GROUPS.get(parts[1], "channel passives")
+    if group == "ota" and len(parts) > 2:
+        return OTA_ROLES.get(parts[2], f"ota {parts[2]}")
+    return group
+
+
+def device_totals(log):
+    """Each device's own total; its parts (_thermal, _1overf, _id ...) are left out."""
+    entries = dict(re.findall(r"(?m)^onoise_(\S+)\s*=\s*(\S+)", log))
+    entries.pop("spectrum", None)
+    names = sorted(entries)
+    parts = {name for name in names for other in names
+             if name != other and name.startswith(other + "_")}
+    return {name: float(entries[name]) for name in names if name not in parts}
+
+
+def main():
+    corner = common.Corner()
+    finals, drift, node, _ = common.settled_finals(corner)
+    common.figure("settle_drift_mv", drift * 1e3)
+    print(f"settle_drift_node = {node}")
+
+    analyses = "\n".join([
+        common.op_check(finals),
+        "ac lin 1 8k 8k",
+        "let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+        'echo "gain_8k = $&gain"',
+        "noise v(outp, outn) vdm lin 1 8k 8k 1",
+        "setplot noise1",
+        "print all",
+    ])
+    log = common.stage_two(corner, "settled", finals, analyses, drive=common.SINGLE)
+    values = common.printed(log, ["op_match_mv", "gain_8k", "onoise_spectrum"])
+    common.figure("op_match_mv", values["op_match_mv"])
+
+    gain = values["gain_8k"]
+    output = values["onoise_spectrum"]
+    common.figure("noise_8k_nv", output / gain * 1e9)
+
+    # contributions, referred to the pins, root-sum-square by group
+    power = defaultdict(float)
+    for name, value in device_totals(log).items():
+        device = re.sub(r"^[a-z]\.", "", name)
+        power[group_of(device)] += (value / gain) ** 2
+    if not power:
+        raise SystemExit("noise: ngspice printed no device contributions")
+    for group, value in sorted(power.items(), key=lambda item: -item[1]):
+        label = re.sub(r"\W+", "_", group)
+        common.figure(f"noise_8k_{label}_nv", value ** 0.5 * 1e9)
+
+
+if __name__ == "__main__":
+    main()

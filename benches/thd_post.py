@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# thd_post.py         THD and settle drift from the thd deck
+# ---------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import measure  # noqa: E402
+
+FREQ     = 25e3
+T_TONE   = 0.81        # as in thd.sp
+PERIODS  = 20
+SKIPPED  = 4           # start-up of the tone
+SPAN     = 20e-3
+
+
+def main():
+    table = measure.read_table(Path(os.environ["SIGNOFF_DIR"]) / "thd.txt")
+    time = table["time"]
+
+    settle = time <= T_TONE
+    nodes = {name: table[f"v(xdut.xchan.{name})"][settle] for name in ("sump", "sumn", "vsp", "vsn")}
+    drift, node = measure.settle_drift(time[settle], nodes, SPAN)
+    print(f"settle_drift_mv = {drift * 1e3:.6g}")
+
+    output = table["v(outp)"] - table["v(outn)"]
+    start = T_TONE + SKIPPED / FREQ
+    amplitude = measure.sine_fit(time, output, FREQ, start, PERIODS - SKIPPED)[0]
+    print(f"output_vpp = {2 * amplitude:.6g}")
+    print(f"thd_dbc = {measure.thd_dbc(time, output, FREQ, start, PERIODS - SKIPPED):.6g}")
+
+
+if __name__ == "__main__":
+    main()
