@@ -12,9 +12,18 @@ SWEEP = "ac dec 40 1 1meg"
 
 def main():
     corner = common.Corner()
-    finals, drift, node, _ = common.settled_finals(corner)
+    finals, drift, node, table = common.settled_finals(corner)
     common.figure("settle_drift_mv", drift * 1e3)
     print(f"settle_drift_node = {node}")
+
+    # the same record cut 40 ms after the clock stops, as a short settle would
+    short = table["time"] <= common.T_QUIET + 40e-3
+    nodes = {net: table[f"v(xdut.xchan.{net})"][short] for net in common.SETTLE_NETS}
+    early = measure.settle_drift(table["time"][short], nodes, common.DRIFT_SPAN)
+    common.figure("short_settle_drift_mv", early.change * 1e3)
+    sum_cm = (table["v(xdut.xchan.sump)"] + table["v(xdut.xchan.sumn)"]) / 2
+    after = table["time"] >= common.T_QUIET
+    common.figure("sum_cm_peak_v", float(sum_cm[after].max()))
 
     analyses = "\n".join([
         common.op_check(finals),

@@ -10,28 +10,29 @@ from common import FREQ, T_ENABLE, measure
 AMPLITUDE   = 0.06           # volts peak, differential at the drive: 1.2 Vpp out
 WAKE_CYCLES = 11             # tone from t = 0, through wake
 TONE_CYCLES = 6              # tone after the settle
-T_QUIET     = WAKE_CYCLES / FREQ
+T_SIGNAL_OFF     = WAKE_CYCLES / FREQ
 
 
 def wake_of(table, gain_ref, phase_ref):
     time = table["time"]
     vin = table["v(inp)"] - table["v(inn)"]
     vout = table["v(outp)"] - table["v(outn)"]
-    return measure.wake_time(time, vin, vout, FREQ, T_ENABLE, gain_ref, phase_ref)
+    return measure.wake_time(time, vin, vout, FREQ, T_ENABLE, gain_ref, phase_ref,
+                             step_fraction=0.1)
 
 
 def main():
     corner = common.Corner()
 
     # wake with the tone on, settle, tone again
-    t_tone = T_QUIET + common.T_SETTLE
+    t_tone = T_SIGNAL_OFF + common.T_SETTLE
     stop = t_tone + TONE_CYCLES / FREQ
     windows = [(0.0, WAKE_CYCLES), (t_tone, TONE_CYCLES)]
     log, path = common.stage_one(corner, "wake", stop=stop, amplitude=AMPLITUDE,
                                  windows=windows)
     table = measure.read_table(path)
-    finals = common.final_values(log, common.CHANNEL_NETS)
     time = table["time"]
+    finals = common.values_at(table, t_tone)
     settled = time <= t_tone
     drift, node = common.settle_drift({key: value[settled] for key, value in table.items()},
                                       t_tone)
@@ -67,12 +68,12 @@ def main():
     common.figure("idd_ma", supply * 1e3)
 
     # wake against the settled .ac response
-    wake_table = {key: value[time <= T_QUIET] for key, value in table.items()}
+    wake_table = {key: value[time <= T_SIGNAL_OFF] for key, value in table.items()}
     common.figure("wake_us", wake_of(wake_table, gain_ref, phase_ref) * 1e6)
 
     # wake with summing and shunt nodes started at vdd
     for name, ileakn in (("wake_high_20_20", 20e-12), ("wake_high_20_0", 0.0)):
-        log_high, path_high = common.stage_one(corner, name, stop=T_QUIET, amplitude=AMPLITUDE,
+        log_high, path_high = common.stage_one(corner, name, stop=T_SIGNAL_OFF, amplitude=AMPLITUDE,
                                                windows=[(0.0, WAKE_CYCLES)], ileakn=ileakn,
                                                start_high=True)
         high = measure.read_table(path_high)

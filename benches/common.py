@@ -20,6 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
+import numpy as np  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Timeline, seconds
@@ -32,6 +33,7 @@ CLOCKS     = 180        # clock stops after RUN (release near 112 us)
 T_SETTLE   = 0.6        # settle with clock stopped and signal off
 DRIFT_SPAN = 20e-3      # drift window at the end of the settle
 DRIFT_MAX  = 2e-3       # volts
+T_QUIET    = T_ENABLE + CLOCKS * CLOCK
 
 FREQ       = 25e3
 VCM_IN     = 0.9        # sensor drive common mode
@@ -133,6 +135,12 @@ def final_values(log, names):
     """The channel nets at the end of stage one."""
     values = printed(log, [f"final_{name}" for name in names])
     return {name: values[f"final_{name}"] for name in names}
+
+
+def values_at(table, time):
+    """The channel nets of a stage-one record at one time."""
+    return {net: float(np.interp(time, table["time"], table[f"v({net_in('xdut.xchan', net)})"]))
+            for net in CHANNEL_NETS}
 
 
 def wrap(degrees):
@@ -276,7 +284,7 @@ def op_check(finals):
 
 def settled_finals(corner, name="settle", **kwargs):
     """Stage one with the signal off; returns finals, drift and log."""
-    stop = T_ENABLE + CLOCKS * CLOCK + T_SETTLE
+    stop = T_QUIET + T_SETTLE
     log, path = stage_one(corner, name, stop=stop, **kwargs)
     table = measure.read_table(path)
     drift, node = settle_drift(table, stop)

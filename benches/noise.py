@@ -31,12 +31,16 @@ def group_of(device):
 
 
 def device_totals(log):
-    """Each device's own total; its parts (_thermal, _1overf, _id ...) are left out."""
-    entries = dict(re.findall(r"(?m)^onoise_(\S+)\s*=\s*(\S+)", log))
+    """Each device's own total in V/rtHz, its parts (thermal, 1overf, id ...) left out.
+
+    ngspice names a MOSFET's entries onoise.m.DEVICE[.PART] and a resistor's
+    onoise_r.DEVICE[_PART].
+    """
+    entries = dict(re.findall(r"(?m)^onoise[._](\S+)\s*=\s*(\S+)", log))
     entries.pop("spectrum", None)
     names = sorted(entries)
     parts = {name for name in names for other in names
-             if name != other and name.startswith(other + "_")}
+             if name != other and name.startswith((other + "_", other + "."))}
     return {name: float(entries[name]) for name in names if name not in parts}
 
 

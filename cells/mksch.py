@@ -10,7 +10,7 @@ with the reason for its size after a semicolon:
     .subckt ota vdd vss inp inn outp outn
     XM1 d g s b pfet_01v8 W=8 L=1 nf=4 ; input pair, gm/Id near 18
     XC1 a b cap_mim_m3_1 W=10 L=10      ; divider bypass
-    XR1 p m b res_high_po W=0.35 L=40   ; divider, 2 Mohm
+    XR1 p m b res_high_po W=0.35 L=500  ; divider segment, 0.5 Mohm
     C1  n vss 5f                        ; estimated wire load
     .ends
 
