@@ -7,18 +7,32 @@ import numpy as np
 import common
 from common import FREQ, T_ENABLE, measure
 
-AMPLITUDE   = 0.06           # volts peak, differential at the drive: 1.2 Vpp out
-WAKE_CYCLES = 11             # tone from t = 0, through wake
-TONE_CYCLES = 6              # tone after the settle
-T_SIGNAL_OFF     = WAKE_CYCLES / FREQ
+AMPLITUDE    = 0.06          # volts peak, differential at the drive: 1.2 Vpp out
+WAKE_CYCLES  = 11            # tone from t = 0, through wake
+TONE_CYCLES  = 6             # tone after the settle
+T_SIGNAL_OFF = WAKE_CYCLES / FREQ
+LOW_FREQ     = 8e3
+LOW_CYCLES   = 4             # 500 us of 8 kHz
+PHASES       = (120.0, 240.0)
+T_RELEASE    = T_ENABLE + 85e-6   # 2 + 32 + 48 cycles at 1 MHz, and a little
 
 
-def wake_of(table, gain_ref, phase_ref):
+def wake_of(table, freq, gain_ref, phase_ref):
     time = table["time"]
     vin = table["v(inp)"] - table["v(inn)"]
     vout = table["v(outp)"] - table["v(outn)"]
-    return measure.wake_time(time, vin, vout, FREQ, T_ENABLE, gain_ref, phase_ref,
+    return measure.wake_time(time, vin, vout, freq, T_ENABLE, gain_ref, phase_ref,
                              step_fraction=0.1)
+
+
+def release_offset(table, freq):
+    """Largest differential output offset of one-period fits after release."""
+    time = table["time"]
+    vout = table["v(outp)"] - table["v(outn)"]
+    starts = np.arange(T_RELEASE, time[-1] - 1 / freq, 0.1 / freq)
+    if len(starts) == 0:
+        raise SystemExit("channel: no whole period after release")
+    return max(abs(measure.sine_fit(time, vout, freq, start).offset) for start in starts)
 
 
 def main():
@@ -28,9 +42,7 @@ def main():
     t_tone = T_SIGNAL_OFF + common.T_SETTLE
     stop = t_tone + TONE_CYCLES / FREQ
     windows = [(0.0, WAKE_CYCLES), (t_tone, TONE_CYCLES)]
-    log, path = common.stage_one(corner, "wake", stop=stop, amplitude=AMPLITUDE,
-                                 windows=windows)
-    table = measure.read_table(path)
+    _, table = common.stage_one(corner, "wake", stop=stop, amplitude=AMPLITUDE, windows=windows)
     time = table["time"]
     finals = common.values_at(table, t_tone)
     settled = time <= t_tone
@@ -39,17 +51,22 @@ def main():
     common.figure("settle_drift_mv", drift * 1e3)
     print(f"settle_drift_node = {node}")
 
-    # settled .ac reference at 25 kHz
+    # settled .ac reference at both tones
     log_ac = common.stage_two(corner, "reference", finals, "\n".join([
         common.op_check(finals),
-        "ac lin 1 25k 25k",
-        "let h = (v(outp) - v(outn)) / (v(inp) - v(inn))",
-        "let gain = mag(h)",
-        "let phase = cph(h) * 180 / pi",
-        'echo "gain_ref = $&gain"',
-        'echo "phase_ref = $&phase"',
+        f"ac lin 1 {LOW_FREQ:g} {LOW_FREQ:g}",
+        "let gain_low = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+        "let phase_low = cph((v(outp) - v(outn)) / (v(inp) - v(inn))) * 180 / pi",
+        'echo "gain_low = $&gain_low"',
+        'echo "phase_low = $&phase_low"',
+        f"ac lin 1 {FREQ:g} {FREQ:g}",
+        "let gain_ref = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+        "let phase_ref = cph((v(outp) - v(outn)) / (v(inp) - v(inn))) * 180 / pi",
+        'echo "gain_ref = $&gain_ref"',
+        'echo "phase_ref = $&phase_ref"',
     ]))
-    reference = common.printed(log_ac, ["gain_ref", "phase_ref", "op_match_mv"])
+    reference = common.printed(log_ac, ["gain_ref", "phase_ref", "gain_low", "phase_low",
+                                        "op_match_mv"])
     gain_ref = reference["gain_ref"]
     phase_ref = common.wrap(reference["phase_ref"] - 180.0)
     common.figure("ac_gain_25k", gain_ref)
@@ -64,20 +81,39 @@ def main():
     common.figure("gain_25k", gain)
     common.figure("phase_25k_tran_deg", phase)
     window = (time >= start) & (time <= stop)
-    supply = -np.trapezoid(table["i(vsup)"][window], time[window]) / (time[window][-1] - time[window][0])
+    span = time[window][-1] - time[window][0]
+    supply = -np.trapezoid(table["i(vsup)"][window], time[window]) / span
     common.figure("idd_ma", supply * 1e3)
 
-    # wake against the settled .ac response
-    wake_table = {key: value[time <= T_SIGNAL_OFF] for key, value in table.items()}
-    common.figure("wake_us", wake_of(wake_table, gain_ref, phase_ref) * 1e6)
+    # wake at three release phases of a full-scale 25 kHz tone, worst one judged
+    records = {"phase 0": {key: value[time <= T_SIGNAL_OFF] for key, value in table.items()}}
+    for phase in PHASES:
+        records[f"phase {phase:g}"] = common.stage_one(
+            corner, f"wake_{phase:g}", stop=T_SIGNAL_OFF, amplitude=AMPLITUDE,
+            windows=[(0.0, WAKE_CYCLES, phase)])[1]
+    wakes = {name: wake_of(record, FREQ, gain_ref, phase_ref) for name, record in records.items()}
+    for name, value in wakes.items():
+        common.figure(f"wake_{name.replace(' ', '')}_us", value * 1e6)
+    common.figure("wake_us", measure.worst(wakes, "max").value * 1e6)
+    offsets = {name: release_offset(record, FREQ) for name, record in records.items()}
+    common.figure("release_offset_mv", measure.worst(offsets, "max").value * 1e3)
+
+    # full-scale 8 kHz tone: one fit period is 125 us, so this wake cannot read
+    # below about 210 us; printed with the offset that release leaves
+    _, low = common.stage_one(corner, "wake_8k", stop=LOW_CYCLES / LOW_FREQ,
+                              amplitude=AMPLITUDE, windows=[(0.0, LOW_CYCLES)], freq=LOW_FREQ)
+    common.figure("release_offset_8k_mv", release_offset(low, LOW_FREQ) * 1e3)
+    try:
+        common.figure("wake_8k_us", wake_of(low, LOW_FREQ, reference["gain_low"],
+                                            common.wrap(reference["phase_low"] - 180.0)) * 1e6)
+    except ValueError as error:
+        print(f"wake_8k = not reached within the {LOW_CYCLES / LOW_FREQ * 1e6:g} us record: {error}")
 
     # wake with summing and shunt nodes started at vdd
     for name, ileakn in (("wake_high_20_20", 20e-12), ("wake_high_20_0", 0.0)):
-        log_high, path_high = common.stage_one(corner, name, stop=T_SIGNAL_OFF, amplitude=AMPLITUDE,
-                                               windows=[(0.0, WAKE_CYCLES)], ileakn=ileakn,
-                                               start_high=True)
-        high = measure.read_table(path_high)
-        common.figure(f"{name}_us", wake_of(high, gain_ref, phase_ref) * 1e6)
+        _, high = common.stage_one(corner, name, stop=T_SIGNAL_OFF, amplitude=AMPLITUDE,
+                                   windows=[(0.0, WAKE_CYCLES)], ileakn=ileakn, start_high=True)
+        common.figure(f"{name}_us", wake_of(high, FREQ, gain_ref, phase_ref) * 1e6)
 
 
 if __name__ == "__main__":

@@ -34,6 +34,8 @@ T_SETTLE   = 0.6        # settle with clock stopped and signal off
 DRIFT_SPAN = 20e-3      # drift window at the end of the settle
 DRIFT_MAX  = 2e-3       # volts
 T_QUIET    = T_ENABLE + CLOCKS * CLOCK
+T_RUN      = T_ENABLE + 100e-6   # RUN is due 2 + 32 + 48 cycles after en
+OP_MATCH_MAX = 5.0              # mV between the settle and the .op built on it
 
 FREQ       = 25e3
 VCM_IN     = 0.9        # sensor drive common mode
@@ -98,14 +100,14 @@ def includes(corner, header=None):
 # ngspice
 # ---------------------------------------------------------------------------
 FATAL = re.compile(r"(?im)^(error|.*\berror:|.*timestep too small|.*singular matrix"
-                   r"|.*simulation\(s\) aborted|.*could not find a valid modelname)")
+                   r"|.*simulation\(s\) aborted|.*could not find a valid modelname|.*unable to open)")
 
 
 def ngspice(corner, name, deck):
     """Run one deck in the corner's folder; raise on any failure."""
     folder = corner.folder
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
-                                       "set ngbehavior=hsa\nset wr_singlescale\n"
+                                       "set ngbehavior=hsa\nset numdgt=10\nset wr_singlescale\n"
                                        "set wr_vecnames\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -150,27 +152,29 @@ def wrap(degrees):
 # ---------------------------------------------------------------------------
 # Sources
 # ---------------------------------------------------------------------------
-def tone_pwl(windows, amplitude, step=100e-9):
-    """PWL points of a sine at FREQ on in each (start, periods) window.
+def tone_pwl(windows, amplitude, freq=FREQ, step=100e-9):
+    """PWL points of a sine on in each (start, periods[, phase in degrees]) window.
 
     The fine points also force the time step where the tone is on.
     """
     points = [(0.0, 0.0)]
-    for start, periods in windows:
-        count = int(round(periods / FREQ / step))
+    for window in windows:
+        start, periods = window[:2]
+        phase = math.radians(window[2]) if len(window) > 2 else 0.0
+        count = int(round(periods / freq / step))
         if start - step > points[-1][0]:
             points.append((start - step, 0.0))
         elif start <= points[-1][0]:
             points.pop()
         for index in range(count + 1):
             time = start + index * step
-            points.append((time, amplitude * math.sin(2 * math.pi * FREQ * (time - start))))
+            points.append((time, amplitude * math.sin(2 * math.pi * freq * (time - start) + phase)))
         points.append((start + count * step + step, 0.0))
     return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
 
 
-def fixture(corner, *, amplitude=0.0, windows=(), ileakp=20e-12, ileakn=20e-12,
-            start_high=False):
+def fixture(corner, *, amplitude=0.0, windows=(), freq=FREQ, ileakp=20e-12,
+            ileakn=20e-12, start_high=False):
     """Supply, clocks, sensor, sampler and leakage around the top level."""
     vdd = corner.vdd
     lines = [
@@ -181,8 +185,8 @@ def fixture(corner, *, amplitude=0.0, windows=(), ileakp=20e-12, ileakn=20e-12,
         f"vcm drive_cm 0 {VCM_IN:g}",
     ]
     if windows:
-        lines += [f"vdrivep drivep drive_cm pwl({tone_pwl(windows, amplitude / 2)})",
-                  f"vdriven driven drive_cm pwl({tone_pwl(windows, -amplitude / 2)})"]
+        lines += [f"vdrivep drivep drive_cm pwl({tone_pwl(windows, amplitude / 2, freq)})",
+                  f"vdriven driven drive_cm pwl({tone_pwl(windows, -amplitude / 2, freq)})"]
     else:
         lines += ["vdrivep drivep drive_cm 0", "vdriven driven drive_cm 0"]
     lines += [
@@ -199,10 +203,10 @@ def fixture(corner, *, amplitude=0.0, windows=(), ileakp=20e-12, ileakn=20e-12,
 
 
 def stage_one(corner, name, *, stop, extra_saves=(), amplitude=0.0, windows=(),
-              ileakp=20e-12, ileakn=20e-12, start_high=False, header=None):
-    """Wake and settle; returns the log and the file of saved waveforms."""
+              freq=FREQ, ileakp=20e-12, ileakn=20e-12, start_high=False, header=None):
+    """Wake and settle; returns the log and the saved waveforms."""
     nets = [net_in("xdut.xchan", net) for net in CHANNEL_NETS]
-    saves = ["v(inp)", "v(inn)", "i(vsup)"] + [f"v({net})" for net in nets] + \
+    saves = ["v(inp)", "v(inn)", "v(ready)", "i(vsup)"] + [f"v({net})" for net in nets] + \
             list(extra_saves)
     finals = "\n".join(f"let final = v({net})[length(time) - 1]\n"
                        f"echo \"final_{net.split('.')[-1]} = $&final\""
@@ -210,8 +214,8 @@ def stage_one(corner, name, *, stop, extra_saves=(), amplitude=0.0, windows=(),
     uic = " uic" if start_high else ""
     deck = f"""* {name}: wake and settle at {corner.name}
 {includes(corner, header)}
-{fixture(corner, amplitude=amplitude, windows=windows, ileakp=ileakp, ileakn=ileakn,
-         start_high=start_high)}
+{fixture(corner, amplitude=amplitude, windows=windows, freq=freq, ileakp=ileakp,
+         ileakn=ileakn, start_high=start_high)}
 .control
 save {' '.join(saves)}
 tran 1u {stop:g} 0 1m{uic}
@@ -221,7 +225,22 @@ wrdata {name}.txt {' '.join(saves)}
 .end
 """
     log = ngspice(corner, name, deck)
-    return log, corner.folder / f"{name}.txt"
+    table = measure.read_table(corner.folder / f"{name}.txt")
+    if table["time"][-1] < stop * 0.999:
+        raise SystemExit(f"bench: {name} ended at {table['time'][-1]:g} s, before {stop:g} s")
+    check_woke(corner, table, name)
+    return log, table
+
+
+def check_woke(corner, table, name):
+    """The sequencer must have reached RUN, or nothing after it is the channel's."""
+    time = table["time"]
+    if time[-1] < T_RUN:
+        raise SystemExit(f"bench: {name} ends before the sequencer can reach RUN")
+    ready = float(np.interp(T_RUN, time, table["v(ready)"]))
+    if ready < corner.vdd / 2:
+        raise SystemExit(f"bench: {name}: ready is {ready:.3g} V at {T_RUN * 1e6:g} us, "
+                         "so the sequencer never reached RUN")
 
 
 def settle_drift(table, stop):
@@ -268,7 +287,13 @@ ileakn 0 xchan.sumn dc {ileakn:g}
 .endc
 .end
 """
-    return ngspice(corner, name, deck)
+    log = ngspice(corner, name, deck)
+    if "op_match_mv" in log:
+        match = printed(log, ["op_match_mv"])["op_match_mv"]
+        if match > OP_MATCH_MAX:
+            raise SystemExit(f"bench: {name}: .op lands {match:.3g} mV from the settle, "
+                             "so it is not the settled point")
+    return log
 
 
 def op_check(finals):
@@ -285,8 +310,7 @@ def op_check(finals):
 def settled_finals(corner, name="settle", **kwargs):
     """Stage one with the signal off; returns finals, drift and log."""
     stop = T_QUIET + T_SETTLE
-    log, path = stage_one(corner, name, stop=stop, **kwargs)
-    table = measure.read_table(path)
+    log, table = stage_one(corner, name, stop=stop, **kwargs)
     drift, node = settle_drift(table, stop)
     return final_values(log, CHANNEL_NETS), drift, node, table
 

@@ -26,9 +26,14 @@ meas tran ready_off find v(ready) at=3m
 meas tran supply avg i(vsup) from=2m to=3m
 meas tran sum_off find v(xdut.xchan.sump) at=3m
 meas tran shunt_off find v(xdut.xchan.vsp) at=3m
+* the figure stands only if the sequencer reached RUN and then powered down
 let ipd = -supply * 1e6
-echo "ipd_ua = $&ipd"
 echo "ready_run_v = $&ready_run"
+if ready_run > 0.9 and ready_off < 0.1
+  echo "ipd_ua = $&ipd"
+else
+  echo "idle: the sequencer did not reach RUN and power down"
+end
 echo "ready_off_v = $&ready_off"
 echo "sum_off_v = $&sum_off"
 echo "shunt_off_v = $&shunt_off"

@@ -5,9 +5,11 @@
 """Loop gains from closed-loop responses at the settled point.
 
 Each loop is read from its closed-loop response with its own ideal: the main
-loop from H = -(Cin/Cf) T/(1+T), the common-mode loops from the tracking of
-an injected reference, and the differential stabilizer from H = H0/(1+T),
-where H0 is the mid-band gain. No element is inserted into the channel.
+loop from H = -(Cin/Cf) T/(1+T), the common-mode loops from a reference
+into which a test current is injected, as T = sense / (reference - sense) at
+the sensing amplifier's own inputs, and the differential stabilizer from
+H = H0/(1+T), where H0 is the mid-band gain. No element is inserted into the
+channel.
 """
 import numpy as np
 
@@ -38,35 +40,29 @@ def main():
     print(f"settle_drift_node = {node}")
     pins = ["v(outp)", "v(outn)", "v(inp)", "v(inn)"]
 
-    # main differential loop, sampler connected and open
-    margins = {}
+    # main differential loop, sampler connected and switch open
     for sampler in (True, False):
         freq, table = sweep(corner, f"main_{int(sampler)}", finals, 1e4, 1e9, pins,
                             sampler=sampler)
         response = (table["v(outp)"] - table["v(outn)"]) / (table["v(inp)"] - table["v(inn)"])
         loop = response / (-CIN_OVER_CF - response)
         margin, crossing = measure.phase_margin(freq, loop)
-        label = "sampler" if sampler else "open"
-        margins[label] = margin
-        common.figure(f"pm_main_{label}_deg", margin)
-        common.figure(f"ugf_main_{label}_mhz", crossing / 1e6)
-    common.figure("pm_main_deg", measure.worst(margins, "min")[1])
+        label = "" if sampler else "_open"
+        common.figure(f"pm_main{label}_deg", margin)
+        common.figure(f"ugf_main{label}_mhz", crossing / 1e6)
 
-    # output common-mode loop, reference injected at vocm
-    margins = {}
+    # output common-mode loop, read at the CMFB amplifier's own inputs
     inject = "iinject 0 xchan.vocm dc 0 ac 1"
     for sampler in (True, False):
         freq, table = sweep(corner, f"cmfb_{int(sampler)}", finals, 1e4, 1e9,
-                            ["v(outp)", "v(outn)", "v(xchan.vocm)"], sampler=sampler,
+                            ["v(xchan.xota.cms)", "v(xchan.vocm)"], sampler=sampler,
                             extra=inject, drive=QUIET)
-        response = (table["v(outp)"] + table["v(outn)"]) / 2 / table["v(xchan.vocm)"]
-        loop = response / (1 - response)
+        sense = table["v(xchan.xota.cms)"]
+        loop = sense / (table["v(xchan.vocm)"] - sense)
         margin, crossing = measure.phase_margin(freq, loop)
-        label = "sampler" if sampler else "open"
-        margins[label] = margin
-        common.figure(f"pm_cmfb_{label}_deg", margin)
-        common.figure(f"ugf_cmfb_{label}_mhz", crossing / 1e6)
-    common.figure("pm_cmfb_deg", measure.worst(margins, "min")[1])
+        label = "" if sampler else "_open"
+        common.figure(f"pm_cmfb{label}_deg", margin)
+        common.figure(f"ugf_cmfb{label}_mhz", crossing / 1e6)
 
     # differential stabilizer loop, H = H0 / (1 + T)
     freq, table = sweep(corner, "stabilizer", finals, 0.05, 2e4, pins)
@@ -82,8 +78,8 @@ def main():
     freq, table = sweep(corner, "stab_cm", finals, 0.05, 2e4,
                         ["v(xchan.sump)", "v(xchan.sumn)", "v(xchan.vsum_ref)"],
                         extra="iinject 0 xchan.vsum_ref dc 0 ac 1", drive=QUIET)
-    response = (table["v(xchan.sump)"] + table["v(xchan.sumn)"]) / 2 / table["v(xchan.vsum_ref)"]
-    loop = response / (1 - response)
+    sense = (table["v(xchan.sump)"] + table["v(xchan.sumn)"]) / 2
+    loop = sense / (table["v(xchan.vsum_ref)"] - sense)
     stabilizer["common mode"], crossing = measure.phase_margin(freq, loop)
     common.figure("pm_stab_cm_deg", stabilizer["common mode"])
     common.figure("f1_stab_cm_hz", crossing)

@@ -31,8 +31,8 @@ rtick tick 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(outp) v(outn) v(xdut.xchan.sump) v(xdut.xchan.sumn) v(xdut.xchan.vsp) v(xdut.xchan.vsn)
+save v(inp) v(inn) v(outp) v(outn) v(ready) v(xdut.xchan.sump) v(xdut.xchan.sumn) v(xdut.xchan.vsp) v(xdut.xchan.vsn)
 tran 1u 810.8m 0 1m
-wrdata thd.txt v(inp) v(inn) v(outp) v(outn) v(xdut.xchan.sump) v(xdut.xchan.sumn) v(xdut.xchan.vsp) v(xdut.xchan.vsn)
+wrdata thd.txt v(inp) v(inn) v(outp) v(outn) v(ready) v(xdut.xchan.sump) v(xdut.xchan.sumn) v(xdut.xchan.vsp) v(xdut.xchan.vsn)
 .endc
 .end

@@ -8,17 +8,23 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import measure  # noqa: E402
+import numpy as np  # noqa: E402
 
 FREQ     = 25e3
 T_TONE   = 0.81        # as in thd.sp
 PERIODS  = 20
 SKIPPED  = 4           # start-up of the tone
 SPAN     = 20e-3
+T_RUN    = 130e-6      # en at 30 us, then 2 + 32 + 48 cycles
 
 
 def main():
     table = measure.read_table(Path(os.environ["SIGNOFF_DIR"]) / "thd.txt")
     time = table["time"]
+    ready = np.interp(T_RUN, time, table["v(ready)"])
+    if ready < 0.8:
+        raise SystemExit(f"thd: ready is {ready:.3g} V at {T_RUN * 1e6:g} us, "
+                         "so the sequencer never reached RUN")
 
     settle = time <= T_TONE
     nodes = {name: table[f"v(xdut.xchan.{name})"][settle] for name in ("sump", "sumn", "vsp", "vsn")}

@@ -198,10 +198,11 @@ let pm_cmfb_deg = 180 + tcph_u
 echo "pm_cmfb_deg = $&pm_cmfb_deg"
 
 * CMFB loop and differential loop with the sampling switch open
-alter csp c=1.3p
-alter csn c=1.3p
-alter cbsp c=1.3p
-alter cbsn c=1.3p
+* Zeroing the hold capacitors leaves the outputs with their own load only.
+alter csp c=0
+alter csn c=0
+alter cbsp c=0
+alter cbsn c=0
 ac dec 40 10 1g
 let tcm     = v(xa.cms) / (v(vocm_t) - v(xa.cms))
 let tcmag   = mag(tcm)
