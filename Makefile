@@ -5,7 +5,7 @@
 SHELL    := /bin/bash
 PYTHON   ?= python3
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES    = bias_gen ota stab_ota stab_cm pseudo_res
+LEAVES    = bias_gen ota stab_ota stab_cm pseudo_res in_switch
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS     = ngspice xschem iverilog vvp signoff $(PYTHON)
 

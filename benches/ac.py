@@ -12,7 +12,8 @@ SWEEP = "ac dec 40 1 1meg"
 
 def main():
     corner = common.Corner()
-    finals, drift, node, table = common.settled_finals(corner)
+    tail = f"v(xdut.{common.TAIL_NODE})"
+    finals, drift, node, table = common.settled_finals(corner, extra_saves=[tail, "v(vdd)"])
     common.figure("settle_drift_mv", drift * 1e3)
     print(f"settle_drift_node = {node}")
 
@@ -24,6 +25,7 @@ def main():
     sum_cm = (table["v(xdut.xchan.sump)"] + table["v(xdut.xchan.sumn)"]) / 2
     after = table["time"] >= common.T_QUIET
     common.figure("sum_cm_peak_v", float(sum_cm[after].max()))
+    common.figure("tail_vsd_min_v", float((table["v(vdd)"] - table[tail])[after].min()))
 
     analyses = "\n".join([
         common.op_check(finals),

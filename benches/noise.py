@@ -16,8 +16,17 @@ GROUPS = {
     "xstab_p": "stabilizer",
     "xstab_n": "stabilizer",
     "xcm":     "stabilizer",
+    "xin":     "input switches",
 }
-OTA_ROLES = {}
+OTA_ROLES = {
+    "xm0":  "ota tail",
+    "xm1":  "ota input pair",     "xm2":  "ota input pair",
+    "xm3":  "ota folding sinks",  "xm4":  "ota folding sinks",
+    "xm5":  "ota nmos cascodes",  "xm6":  "ota nmos cascodes",
+    "xm7":  "ota pmos cascodes",  "xm8":  "ota pmos cascodes",
+    "xm9":  "ota top sources",    "xm10": "ota top sources",
+    "xm11": "ota cmfb sources",   "xm12": "ota cmfb sources",
+}
 
 
 def group_of(device):
@@ -26,7 +35,10 @@ def group_of(device):
         return "outside the channel"
     group = GROUPS.get(parts[1], "channel passives")
     if group == "ota" and len(parts) > 2:
-        return OTA_ROLES.get(parts[2], f"ota {parts[2]}")
+        device = parts[2]
+        if device.startswith("xr"):
+            return "ota cmfb divider"
+        return OTA_ROLES.get(device, "ota cmfb amplifier")
     return group
 
 

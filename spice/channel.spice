@@ -2,7 +2,8 @@
 * channel.spice       Petacap channel above the leaf cells
 * ---------------------------------------------------------------------------
 * Capacitor top plates (c0) face the summing and shunt nodes, bottom plates
-* the pins, outputs and vss, so their substrate load lands on driven nets.
+* the input switches, outputs and vss, so their substrate load lands on
+* driven nets.
 
 .subckt channel vdd vss inp inn outp outn bias_en precharge bypass
 
@@ -23,28 +24,31 @@ xstab_n vdd vss outn outp vsn cmc ibstab_n bypass stab_ota
 xcm     vdd vss sump sumn vsum_ref cmc ibcm stab_cm
 
 * ---------------------------------------------------------------------------
-* Input capacitors, 10 units of 400 fF per side
+* Input switches and capacitors, 10 units of 400 fF per side
 * ---------------------------------------------------------------------------
-xcin_p1 sump inp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_p2 sump inp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_p3 sump inp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_p4 sump inp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_p5 sump inp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_p6 sump inp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_p7 sump inp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_p8 sump inp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_p9 sump inp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_p10 sump inp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_n1 sumn inn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_n2 sumn inn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_n3 sumn inn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_n4 sumn inn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_n5 sumn inn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_n6 sumn inn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_n7 sumn inn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_n8 sumn inn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_n9 sumn inn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcin_n10 sumn inn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* The bottom plates leave the pins and sit shorted at the pins' common mode
+* while bypass is high, so release stores no sample of the signal.
+xin     vdd vss inp inn cinp cinn bypass in_switch
+xcin_p1 sump cinp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_p2 sump cinp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_p3 sump cinp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_p4 sump cinp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_p5 sump cinp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_p6 sump cinp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_p7 sump cinp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_p8 sump cinp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_p9 sump cinp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_p10 sump cinp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_n1 sumn cinn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_n2 sumn cinn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_n3 sumn cinn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_n4 sumn cinn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_n5 sumn cinn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_n6 sumn cinn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_n7 sumn cinn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_n8 sumn cinn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_n9 sumn cinn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcin_n10 sumn cinn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * ---------------------------------------------------------------------------
 * Feedback capacitors, one unit per side
@@ -105,6 +109,8 @@ cw_vsp   vsp  vss 40f
 cw_vsn   vsn  vss 40f
 cw_inp   inp  vss 80f
 cw_inn   inn  vss 80f
+cw_cinp  cinp vss 80f
+cw_cinn  cinn vss 80f
 cw_cmc   cmc  vss 20f
 cw_vsref vsum_ref vss 50f
 
