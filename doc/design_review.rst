@@ -39,8 +39,9 @@ benches are in the README's results table, with the run that made them.
      - After RUN every bench stops the clock, holds the signal off and
        settles with coarse steps, then prints the drift of the summing and
        shunt nodes over the last 20 ms before it measures.
-     - settle_drift_mv in every settled bench. The short-settle run of
-       section 2 shows a drift above 2 mV.
+     - settle_drift_mv in every settled bench. The ac bench also prints
+       short_settle_drift_mv, the drift of the same record cut 40 ms after
+       the clock stops, which reads 55 to 107 mV against the 2 mV bound.
    * - R3
      - Rd = n Vt / I is lowest at -40 C, so a stabilizer sized at 85 C
        falls to 43 to 46 deg of margin when cold.
@@ -48,6 +49,8 @@ benches are in the README's results table, with the run that made them.
      - k = w1 Rd Cd of at least 1 at -40 C and the lowest f1. One pair,
        f1 near 50 Hz, Cd of 2.8 pF.
      - loop bench, every corner: rd_gohm printed beside pm_stabilizer_deg.
+       Run once at ss, -40 C, 1.98 V (signoff sim loop --corner slow_cold
+       --at vdd=1.98, schematic): 54.4 deg with Rd of 1.21 Gohm.
    * - R4
      - Phase taken from the sensor source adds 0.54 deg of lag at 25 kHz
        from the 10 kohm source and the electrode and input capacitance.
@@ -89,7 +92,8 @@ benches are in the README's results table, with the run that made them.
 ----------------
 
 A second reading of the plan found five more cases. Each was run on the
-channel where the channel exists.
+channel, which exists as schematics, and the case was confirmed or not by that
+run.
 
 .. list-table::
    :header-rows: 1
@@ -105,32 +109,42 @@ channel where the channel exists.
        about 16 kHz, and release freezes what it removed as an output
        offset of up to 0.57 V, which clips at 1.62 V.
      - Serious
-     - Disconnecting Cin from the pins during BIAS and BYPASS is one way.
-       Not built yet.
-     - The channel bench wakes with a full-scale 25 kHz tone (1.2 Vpp at
-       the output) through wake. Several release phases and 8 kHz are not
-       run yet and stand in signoff/pending.
+     - Fixed. in_switch disconnects each Cin array from its pin in OFF,
+       BIAS and BYPASS and ties both bottom plates to the pins' own common
+       mode. Before it, the offset after release was 100 to 220 mV at
+       25 kHz and up to 350 mV at 8 kHz, and at slow_cold the 8 kHz wake was
+       never reached.
+     - channel bench, every corner: wake on a full-scale tone at three
+       release phases at 25 kHz and on a full-scale 8 kHz tone, with
+       release_offset_mv and release_offset_8k_mv (now 1 to 5 mV).
    * - S2
      - After release the pseudo-resistors carry almost nothing, leakage
        lifts the summing nodes and can starve the tail during the settle.
      - Serious
-     - stab_cm sinks at least 0.5 nA of common-mode current from each shunt
-       node in RUN.
-     - The ac bench prints the summing-node common mode after the settle.
+     - stab_cm sinks about 1 nA of common-mode current from each shunt node
+       in RUN. The case still shows at slow_cold, where the common mode rises
+       34 mV above its settled level and the tail's Vsd dips to 0.194 V
+       against the 0.2 V budget. It stands in signoff/pending.
+     - ac bench, every corner: sum_cm_peak_v and tail_vsd_min_v over the
+       whole settle.
    * - S3
      - An OTA offset drives the outputs to their limits in BIAS, and the
        boosted stabilizer cannot recentre them within BYPASS.
      - Serious
-     - Boosted stab_ota current of at least 15 nA.
+     - Boosted stab_ota delivers 20 to 25 nA each way (its own block
+       bench).
      - Wake with a 3-sigma OTA offset of each sign is not run yet and
        stands in signoff/pending.
    * - S4
      - Every bench keeps the 5 pF sampler connected, but it opens during
        each conversion and the common-mode loop then speeds up.
      - Serious
-     - The loop bench runs with the sampler connected and open and reports
-       the lower margin.
-     - pm_main_deg and pm_cmfb_deg are the lower of the two cases.
+     - Fixed. With the switch open the margins were 37 to 45 deg (main) and
+       27 to 48 deg (common mode). Shorter NMOS cascodes and a faster CMFB
+       amplifier raised them to 64 to 69 deg and 70 to 75 deg.
+     - loop bench, every corner: pm_main_open_deg and pm_cmfb_open_deg,
+       held to 45 deg by the project's own rows loop_margin_switch_open and
+       cmfb_margin_switch_open.
    * - S5
      - Phase and noise bind on the extracted core, but a models
        configuration judges the schematic.
@@ -149,3 +163,15 @@ that runs the sequencer through d_cosim misses the logic's leakage, so the
 power-down figure counts only the analog cells until the sequencer is
 simulated as the kit's cell transistors. The stabilizer OTA's linear range is
 at least 0.3 V. The start-up row is 30 us against 32 BIAS cycles.
+
+4. Crossings
+------------
+
+The ac and loop benches were run once outside CI at two crossings of the
+specification's ranges, on the schematic with `signoff sim --at vdd=...`. At
+ss, -40 C and 1.98 V the phase at 25 kHz is -0.59 deg and the stabilizer margin
+54.4 deg. At ff, 85 C and 1.62 V the phase at 25 kHz is -0.57 deg, the
+high-pass corner 49 Hz, the main and common-mode margins 90 and 95 deg (66 and
+70 deg with the sampling switch open) and the stabilizer margin 64 deg. Passive
+corners against transistor corners, and each leaf's own block bench at the
+crossings, are not run yet.

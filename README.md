@@ -15,16 +15,16 @@ M.Eng. thesis, MIT, 2005), sections 2 to 4, recomputed for a 1.8 V supply, a
 
 The signal path and the blocks are shown below.
 
-    sensor --10k--+--Cin--+--[ota]--+--outp/outn--1k--5 pF (ADC sampler)
-              2 pF        | sum     |
-                          +---Cf----+
-                          |         |
-                          +--[pseudo_res]--vs--Cs--vss
-                          |   Cd, bypass   |  precharge to vsum_ref
-                        ileak              +--[stab_ota] <-- outp - outn (boost in bypass)
-                          |                ^
-                          +-->[stab_cm]----+  summing-node common mode against vsum_ref
-    [bias_gen] --> every block       [seq] --> bias_en, precharge, bypass, ready
+    sensor --10k--+--[in_switch]--Cin--+--[ota]--+--outp/outn--1k--5 pF (ADC sampler)
+              2 pF                     | sum     |
+                                       +---Cf----+
+                                       |         |
+                                       +--[pseudo_res]--vs--Cs--vss
+                                       |   Cd, bypass   |  precharge to vsum_ref
+                                     ileak              +--[stab_ota] <-- outp - outn (boost in bypass)
+                                       |                ^
+                                       +-->[stab_cm]----+  summing-node common mode against vsum_ref
+    [bias_gen] --> every block                    [seq] --> bias_en, precharge, bypass, ready
 
 The OTA is a folded cascode with a PMOS input pair and a continuous-time
 resistive-divider CMFB (3 Mohm res_high_po per side with 400 fF across each
@@ -33,7 +33,10 @@ resistor). The stabilizer on each side is a low-gm OTA (stab_ota, about
 the summing node through one back-to-back diode-connected NMOS pair with
 2.8 pF of damping capacitance across it. stab_cm holds the common mode of the
 two summing nodes at vsum_ref (0.286 vdd), which keeps the input pair's tail in
-saturation at ss, 1.62 V and -40 C.
+saturation at ss, 1.62 V and -40 C. While the pseudo-resistors are bypassed,
+in_switch disconnects each Cin array from its pin and ties both bottom plates
+to the pins' own common mode, so release stores no part of the sensor signal
+as an output offset.
 
 The blocks are listed in the following table.
 
@@ -44,6 +47,7 @@ The blocks are listed in the following table.
 | stab_ota | cells/stab_ota.sch | xschem leaf, degenerated low-gm OTA with a boost leg |
 | stab_cm | cells/stab_cm.sch | xschem leaf, summing-node common-mode control |
 | pseudo_res | cells/pseudo_res.sch | xschem leaf, diode pair, bypass and precharge switches with drivers |
+| in_switch | cells/in_switch.sch | xschem leaf, input transmission gates, plate shorts and drivers |
 | channel | spice/channel.spice | SPICE above the leaves, with the capacitor arrays as repeated unit instances |
 | petacap | spice/top.spice | top level, channel and sequencer |
 | seq | rtl/seq.sv | synthesisable SystemVerilog |
@@ -73,7 +77,8 @@ On a rising en the sequencer synchronizes en over two clock cycles, then holds
 BIAS for 32 cycles (bias on, summing and shunt nodes precharged to vsum_ref),
 BYPASS for 48 cycles (pseudo-resistors shorted, stabilizer boosted) and then
 releases into RUN. At 1 MHz the release falls about 82 us after the enable
-edge. A low en clears every flop of the sequencer at once, so the channel
+edge, and the output is within 1 % and 1 deg of its settled response about
+124 us after that edge. A low en clears every flop of the sequencer at once, so the channel
 powers down with the clock stopped. In OFF every current source is off, the
 dividers are open and the bypass and precharge switches hold the summing and
 shunt nodes at vss, so leakage cannot charge them.
