@@ -116,7 +116,7 @@ run.
        never reached.
      - channel bench, every corner: wake on a full-scale tone at three
        release phases at 25 kHz and on a full-scale 8 kHz tone, with
-       release_offset_mv and release_offset_8k_mv (now 1 to 5 mV).
+       release_offset_mv and release_offset_8k_mv (now 0.7 to 4.6 mV).
    * - S2
      - After release the pseudo-resistors carry almost nothing, leakage
        lifts the summing nodes and can starve the tail during the settle.

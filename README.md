@@ -35,8 +35,8 @@ the summing node through one back-to-back diode-connected NMOS pair with
 two summing nodes at vsum_ref (0.286 vdd), which keeps the input pair's tail in
 saturation at ss, 1.62 V and -40 C. While the pseudo-resistors are bypassed,
 in_switch disconnects each Cin array from its pin and ties both bottom plates
-to the pins' own common mode, so release stores no part of the sensor signal
-as an output offset.
+to the pins' own common mode, so release leaves under 5 mV of the sensor
+signal as an output offset.
 
 The blocks are listed in the following table.
 
@@ -95,12 +95,49 @@ The states are given in the following table.
 ## 4. Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from the
-`signoff run signoff/petacap.toml` that `make test` runs, at the corners tt
-(tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V,
-85 C), with 20 fixed-seed mismatch samples of the ac bench at tt. The worst
-corner is named for each figure.
+`signoff run signoff/petacap.toml` that `make test` ran in a clean clone of
+the revision before this table was written (its cells, benches and
+configuration are this revision's), at the corners tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V,
+-40 C) and fast_hot (ff, 1.98 V, 85 C), with 20 fixed-seed mismatch samples of
+the ac bench at tt. The results are given in the following table, where a
+blank cell is a corner that the row does not bind and the two rows marked own
+row are the project's, for the ADC's sampling switch open.
 
-RESULTS_TABLE
+| Row | Limit | Unit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| gain | 9.8 to 10.2 | V/V | 9.934 | 9.941 | 9.923 |
+| phase_8k | -1 to 1 | deg | -0.1834 | -0.4355 | -0.1015 |
+| phase_25k | -1 to 1 | deg | -0.5862 | -0.7398 | -0.5595 |
+| phase_8k_mismatch | -1 to 1 | deg | -0.2231 to -0.1391 (20 samples) | | |
+| phase_25k_mismatch | -1 to 1 | deg | -0.6422 to -0.53 (20 samples) | | |
+| highpass | at most 70 | Hz | 39.31 | 32.31 | 52.13 |
+| phase_drift_25k | at most 0.5 (stretch) | deg | 0.01 | 0.103 | 0.048 |
+| noise_8k | at most 45 | nV/rtHz | 31.55 | 28.71 | 34.18 |
+| noise_8k_stretch | at most 35 (stretch) | nV/rtHz | 31.55 | 28.71 | 34.18 |
+| thd | at most -60 | dBc | -77.9 | -79.58 | -75.94 |
+| wake | at most 200 | us | 124 | 124 | 124 |
+| supply_current | at most 1.6 at tt | mA | 0.5604 |  |  |
+| powerdown_current | at most 1 at fast_hot | uA |  |  | 0.3828 |
+| loop_margin | at least 45 | deg | 89.53 | 88.01 | 90.15 |
+| cmfb_margin | at least 45 | deg | 97.32 | 88.95 | 96.93 |
+| stabilizer_margin | at least 45 | deg | 60.71 | 52.77 | 64.68 |
+| startup | at most 30 | us | 4.177 | 4.878 | 3.491 |
+| loop_margin_switch_open | at least 45 (own row) | deg | 65.59 | 69.47 | 64.12 |
+| cmfb_margin_switch_open | at least 45 (own row) | deg | 74.66 | 70.54 | 72.46 |
+| model_wake | at most 15 | % | not built, in signoff/pending | | |
+| sequencer_bench, sequencer_reset | 0 | | not built, in signoff/pending | | |
+| flow_setup, flow_hold, flow_route | 0 | | not built, in signoff/pending | | |
+
+The same run prints figures that no row binds. The differential output offset
+left by release is 0.7 to 1.9 mV on a full-scale 25 kHz tone and 1.0 to
+4.6 mV on a full-scale 8 kHz tone. Wake from summing and shunt nodes started at
+vdd reads 124 us at every corner, with 20/20 and 20/0 pA. On a full-scale
+8 kHz tone it reads 212.5 us, which is the release plus one 125 us fit period.
+The supply current is 0.42 mA at slow_cold and 0.73 mA at fast_hot. The
+pseudo-resistor's Rd at 20 pA is 1.13 Gohm at slow_cold and 2.5 Gohm at
+fast_hot. The summing and shunt nodes drift under 0.1 uV over the last 20 ms
+of the settle, against 55 to 107 mV for the same record cut 40 ms after the
+clock stops.
 
 The power-down current counts the analog cells only. The sequencer runs in
 Icarus through d_cosim, so its leakage is not simulated. That part stands open
