@@ -59,7 +59,7 @@ build/rtl/seq_clear.vvp: tests/seq_clear_tb.sv rtl/seq.sv | tools
 # ---------------------------------------------------------------------------
 typ: netlists rtl
 	signoff sim signoff/petacap.toml channel --corner tt
-	signoff sim signoff/petacap.toml ac --corner tt
+	signoff sim signoff/petacap.toml ac --corner tt --samples 0
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -244,12 +244,20 @@ def check_woke(corner, table, name):
 
 
 def settle_drift(table, stop):
-    """Largest change of a summing or shunt node over the drift window."""
+    """Largest change of a summing or shunt node over the drift window.
+
+    Nothing may be measured from a point that still moves, so a drift above
+    DRIFT_MAX stops the bench.
+    """
     nodes = {net: table[f"v(xdut.xchan.{net})"] for net in SETTLE_NETS}
     time = table["time"]
     if time[-1] < stop * 0.999:
         raise SystemExit(f"bench: transient ended at {time[-1]:g} s, before {stop:g} s")
-    return measure.settle_drift(time, nodes, DRIFT_SPAN)
+    drift = measure.settle_drift(time, nodes, DRIFT_SPAN)
+    if drift.change > DRIFT_MAX:
+        raise SystemExit(f"bench: {drift.node} still moves {drift.change * 1e3:.3g} mV in the "
+                         f"last {DRIFT_SPAN * 1e3:g} ms of the settle")
+    return drift
 
 
 BALANCED = """vdrivep drivep drive_cm dc 0 ac 0.5
@@ -308,7 +316,7 @@ def op_check(finals):
 
 
 def settled_finals(corner, name="settle", **kwargs):
-    """Stage one with the signal off; returns finals, drift and log."""
+    """Stage one with the signal off; returns the finals, drift, its node and the record."""
     stop = T_QUIET + T_SETTLE
     log, table = stage_one(corner, name, stop=stop, **kwargs)
     drift, node = settle_drift(table, stop)

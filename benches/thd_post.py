@@ -10,12 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import measure  # noqa: E402
 import numpy as np  # noqa: E402
 
-FREQ     = 25e3
-T_TONE   = 0.81        # as in thd.sp
-PERIODS  = 20
-SKIPPED  = 4           # start-up of the tone
-SPAN     = 20e-3
-T_RUN    = 130e-6      # en at 30 us, then 2 + 32 + 48 cycles
+FREQ      = 25e3
+T_TONE    = 0.81        # as in thd.sp
+PERIODS   = 20
+SKIPPED   = 4           # start-up of the tone
+SPAN      = 20e-3
+DRIFT_MAX = 2e-3
+T_RUN     = 130e-6      # en at 30 us, then 2 + 32 + 48 cycles
 
 
 def main():
@@ -30,6 +31,8 @@ def main():
     nodes = {name: table[f"v(xdut.xchan.{name})"][settle] for name in ("sump", "sumn", "vsp", "vsn")}
     drift, node = measure.settle_drift(time[settle], nodes, SPAN)
     print(f"settle_drift_mv = {drift * 1e3:.6g}")
+    if drift > DRIFT_MAX:
+        raise SystemExit(f"thd: {node} still moves {drift * 1e3:.3g} mV at the end of the settle")
 
     output = table["v(outp)"] - table["v(outn)"]
     start = T_TONE + SKIPPED / FREQ
