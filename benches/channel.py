@@ -52,19 +52,15 @@ def main():
     print(f"settle_drift_node = {node}")
 
     # settled .ac reference at both tones
-    log_ac = common.stage_two(corner, "reference", finals, "\n".join([
-        common.op_check(finals),
-        f"ac lin 1 {LOW_FREQ:g} {LOW_FREQ:g}",
-        "let gain_low = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))",
-        "let phase_low = cph((v(outp) - v(outn)) / (v(inp) - v(inn))) * 180 / pi",
-        'echo "gain_low = $&gain_low"',
-        'echo "phase_low = $&phase_low"',
-        f"ac lin 1 {FREQ:g} {FREQ:g}",
-        "let gain_ref = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))",
-        "let phase_ref = cph((v(outp) - v(outn)) / (v(inp) - v(inn))) * 180 / pi",
-        'echo "gain_ref = $&gain_ref"',
-        'echo "phase_ref = $&phase_ref"',
-    ]))
+    lines = [common.op_check(finals)]
+    for label, freq in (("low", LOW_FREQ), ("ref", FREQ)):
+        response = "(v(outp) - v(outn)) / (v(inp) - v(inn))"
+        lines += [f"ac lin 1 {freq:g} {freq:g}",
+                  f"let gain_{label} = mag({response})",
+                  f"let phase_{label} = cph({response}) * 180 / pi",
+                  f'echo "gain_{label} = $&gain_{label}"',
+                  f'echo "phase_{label} = $&phase_{label}"']
+    log_ac = common.stage_two(corner, "reference", finals, "\n".join(lines))
     reference = common.printed(log_ac, ["gain_ref", "phase_ref", "gain_low", "phase_low",
                                         "op_match_mv"])
     gain_ref = reference["gain_ref"]

@@ -133,12 +133,6 @@ def printed(log, names):
     return values
 
 
-def final_values(log, names):
-    """The channel nets at the end of stage one."""
-    values = printed(log, [f"final_{name}" for name in names])
-    return {name: values[f"final_{name}"] for name in names}
-
-
 def values_at(table, time):
     """The channel nets of a stage-one record at one time."""
     return {net: float(np.interp(time, table["time"], table[f"v({net_in('xdut.xchan', net)})"]))
@@ -208,9 +202,6 @@ def stage_one(corner, name, *, stop, extra_saves=(), amplitude=0.0, windows=(),
     nets = [net_in("xdut.xchan", net) for net in CHANNEL_NETS]
     saves = ["v(inp)", "v(inn)", "v(ready)", "i(vsup)"] + [f"v({net})" for net in nets] + \
             list(extra_saves)
-    finals = "\n".join(f"let final = v({net})[length(time) - 1]\n"
-                       f"echo \"final_{net.split('.')[-1]} = $&final\""
-                       for net in nets)
     uic = " uic" if start_high else ""
     deck = f"""* {name}: wake and settle at {corner.name}
 {includes(corner, header)}
@@ -219,7 +210,6 @@ def stage_one(corner, name, *, stop, extra_saves=(), amplitude=0.0, windows=(),
 .control
 save {' '.join(saves)}
 tran 1u {stop:g} 0 1m{uic}
-{finals}
 wrdata {name}.txt {' '.join(saves)}
 .endc
 .end
@@ -228,17 +218,17 @@ wrdata {name}.txt {' '.join(saves)}
     table = measure.read_table(corner.folder / f"{name}.txt")
     if table["time"][-1] < stop * 0.999:
         raise SystemExit(f"bench: {name} ended at {table['time'][-1]:g} s, before {stop:g} s")
-    check_woke(corner, table, name)
+    check_woke(corner.vdd, table, name)
     return log, table
 
 
-def check_woke(corner, table, name):
+def check_woke(vdd, table, name):
     """The sequencer must have reached RUN, or nothing after it is the channel's."""
     time = table["time"]
     if time[-1] < T_RUN:
         raise SystemExit(f"bench: {name} ends before the sequencer can reach RUN")
     ready = float(np.interp(T_RUN, time, table["v(ready)"]))
-    if ready < corner.vdd / 2:
+    if ready < vdd / 2:
         raise SystemExit(f"bench: {name}: ready is {ready:.3g} V at {T_RUN * 1e6:g} us, "
                          "so the sequencer never reached RUN")
 
@@ -318,9 +308,9 @@ def op_check(finals):
 def settled_finals(corner, name="settle", **kwargs):
     """Stage one with the signal off; returns the finals, drift, its node and the record."""
     stop = T_QUIET + T_SETTLE
-    log, table = stage_one(corner, name, stop=stop, **kwargs)
+    _, table = stage_one(corner, name, stop=stop, **kwargs)
     drift, node = settle_drift(table, stop)
-    return final_values(log, CHANNEL_NETS), drift, node, table
+    return values_at(table, stop), drift, node, table
 
 
 def figure(name, value):
