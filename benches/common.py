@@ -102,11 +102,11 @@ def project_file(name):
     return (ROOT / name).read_text().replace("$ROOT", str(ROOT))
 
 
-def includes(corner, header=None):
+def includes(corner, header=None, channel=None):
     return "\n".join([
         f".include {header or corner.header}",
         f".include {corner.netlist}",
-        project_file("spice/channel.spice"),
+        channel or project_file("spice/channel.spice"),
         project_file("spice/top.spice"),
         project_file("benches/fixture.spice"),
     ])
@@ -277,8 +277,9 @@ TAIL_NODE = "xchan.xota.tail"
 
 
 def stage_two(corner, name, finals, analyses, *, sampler=True, ileakp=None,
-              ileakn=None, header=None, extra="", drive=BALANCED):
-    """The channel at its RUN controls, from the settled point."""
+              ileakn=None, header=None, extra="", drive=BALANCED, bypass=False,
+              channel=None):
+    """The channel at its RUN controls, or at BYPASS's, from the settled point."""
     vdd = corner.vdd
     ileakp = corner.ileakp if ileakp is None else ileakp
     ileakn = corner.ileakn if ileakn is None else ileakn
@@ -286,12 +287,12 @@ def stage_two(corner, name, finals, analyses, *, sampler=True, ileakp=None,
     loads = "xloadp outp 0 sampler\nxloadn outn 0 sampler" if sampler else \
             "* sampler switch open"
     deck = f"""* {name}: settled point at {corner.name}
-{includes(corner, header)}
+{includes(corner, header, channel)}
 vsup vdd 0 {vdd:g}
 xchan vdd 0 inp inn outp outn bias_en precharge bypass channel
 vbias_en bias_en 0 {vdd:g}
 vprecharge precharge 0 0
-vbypass bypass 0 0
+vbypass bypass 0 {vdd if bypass else 0:g}
 vcm drive_cm 0 {VCM_IN:g}
 {drive}
 xsensor drivep driven inp inn 0 sensor

@@ -9,7 +9,12 @@ loop from H = -(Cin/Cf) T/(1+T), the common-mode loops from a reference
 into which a test current is injected, as T = sense / (reference - sense) at
 the sensing amplifier's own inputs, and the differential stabilizer from
 H = H0/(1+T), where H0 is the mid-band gain. No element is inserted into the
-channel.
+channel for these.
+
+The boosted stabilizer loop of BYPASS has no such reading, since the inputs
+are switched off then. It is broken at the stabilizers' gates, which draw no
+current, by a series source on each side (Middlebrook's voltage injection),
+in a copy of channel.spice made here: T = -v(out) / v(gate side).
 """
 import numpy as np
 
@@ -19,6 +24,21 @@ from common import measure
 CIN_OVER_CF = 10.0          # 10 unit capacitors against one
 MIDBAND     = 2e3           # stabilizer loop gain is 0.03 here
 QUIET       = "vdrivep drivep drive_cm dc 0\nvdriven drive_cm driven dc 0"
+STAB_GATES  = {"xstab_p vdd vss outp outn vsp ": "xstab_p vdd vss outp_s outn_s vsp ",
+               "xstab_n vdd vss outn outp vsn ": "xstab_n vdd vss outn_s outp_s vsn "}
+PROBE       = "vprobe_p outp_s outp dc 0 ac 0.5\nvprobe_n outn_s outn dc 0 ac 0.5 180\n"
+
+
+def broken_channel():
+    """channel.spice with both stabilizers' gates behind the probe's sources."""
+    text = common.project_file("spice/channel.spice")
+    for old, new in STAB_GATES.items():
+        if text.count(old) != 1:
+            raise SystemExit(f"loop: spice/channel.spice has no single '{old.strip()}'")
+        text = text.replace(old, new)
+    if text.count(".ends channel") != 1:
+        raise SystemExit("loop: spice/channel.spice has no single '.ends channel'")
+    return text.replace(".ends channel", PROBE + ".ends channel")
 
 
 def sweep(corner, name, finals, low, high, saves, *, sampler=True, extra="",
@@ -84,6 +104,18 @@ def main():
     common.figure("pm_stab_cm_deg", stabilizer["common mode"])
     common.figure("f1_stab_cm_hz", crossing)
     common.figure("pm_stabilizer_deg", measure.worst(stabilizer, "min")[1])
+
+    # boosted stabilizer loop in BYPASS, broken at the stabilizers' gates
+    log = common.stage_two(corner, "bypass", finals, "\n".join([
+        "op", "ac dec 40 100 1e7",
+        "wrdata bypass.txt v(outp) v(outn) v(xchan.outp_s) v(xchan.outn_s)"]),
+        drive=QUIET, bypass=True, channel=broken_channel())
+    table = measure.read_table(corner.folder / "bypass.txt")
+    loop = -(table["v(outp)"] - table["v(outn)"]) / (table["v(xchan.outp_s)"]
+                                                     - table["v(xchan.outn_s)"])
+    margin, crossing = measure.phase_margin(table["frequency"].real, loop)
+    common.figure("pm_bypass_deg", margin)
+    common.figure("ugf_bypass_khz", crossing / 1e3)
 
     # pseudo-resistor at the settled leakage, from a 2 pA step of it
     log = common.stage_two(corner, "rd", finals, "\n".join([
