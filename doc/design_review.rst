@@ -132,18 +132,19 @@ run.
      - An OTA offset drives the outputs to their limits in BIAS, and the
        boosted stabilizer cannot recentre them within BYPASS.
      - Serious
-     - The case failed on the drawn core: in the mismatch sample of largest
-       negative offset the outputs stayed 1.06 V apart through the whole
-       wake record at every corner, because stab_ota's bias node had not
-       settled by release. bias_gen now pulls the nA bias nodes in BIAS,
-       and the sample wakes in 124 us at every corner, but at slow_cold the
-       boosted stabilizer overshoots and leaves 545 mV at release (the
-       project's note on stab_ota's slow start). It stands in
-       signoff/pending as wake_offset_variants.
+     - The case failed on the drawn core twice. In the mismatch sample of
+       largest negative offset the outputs first stayed 1.06 V apart through
+       the whole wake record at every corner, because stab_ota's bias node
+       had not settled by release. bias_gen now pulls the nA bias nodes in
+       BIAS (the project's note on stab_ota's slow start). Then, at
+       slow_cold, the boosted stabilizer overshot and left 545 mV at release,
+       because its loop had no phase margin (V7). With both fixes the tt
+       samples of largest offset each way (250001, +24.7 mV, and 160001,
+       -18.1 mV) wake in 124 us at every corner with 7.2 to 21.4 mV left at
+       release, and THD reads -80.9 dBc or better.
      - channel and thd benches at every corner on the two mismatch samples
-       of largest output offset of each sign (doc/corners.md, section 4,
-       run before the fix), and the channel bench on the same pair rerun
-       after it.
+       of largest output offset of each sign (doc/corners.md, section 4),
+       and bypass_loop_margin in the loop bench at every corner.
    * - S4
      - Every bench keeps the 5 pF sampler connected, but it opens during
        each conversion and the common-mode loop then speeds up.
@@ -192,13 +193,14 @@ the run that covers it now is named.
        fixed source halves to 0.5 nA and its nA mirrors become stacks of
        7 um fingers, which costs 8,100 um2 of gate over the stabilizer
        (the project's note on the stabilizer's nA mirrors). Over 100
-       samples on the drawn core the offset reads sigma 9.0 mV at tt
-       (-22.2 to +26.0 mV) and 8.9 mV at slow_cold, so 27 mV at 3 sigma.
+       samples on the drawn core the offset reads sigma 8.4 mV at tt
+       (-18.1 to +24.7 mV) and 8.4 mV at slow_cold (-18.5 to +24.0 mV),
+       so 25 mV at 3 sigma.
        In 20 samples on the schematic, bias_gen's nA sinks for the
        stabilizer gave 4.1 mV of a 7.0 mV sigma.
      - ac bench, 20 samples at every corner in CI, and 100 samples at tt
        and slow_cold in doc/corners.md. The wake with the largest offsets
-       fails (S3).
+       is S3.
    * - V2
      - ota had no wire load on its gate nets, and each 100 fF there costs
        about 0.36 nV/rtHz at fast_hot, where the stretch row had 0.8 nV/rtHz
@@ -217,13 +219,16 @@ the run that covers it now is named.
      - Moderate
      - Every bench reads SIGNOFF_ILEAKP and SIGNOFF_ILEAKN, so
        ``signoff sim ... --at ileakp=...`` sets them.
-     - leakage sweep at fast_hot from -100 pA to 1 nA in doc/corners.md.
+     - leakage sweep at fast_hot from -100 pA to 1 nA in doc/corners.md:
+       the high-pass corner reaches 70 Hz at about 70 pA into both summing
+       nodes and 73 pA out of them, and the noise reads 36.2 nV/rtHz at
+       -20 pA.
    * - V4
      - The tail's Vsd binds at slow_cold, where mismatch was not run. The
        worst of 20 samples dipped to 0.184 V during the settle.
      - Serious
      - stab_cm with a mirror load and a 2 x 6 um pair (S2). The worst of
-       100 samples at slow_cold on the drawn core keeps 0.217 V.
+       100 samples at slow_cold on the drawn core keeps 0.218 V.
      - ac bench, tail_vsd_min_v in the 20 CI samples at every corner and
        the 100 samples at slow_cold in doc/corners.md.
    * - V5
@@ -250,6 +255,25 @@ the run that covers it now is named.
        phase_25k down to -0.68 deg (``signoff sim signoff/petacap.toml ac
        --corner slow_cold --at vdd=1.98 --samples 20``, schematic).
 
+   * - V7
+     - The loop that BYPASS closes around the boosted stabilizer was never
+       measured. A probe at the stabilizers' gates read -10 deg of margin at
+       every corner, crossing at 11 to 17 kHz. The e1 node, with the boost
+       legs' 39 fingers on it and its RUN current of a few nA, put its pole
+       under the crossing. At slow_cold one mismatch sample swung from one
+       output limit to the other in BYPASS.
+     - Serious
+     - The first division is boosted too, 7.5 times, so e1 runs at 7.5
+       times its current in BYPASS. The boost legs are two fingers, with
+       side 1's through its own small mirror, and Gm rises 22.5 times in
+       BYPASS (the project's note on the BYPASS loop margin). With the drawn
+       OTA the margin reads 58.6, 60.3 and 56.8 deg at tt, slow_cold and
+       fast_hot.
+     - loop bench, every corner: pm_bypass_deg, held to 45 deg by the
+       project's row bypass_loop_margin. The planted fault
+       stab_boost_on_stack, which puts side 1's boost leg back on the output
+       stack, reads 42.9 deg at fast_hot and fails that row.
+
 4. Minor findings
 -----------------
 
@@ -267,9 +291,9 @@ The crossings were run once outside CI by ``make crossings``, which writes
 doc/crossings.md with its commands: the ac and loop benches at ss, -40 C,
 1.98 V with low passives and at ff, 85 C, 1.62 V with high passives, on the
 drawn core, and each leaf's block bench at the same points. Every binding
-figure holds there. The phase at 25 kHz is -0.50 and -0.77 deg, the high-pass
-corner 54 and 30 Hz, and the smallest margin is 58 deg (stabilizer, at
-ss, -40 C, 1.98 V). bias_startup's failed measures in that document are the
+figure holds there. The phase at 25 kHz is -0.45 and -0.76 deg, the high-pass
+corner 54 and 30 Hz, and the smallest margin is 56.1 deg (the boosted loop of
+BYPASS, at ss, -40 C, 1.98 V). bias_startup's failed measures in that document are the
 band edges that a monotonic start-up never crosses, at the base corners too.
 
 The first run of the block benches showed the OTA's own THD at -50.6 dBc at

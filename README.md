@@ -111,8 +111,8 @@ high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low), and the
 mismatch rows run 20 fixed-seed samples of the ac bench at each corner on the
 extracted core only. The results are given in the following table, where a
 blank cell is a corner that the row does not bind. loop_margin_switch_open,
-cmfb_margin_switch_open, output_cm and thd_low_supply_hot are the project's
-own rows.
+cmfb_margin_switch_open, output_cm, thd_low_supply_hot and bypass_loop_margin
+are the project's own rows.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -148,25 +148,23 @@ ac bench in doc/corners.md (`make corners`, extracted core).
 
 | Corner | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|
-| tt | 1.4 mV | 9.0 mV | -22.2 mV | +26.0 mV |
-| slow_cold | 1.4 mV | 8.9 mV | -21.5 mV | +25.3 mV |
+| tt | 0.7 mV | 8.4 mV | -18.1 mV | +24.7 mV |
+| slow_cold | 0.7 mV | 8.4 mV | -18.5 mV | +24.0 mV |
 
-The same run gives phase_25k down to -0.883 deg at slow_cold, the tail's Vsd
-down to 0.217 V during the settle at slow_cold, and the output common mode
-within -27.5 to +29.4 mV of vocm. In the mismatch sample of largest negative
-offset the channel did not wake in that run. bias_gen has since pulled the
-stabilizer's bias nodes in BIAS, and the sample wakes in 124 us at every
-corner, with 545 mV left at release at slow_cold (signoff/pending,
-wake_offset_variants, and the project's note on stab_ota's slow start). With equal leakage into both
-summing nodes at fast_hot the high-pass corner reaches 70 Hz at about 71 pA,
-and at -74 pA out of them. The noise at 8 kHz rises from 32.8 nV/rtHz at
-20 pA to 36.2 nV/rtHz at -20 pA.
+The same run gives phase_25k down to -0.747 deg at slow_cold, the tail's Vsd
+down to 0.218 V during the settle at slow_cold, and the output common mode
+within -22.8 to +28.0 mV of vocm. The two tt samples of largest offset each
+way (250001 and 160001) wake in 124 us at every corner, with 7.2 to 21.4 mV
+left at release, and THD reads -80.9 dBc or better with their offset. With
+equal leakage into both summing nodes at fast_hot the high-pass corner reaches
+70 Hz at about 70 pA in, and at 73 pA out of them. The noise at 8 kHz rises
+from 32.8 nV/rtHz at 20 pA to 36.2 nV/rtHz at -20 pA.
 
 The corner run prints figures that no row binds. Wake from summing and shunt
 nodes started at vdd reads 124 us at every corner, with 20/20 and 20/0 pA. On
 a full-scale 8 kHz tone it reads 212.5 us, which is the release plus one
 125 us fit period. The differential offset left by release on nominal devices
-is 3.2 to 5.9 mV on a full-scale 25 kHz tone and 2.1 to 6.4 mV on a
+is 1.2 to 1.9 mV on a full-scale 25 kHz tone and 2.2 to 4.0 mV on a
 full-scale 8 kHz tone. The supply current is 0.42 mA at slow_cold and
 0.75 mA at fast_hot.
 
@@ -226,39 +224,38 @@ given netlist against the schematic. At 31 s a run, the 60 mismatch runs of the
 ac bench took part in a spec check of 524 s in the CI run on 8 cores. The
 figures of the channel benches on the extracted core and on the schematic are
 given in the following table. The schematic column has no wire loads inside
-the OTA. The runs were single runs through `signoff sim` with no mismatch, one
-ngspice thread each, while other work shared the machine.
+the OTA. The extracted figures come from the nominal runs of `make corners`
+(doc/corners.md, section 1), and the schematic ones from `signoff sim
+signoff/petacap.toml channel ac noise loop drift thd idle startup --corner
+tt,slow_cold,fast_hot --samples 0 --schematic -j 4`, both on nominal devices
+and on the revision whose stabilizer boosts its first division in BYPASS.
 
 | Bench, corner | Figure | Extracted | Schematic |
 |---|---|---|---|
-| ac, tt | phase_8k_deg | -0.2062 | -0.1925 |
-| | phase_25k_deg | -0.6258 | -0.5832 |
-| | gain_8k | 9.948 | 9.958 |
-| | highpass_hz | 40.00 | 40.03 |
-| | out_cm_shift_mv | 5.73 | 4.94 |
-| | run time, s | 31 | 21 |
-| noise, tt | noise_8k_nv | 31.33 | 30.37 |
-| | input pair share, nV/rtHz | 21.06 | 20.31 |
-| | run time, s | 38 | 24 |
+| ac, tt | phase_8k_deg | -0.1026 | -0.08882 |
+|  | phase_25k_deg | -0.6015 | -0.5588 |
+|  | gain_8k | 9.944 | 9.953 |
+|  | highpass_hz | 40.24 | 40.27 |
+|  | out_cm_shift_mv | 5.725 | 4.937 |
+| noise, tt | noise_8k_nv | 31.34 | 30.38 |
+|  | noise_8k_ota_input_pair_nv | 21.06 | 20.31 |
 | loop, tt | pm_main_deg | 89.35 | 89.83 |
-| | pm_main_open_deg | 67.33 | 66.57 |
-| | pm_cmfb_deg | 101.21 | 103.93 |
-| | pm_cmfb_open_deg | 73.85 | 73.26 |
-| | pm_stabilizer_deg | 59.78 | 59.79 |
-| | run time, s | 44 | 30 |
-| ac, slow_cold | phase_8k_deg | -0.4918 | -0.4788 |
-| | phase_25k_deg | -0.7957 | -0.7546 |
-| | gain_8k | 9.983 | 9.991 |
-| | tail_vsd_min_v | 0.2274 | 0.2274 |
-| | run time, s | 31 | 18 |
-| noise, fast_hot | noise_8k_nv | 32.84 | 31.68 |
-| | input pair share, nV/rtHz | 21.98 | 21.10 |
-| | run time, s | 30 | 21 |
-| channel, fast_hot | gain_25k | 9.906 | 9.917 |
-| | release_offset_mv | 3.21 | 1.00 |
-| | run time, s | 291 | 269 |
+|  | pm_main_open_deg | 67.33 | 66.57 |
+|  | pm_cmfb_deg | 101.2 | 104 |
+|  | pm_cmfb_open_deg | 73.85 | 73.26 |
+|  | pm_stabilizer_deg | 60.24 | 60.26 |
+|  | pm_bypass_deg | 58.6 | 58.65 |
+| ac, slow_cold | phase_8k_deg | -0.1607 | -0.1474 |
+|  | phase_25k_deg | -0.6574 | -0.6163 |
+|  | gain_8k | 9.949 | 9.957 |
+|  | tail_vsd_min_v | 0.2274 | 0.2274 |
+| loop, slow_cold | pm_bypass_deg | 60.35 | 60.38 |
+| noise, fast_hot | noise_8k_nv | 32.82 | 31.66 |
+|  | noise_8k_ota_input_pair_nv | 21.98 | 21.1 |
+| channel, fast_hot | gain_25k | 9.908 | 9.919 |
+|  | release_offset_mv | 1.626 | 1.604 |
 
-The binding rows hold on the extracted core at these corners, with 0.20 deg
+The binding rows hold on the extracted core at these corners, with 0.34 deg
 left to the phase row at 25 kHz at slow_cold and 1.1 % to the gain row at
 fast_hot. The noise stretch row of 35 nV/rtHz holds at fast_hot with
 2.2 nV/rtHz to spare, and the extraction costs 1.2 nV/rtHz there, mostly
@@ -288,14 +285,18 @@ The benches are listed in the following table.
 | noise | benches/noise.py | noise_8k_nv and each device group's share |
 | thd | benches/thd.sp, benches/thd_post.py | thd_dbc over 16 of 20 periods after the settle |
 | idle | benches/idle.sp | ipd_ua, clock stopped before en falls |
-| loop | benches/loop.py | pm_main_deg, pm_cmfb_deg (sampler connected and switch open), pm_stabilizer_deg, rd_gohm |
+| loop | benches/loop.py | pm_main_deg, pm_cmfb_deg (sampler connected and switch open), pm_stabilizer_deg, pm_bypass_deg, rd_gohm |
 | startup | benches/startup.sp, benches/startup_post.py | bias_start_us from a supply ramp and from an enable edge |
 | drift | benches/drift.py | phase_drift_25k_deg from -40 to 85 C |
 
 The loop margins are read from closed-loop responses with no element inserted
 into the channel: the main loop from H = -(Cin/Cf) T/(1+T), the common-mode
 loops from the tracking of a reference into which a test current is injected,
-and the differential stabilizer from H = H0/(1+T). The measurements that turn
+and the differential stabilizer from H = H0/(1+T). The boosted stabilizer
+loop of BYPASS has no such reading, since the inputs are switched off then, so
+the bench breaks it at the stabilizers' gates with a series source on each
+side, in a copy of spice/channel.spice that it writes into the deck
+(tests/test_loop_probe.py). The measurements that turn
 simulator output into figures are in tools/measure.py, with known-answer tests
 in tests/test_measure.py. The noise of a clocked circuit is not simulated:
 ngspice's devices are silent in transient, and the noise figure comes from
@@ -331,7 +332,4 @@ in signoff/pending, which `make test` prints at its end. The real-number model,
 the sequencer's self-checking bench and reset test, its OpenROAD flow, the
 datasheet, the logic fault and the circuit fault that moves a figure of the
 model are not built yet. The core's row stands there with a 'tool:' reason,
-since signoff holds it to the schematic while bias_gen has no layout. With the
-mismatch sample of largest negative output offset the channel now wakes in
-124 us at every corner, but at slow_cold it leaves 545 mV of offset at
-release (wake_offset_variants).
+since signoff holds it to the schematic while bias_gen has no layout.

@@ -6,4 +6,4 @@ The corner run's wake variants (doc/corners.md, section 4) ran the channel bench
 
 **Fix, first attempt.** In BIAS (precharge high with the bias on) bias_gen sinks 1 uA more from each of ibstab_p, ibstab_n and ibcm, through a switch in series with four fingers of its 5 uA diode, so the path is off in OFF, where that diode's gate is at vss. The nodes reach their level within BIAS, overdriven, and the PMOS diodes bring them back in BYPASS. Rerun with `signoff sim signoff/petacap.toml channel --corner tt,slow_cold,fast_hot --samples 2 --seed 30` on the drawn core, sample 300002 now wakes in 124 us at every corner, leaving 8.6 to 9.5 mV at release at tt and 52 to 79 mV at fast_hot. The positive pair (`--seed 31`, with sample 310002) wakes in 124 us at every corner with 2.1 to 16.6 mV left at release, where 310002 had left 98 mV. Power-down current at fast_hot is unchanged at 0.384 uA.
 
-**Still open.** At slow_cold the boosted stabilizer overshoots in BYPASS: sample 300002 swings from -0.67 V to +0.54 V of differential output and is released there, so 545 mV is left at release and decays with the stabilizer's RUN time constant. Its 25 kHz wake still passes, since the one-period fit removes the offset, but the 8 kHz wake is not judged within its 500 us record. The boost's loop at -40 C, or a boost that ends before release, is the next thing to look at. The item stays in signoff/pending as wake_offset_variants.
+**Overshoot at slow_cold.** At slow_cold the boosted stabilizer overshot in BYPASS. Sample 300002 swung from -0.67 V to +0.54 V of differential output and was released there, so 545 mV was left at release. It decayed with the stabilizer's RUN time constant, and the 8 kHz wake was not judged within its 500 us record. The cause was a boosted loop with no phase margin, whose slow e1 node the pull-down overdrove. The project's note on the BYPASS loop margin gives it and its fix. With the new netlist the same seeds give other draws. Sample 300002 settles at -7.2 mV in the thd bench at tt, where it had settled at -22.2 mV. `make corners` was therefore run again and chose its samples anew. The tt samples of largest offset each way are now 250001 (+24.7 mV) and 160001 (-18.1 mV). Both wake in 124 us at every corner, with 7.2 to 21.4 mV left at release, and THD reads -80.9 dBc or better (doc/corners.md, section 4).
