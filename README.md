@@ -98,9 +98,9 @@ The OTA in every channel bench is the drawn core, as Magic extracts it from
 layout/ota.tcl with each device's fingers merged (section 5), and the other
 cells are their schematics. The first figure in each cell comes from that
 extracted core, from the `signoff run signoff/petacap.toml` that .ci/run ran
-in a clean clone of the revision before bias_gen pulled the stabilizer's bias
-nodes in BIAS. That change acts only in BIAS, and .ci/run on the revision
-with it passed with the same open items in 13 minutes. The second figure comes from
+in a clean clone of the revision before this table was written, which
+differs from it in the README only (12 minutes on 8 cores). The second figure
+comes from
 the same benches with every cell as schematic, on nominal devices
 (`signoff sim signoff/petacap.toml channel ac noise loop drift thd idle
 startup --corner tt,slow_cold,fast_hot --samples 0 --schematic`), where ota
@@ -116,28 +116,29 @@ are the project's own rows.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| gain_typical | 9.8 to 10.2 | V/V | 9.919 / 9.928 |  |  |
-| gain | 9.8 to 10.2 | V/V | 9.919 / 9.928 | 9.927 / 9.936 | 9.906 / 9.917 |
-| phase_8k | -1 to 1 | deg | -0.2062 / -0.1925 | -0.4918 / -0.4788 | -0.1653 / -0.1515 |
-| phase_25k | -1 to 1 | deg | -0.6258 / -0.5832 | -0.7957 / -0.7546 | -0.5876 / -0.5446 |
-| phase_8k_mismatch | -1 to 1 | deg | -0.2362 to -0.1726 (20 samples) | -0.5336 to -0.4415 (20 samples) | -0.1913 to -0.1351 (20 samples) |
-| phase_25k_mismatch | -1 to 1 | deg | -0.6861 to -0.5625 (20 samples) | -0.8732 to -0.7178 (20 samples) | -0.6314 to -0.5395 (20 samples) |
-| highpass | at most 70 | Hz | 40 / 40.03 | 32.88 / 32.9 | 52.67 / 52.72 |
-| phase_drift_25k | at most 0.5 (stretch) | deg | 0.015 / 0.017 | 0.124 / 0.126 | 0.034 / 0.03 |
-| noise_8k | at most 45 | nV/rtHz | 31.33 / 30.37 | 28.67 / 27.9 | 32.84 / 31.68 |
-| noise_8k_stretch | at most 35 (stretch) | nV/rtHz | 31.33 / 30.37 | 28.67 / 27.9 | 32.84 / 31.68 |
-| thd | at most -60 | dBc | -85.55 / -86.79 | -100.8 / -98.91 | -82.14 / -83.29 |
+| gain_typical | 9.8 to 10.2 | V/V | 9.92 / 9.93 |  |  |
+| gain | 9.8 to 10.2 | V/V | 9.92 / 9.93 | 9.928 / 9.937 | 9.908 / 9.919 |
+| phase_8k | -1 to 1 | deg | -0.1026 / -0.08882 | -0.1607 / -0.1474 | -0.03586 / -0.02193 |
+| phase_25k | -1 to 1 | deg | -0.6015 / -0.5588 | -0.6574 / -0.6163 | -0.5552 / -0.5122 |
+| phase_8k_mismatch | -1 to 1 | deg | -0.1291 to -0.07101 (20 samples) | -0.1984 to -0.1203 (20 samples) | -0.05567 to -0.008616 (20 samples) |
+| phase_25k_mismatch | -1 to 1 | deg | -0.6626 to -0.5368 (20 samples) | -0.744 to -0.5715 (20 samples) | -0.6001 to -0.5051 (20 samples) |
+| highpass | at most 70 | Hz | 40.24 / 40.27 | 33.26 / 33.28 | 52.94 / 52.99 |
+| phase_drift_25k | at most 0.5 (stretch) | deg | 0.029 / 0.026 | 0.002 / 0.004 | 0.039 / 0.035 |
+| noise_8k | at most 45 | nV/rtHz | 31.34 / 30.38 | 28.55 / 27.78 | 32.82 / 31.66 |
+| noise_8k_stretch | at most 35 (stretch) | nV/rtHz | 31.34 / 30.38 | 28.55 / 27.78 | 32.82 / 31.66 |
+| thd | at most -60 | dBc | -84.92 / -86.08 | -87.66 / -88.92 | -82.41 / -83.61 |
 | wake | at most 200 | us | 124 / 124 | 124 / 124 | 124 / 124 |
 | supply_current | at most 1.6 | mA | 0.5693 / 0.5692 |  |  |
-| powerdown_current | at most 1 | uA |  |  | 0.3842 / 0.3841 |
-| loop_margin | at least 45 | deg | 89.35 / 89.83 | 87.55 / 87.94 | 90.14 / 90.65 |
-| cmfb_margin | at least 45 | deg | 101.2 / 103.9 | 101.5 / 103.6 | 102.3 / 105.6 |
-| stabilizer_margin | at least 45 | deg | 59.78 / 59.79 | 51.51 / 51.52 | 71.92 / 71.93 |
-| startup | at most 30 | us | 4.67 / 4.563 | 5.419 / 5.269 | 3.998 / 3.944 |
-| loop_margin_switch_open | at least 45 | deg | 67.33 / 66.57 | 68.99 / 69.07 | 67.07 / 65.92 |
+| powerdown_current | at most 1 | uA |  |  | 0.3834 / 0.3834 |
+| loop_margin | at least 45 | deg | 89.35 / 89.83 | 87.55 / 87.94 | 90.14 / 90.64 |
+| cmfb_margin | at least 45 | deg | 101.2 / 104 | 101.5 / 103.6 | 102.4 / 105.6 |
+| stabilizer_margin | at least 45 | deg | 60.24 / 60.26 | 52.35 / 52.36 | 71.92 / 71.93 |
+| startup | at most 30 | us | 4.71 / 4.667 | 5.435 / 5.425 | 4.118 / 3.951 |
+| loop_margin_switch_open | at least 45 | deg | 67.33 / 66.57 | 68.98 / 69.07 | 67.06 / 65.92 |
 | cmfb_margin_switch_open | at least 45 | deg | 73.85 / 73.26 | 80.39 / 79.53 | 71.21 / 70.75 |
-| output_cm | -50 to 50 | mV | -5.409 to 17.99 (20 samples) | -17.63 to 9.49 (20 samples) | 0.7294 to 22.57 (20 samples) |
-| thd_low_supply_hot | at most -60 | dBc |  |  | -62.7 / -63.8 |
+| output_cm | -50 to 50 | mV | -6.123 to 19.33 (20 samples) | -17.59 to 11.31 (20 samples) | -0.01454 to 23.73 (20 samples) |
+| thd_low_supply_hot | at most -60 | dBc |  |  | -62.71 / -63.82 |
+| bypass_loop_margin | at least 45 | deg | 58.6 / 58.65 | 60.35 / 60.38 | 56.77 / 56.83 |
 | model_wake | at most 15 | % | not built, in signoff/pending | | |
 | sequencer_bench, sequencer_reset | 0 | | not built, in signoff/pending | | |
 | flow_setup, flow_hold, flow_route | 0 | | not built, in signoff/pending | | |
@@ -221,7 +222,7 @@ at tt take 509 s against 31 s with the fingers merged, for the same figures to
 with each device's fingers merged (tools/merge_fingers.py), every wiring
 capacitor kept. signoff extracts the GDS again in the same run and matches the
 given netlist against the schematic. At 31 s a run, the 60 mismatch runs of the
-ac bench took part in a spec check of 524 s in the CI run on 8 cores. The
+ac bench took part in a spec check of 563 s in the CI run on 8 cores. The
 figures of the channel benches on the extracted core and on the schematic are
 given in the following table. The schematic column has no wire loads inside
 the OTA. The extracted figures come from the nominal runs of `make corners`
