@@ -41,6 +41,12 @@ def broken_channel():
     return text.replace(".ends channel", PROBE + ".ends channel")
 
 
+def bypass_loop(table):
+    """T = -v(out) / v(gate side), differential, from the probe's sweep."""
+    gate = table["v(xchan.outp_s)"] - table["v(xchan.outn_s)"]
+    return -(table["v(outp)"] - table["v(outn)"]) / gate
+
+
 def sweep(corner, name, finals, low, high, saves, *, sampler=True, extra="",
           drive=common.BALANCED):
     analyses = "\n".join([common.op_check(finals),
@@ -106,14 +112,12 @@ def main():
     common.figure("pm_stabilizer_deg", measure.worst(stabilizer, "min")[1])
 
     # boosted stabilizer loop in BYPASS, broken at the stabilizers' gates
-    log = common.stage_two(corner, "bypass", finals, "\n".join([
+    common.stage_two(corner, "bypass", finals, "\n".join([
         "op", "ac dec 40 100 1e7",
         "wrdata bypass.txt v(outp) v(outn) v(xchan.outp_s) v(xchan.outn_s)"]),
         drive=QUIET, bypass=True, channel=broken_channel())
     table = measure.read_table(corner.folder / "bypass.txt")
-    loop = -(table["v(outp)"] - table["v(outn)"]) / (table["v(xchan.outp_s)"]
-                                                     - table["v(xchan.outn_s)"])
-    margin, crossing = measure.phase_margin(table["frequency"].real, loop)
+    margin, crossing = measure.phase_margin(table["frequency"].real, bypass_loop(table))
     common.figure("pm_bypass_deg", margin)
     common.figure("ugf_bypass_khz", crossing / 1e3)
 

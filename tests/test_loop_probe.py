@@ -4,10 +4,12 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
+from common import measure  # noqa: E402
 
 CHANNEL = Path(__file__).resolve().parents[1] / "spice" / "channel.spice"
 
@@ -52,3 +54,43 @@ def test_missing_channel_fails(monkeypatch):
     monkeypatch.setattr(loop.common, "project_file", missing)
     with pytest.raises(FileNotFoundError):
         loop.broken_channel()
+
+
+def probe_table(freq, loop_gain, scale=1.0):
+    """The four probe nodes for a unit injection into a loop of gain T."""
+    gate = scale / (1 + loop_gain)           # v(gate side) - v(out) is the injection
+    out = -loop_gain * gate
+    return {"frequency": freq, "v(outp)": out / 2, "v(outn)": -out / 2,
+            "v(xchan.outp_s)": gate / 2, "v(xchan.outn_s)": -gate / 2}
+
+
+def integrator_with_pole(freq, f_cross, f_pole):
+    """fc / (j f) / (1 + j f / fp), scaled so that |T| = 1 at f_cross."""
+    f_c = f_cross * np.sqrt(1 + (f_cross / f_pole) ** 2)
+    return f_c / (1j * freq) / (1 + 1j * freq / f_pole)
+
+
+@pytest.mark.parametrize("f_pole, margin", [(10e3, 45.0), (10e3 / np.sqrt(3), 30.0),
+                                            (10e3 * np.sqrt(3), 60.0)])
+def test_bypass_reading_gives_the_known_margin(f_pole, margin):
+    freq = np.logspace(2, 7, 801)
+    table = probe_table(freq, integrator_with_pole(freq, 10e3, f_pole), scale=0.7)
+    result = measure.phase_margin(freq, loop.bypass_loop(table))
+    assert result[0] == pytest.approx(margin, abs=0.2)
+    assert result[1] == pytest.approx(10e3, rel=0.01)
+
+
+def test_bypass_reading_catches_a_swapped_side():
+    freq = np.logspace(2, 7, 801)
+    table = probe_table(freq, integrator_with_pole(freq, 10e3, 10e3))
+    table["v(outp)"], table["v(outn)"] = table["v(outn)"], table["v(outp)"]
+    # a loop read with the wrong sign is 180 deg off, and fails any margin row
+    assert measure.phase_margin(freq, loop.bypass_loop(table))[0] == pytest.approx(-135.0, abs=0.2)
+
+
+def test_bypass_reading_without_a_gate_node_fails():
+    freq = np.logspace(2, 7, 11)
+    table = probe_table(freq, integrator_with_pole(freq, 10e3, 10e3))
+    del table["v(xchan.outn_s)"]
+    with pytest.raises(KeyError):
+        loop.bypass_loop(table)
