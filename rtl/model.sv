@@ -1,0 +1,127 @@
+// ---------------------------------------------------------------------------
+// model.sv            Petacap channel, real-number model
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module petacap_model #(
+  // capacitors, farads, one side
+  parameter real CIN     = 4.0e-12,
+  parameter real CF      = 0.4e-12,
+  parameter real CD      = 2.8e-12,
+  parameter real CP      = 1.0e-12,
+  parameter real CS      = 50.0e-12,
+
+  // main amplifier in its feedback network
+  parameter real A0      = 1000.0,
+  parameter real GBW     = 45.0e6,
+
+  // stabilizer: one stab_ota's transconductance, pseudo-resistor
+  parameter real GM_STAB = 1.2e-9,
+  parameter real RD      = 2.0e9,
+
+  // levels, volts; time step, ns
+  parameter real VOCM    = 0.9,
+  parameter real STEP_NS = 10.0,
+
+  // sequencer counts
+  parameter int  BIAS_CYCLES   = 32,
+  parameter int  BYPASS_CYCLES = 48
+) (
+  input  real  vdd,
+  input  real  vss,
+  input  real  inp,
+  input  real  inn,
+  output real  outp,
+  output real  outn,
+  input  logic en,
+  input  logic clk,
+  input  logic rst_n,
+  output logic ready
+);
+
+  // ---------------------------------------------------------------------------
+  // Sequencer, the same RTL as the chip's
+  // ---------------------------------------------------------------------------
+  logic bias_en, precharge, bypass;
+
+  seq #(.BIAS_CYCLES(BIAS_CYCLES), .BYPASS_CYCLES(BYPASS_CYCLES)) sequencer (
+    .clk, .rst_n, .en, .bias_en, .precharge, .bypass, .ready
+  );
+
+  // ---------------------------------------------------------------------------
+  // Constants
+  // ---------------------------------------------------------------------------
+  localparam real PI    = 3.141592653589793;
+  localparam real DT    = STEP_NS * 1.0e-9;
+  localparam real CTOT  = CIN + CF + CD + CP;
+  localparam real BETA  = CF / CTOT;
+
+  // closed main loop: one OTA pole at GBW / A0, moved up by the loop gain
+  localparam real W_OTA = 2.0 * PI * GBW / A0;
+  localparam real W_CL  = W_OTA * (1.0 + A0 * BETA);
+  localparam real K     = W_CL * DT / 2.0;
+
+  // ---------------------------------------------------------------------------
+  // Differential state
+  // ---------------------------------------------------------------------------
+  // vin    inp - inn, at the pins
+  // vout   outp - outn
+  // vsum   sump - sumn, the summing nodes
+  // vshunt vsp - vsn, the shunt nodes
+  // qrd    charge through the pseudo-resistors since release
+  // target output the charge balance asks for, before the loop's lag
+  real vin, vout, vsum, vshunt, qrd;
+  real target, target_last;
+
+  initial begin
+    vout        = 0.0;
+    vsum        = 0.0;
+    vshunt      = 0.0;
+    qrd         = 0.0;
+    target_last = 0.0;
+  end
+
+  always #(STEP_NS) begin
+    vin = inp - inn;
+
+    // BIAS and BYPASS: Cin off the pins, summing nodes on the shunt nodes,
+    // so the output and every node are held at their common mode
+    if (bypass) begin
+      vout        = 0.0;
+      vsum        = 0.0;
+      vshunt      = 0.0;
+      qrd         = 0.0;
+      target_last = 0.0;
+    end else begin
+      // summing-node charge is only what the pseudo-resistors passed:
+      //   Cin (vin - vsum) + Cf (vout - vsum) + Cd (vshunt - vsum) - Cp vsum + qrd = 0
+      // with vsum = -vout / A0
+      target = -(CIN * vin + CD * vshunt + qrd) / (CF + CTOT / A0);
+
+      // main loop, first-order lag at W_CL by the trapezoidal rule
+      vout = ((1.0 - K) * vout + K * (target + target_last)) / (1.0 + K);
+      target_last = target;
+      vsum = -vout / A0;
+
+      // stabilizer: each stab_ota senses outp - outn and charges its shunt
+      // node, which also feeds the summing node through Rd and Cd
+      qrd    = qrd + (vshunt - vsum) / RD * DT;
+      vshunt = vshunt + (2.0 * GM_STAB * vout - (vshunt - vsum) / RD) / (CS + CD) * DT;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Outputs
+  // ---------------------------------------------------------------------------
+  // real outputs, so a plain always rather than always_comb
+  always @* begin
+    if (bias_en) begin
+      outp = vss + VOCM + vout / 2.0;
+      outn = vss + VOCM - vout / 2.0;
+    end else begin
+      outp = vss;
+      outn = vss;
+    end
+  end
+
+endmodule
