@@ -72,6 +72,12 @@ def main():
         "noise v(outp, outn) vdm lin 1 8k 8k 1",
         "setplot noise1",
         "print all",
+        # density curve for the datasheet, read from the files only
+        "ac dec 10 100 1meg",
+        "wrdata noise_gain.txt v(outp) v(outn) v(inp) v(inn)",
+        "noise v(outp, outn) vdm dec 10 100 1meg",
+        "setplot noise2",
+        "wrdata noise_sweep.txt onoise_spectrum",
     ])
     log = common.stage_two(corner, "settled", finals, analyses, drive=common.SINGLE)
     values = common.printed(log, ["op_match_mv", "gain_8k", "onoise_spectrum"])
