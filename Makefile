@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
 SCHEMS    = $(LEAVES:%=cells/%.sch)
 
-.PHONY: all tools netlists rtl layout extracted core typ test test-measure test-seq signoff pending blocks corners crossings
+.PHONY: all tools netlists rtl layout extracted core typ test test-measure test-seq signoff pending blocks corners crossings datasheet
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -66,8 +66,6 @@ build/extracted/ota_merged.spice: build/extracted/ota.spice build/netlist/ota.sp
 
 extracted: build/extracted/ota_merged.spice
 
-doc/ota_layout.png: build/gds/ota.gds tools/layout_png.py
-	$(PYTHON_EXE) tools/layout_png.py $< $@ 2400
 
 core: netlists rtl extracted
 	signoff run signoff/core.toml $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS))
@@ -135,3 +133,13 @@ corners: netlists rtl extracted
 # ---------------------------------------------------------------------------
 crossings: netlists rtl extracted
 	$(PYTHON) tools/crossings.py $(CROSSING_ARGS)
+
+# ---------------------------------------------------------------------------
+# Datasheet, outside CI
+# ---------------------------------------------------------------------------
+# Reads the last whole signoff run of each configuration in build/signoff,
+# make corners and make model; DATASHEET_ARGS can point it at other runs.
+DATASHEET_ARGS =
+
+datasheet: layout
+	$(PYTHON) tools/datasheet.py $(DATASHEET_ARGS)
