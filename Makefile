@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
 SCHEMS    = $(LEAVES:%=cells/%.sch)
 
-.PHONY: all tools netlists rtl layout extracted core typ test test-measure test-seq signoff pending blocks corners crossings
+.PHONY: all tools netlists rtl seq layout extracted core typ test test-measure signoff pending blocks corners crossings
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -83,9 +83,9 @@ build/rtl/seq.vvp: rtl/seq.sv | tools
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-build/rtl/seq_clear.vvp: tests/seq_clear_tb.sv rtl/seq.sv | tools
-	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $^
+# the same bench as signoff's seq, which compiles the sources itself
+seq:
+	SIGNOFF_DIR=build/seq $(PYTHON) benches/seq.py
 
 # ---------------------------------------------------------------------------
 # Typical run
@@ -100,10 +100,6 @@ typ: netlists rtl extracted
 test-measure:
 	$(PYTHON) -m pytest -q tests
 
-test-seq: build/rtl/seq_clear.vvp
-	vvp -n $< | tee build/rtl/seq_clear.log
-	@grep -q ' 0 failed' build/rtl/seq_clear.log
-
 signoff: netlists rtl extracted
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -114,7 +110,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: tools netlists rtl test-measure test-seq signoff pending
+test: tools netlists rtl test-measure seq signoff pending
 
 # ---------------------------------------------------------------------------
 # Corner, mismatch and leakage runs, outside CI
