@@ -323,6 +323,9 @@ module seq_tb;
     repeat (BYPASS_EDGE + 20) @(posedge clk);
     if (mode == HELD_LOW) @(negedge clk);
     clock_run = 1'b0;
+
+    // The edge counter is its own process and may not have counted the edge
+    // just taken, so it is read 1 ns after the stop.
     #1;
     changes_before = total_changes();
     edges_before   = edges;
