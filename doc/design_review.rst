@@ -73,8 +73,9 @@ benches are in the README's results table, with the run that made them.
      - Serious
      - en low clears every flop of the sequencer at once, with a synchronous
        release.
-     - tests/seq_clear_tb.sv in Icarus drops en with the clock held low and
-       held high. The idle bench stops the clock before en falls.
+     - seq bench (tests/seq_tb.sv in Icarus) drops en and rst_n in every
+       state with the clock running, held low and held high, and stops the
+       clock in BYPASS. The idle bench stops the clock before en falls.
    * - R7
      - Flicker noise of short NMOS folding sinks adds 60 to 270 nV/rtHz at
        the input.

@@ -289,6 +289,7 @@ The benches are listed in the following table.
 | loop | benches/loop.py | pm_main_deg, pm_cmfb_deg (sampler connected and switch open), pm_stabilizer_deg, pm_bypass_deg, rd_gohm |
 | startup | benches/startup.sp, benches/startup_post.py | bias_start_us from a supply ramp and from an enable edge |
 | drift | benches/drift.py | phase_drift_25k_deg from -40 to 85 C |
+| seq | benches/seq.py | failures from tests/seq_tb.sv, unknown_outputs from tests/seq_reset_tb.sv, in Icarus |
 
 The loop margins are read from closed-loop responses with no element inserted
 into the channel: the main loop from H = -(Cin/Cf) T/(1+T), the common-mode
@@ -302,6 +303,18 @@ simulator output into figures are in tools/measure.py, with known-answer tests
 in tests/test_measure.py. The noise of a clocked circuit is not simulated:
 ngspice's devices are silent in transient, and the noise figure comes from
 .noise at the settled point.
+
+The seq bench is a logic simulation with no supply ramp and no corner. Its
+testbench runs rtl/seq.sv beside the real-number model, counts clock edges from
+the first one that samples en high, and expects bias_en to rise at edge 3,
+precharge to fall at edge 35 and bypass and ready to change at edge 83. It
+drops en and rst_n after 0 to 90 edges with the clock running, held low and
+held high, and requires the outputs at OFF within 1 ns with no clock edge and
+an exact wake afterwards. The model's output must stay at vss in OFF and at
+VOCM in BYPASS, and 100 us after ready a four-period sine fit at 25 kHz must
+give an inverting gain within 5 % of 10 and within 3 deg of inversion. The
+reset test asserts rst_n with en and clk unknown and counts every unknown
+output of seq and of the model's ready.
 
 The design review of the plan and the run that covers each finding are in
 doc/design_review.rst. Each design failure met on the way is a short note in
@@ -319,18 +332,28 @@ SIGNOFF OPEN or SIGNOFF FAIL.
     make core       # the drawn core: layout, DRC, LVS, extraction, benches beside the schematic
     make corners    # every bench at every corner, 100 mismatch samples, leakage sweep (doc/corners.md)
     make crossings  # ac and loop at crossed supply, temperature and passives, block benches (doc/crossings.md)
+    make seq        # sequencer testbench and reset test in Icarus, with their counts
     make test       # netlists, sequencer, measurement tests, signoff run, open items
 
 `make typ` runs the channel and ac benches at tt through `signoff sim` and
-prints their figures. `make corners` and `make crossings` run outside CI and
-write their documents with the commands that made them. The corner run takes
-about 4.7 hours of CPU time, and its seeds are fixed in the Makefile.
+prints their figures. `make seq` runs the seq bench outside signoff, keeps its
+logs in build/seq and prints failures, checks, unknown_outputs and
+reset_checks. It fails only when a compile or run fails or a count line is
+missing or garbled, because the counts themselves are judged by the rows
+sequencer_bench and sequencer_reset. `make corners` and `make crossings` run
+outside CI and write their documents with the commands that made them. The
+corner run takes about 4.7 hours of CPU time, and its seeds are fixed in the
+Makefile.
 
 ## 8. Open items
 
 Every row not met and every part of the specification not built yet is listed
 in signoff/pending, which `make test` prints at its end. The real-number model,
-the sequencer's self-checking bench and reset test, its OpenROAD flow, the
-datasheet, the logic fault and the circuit fault that moves a figure of the
-model are not built yet. The core's row stands there with a 'tool:' reason,
-since signoff holds it to the schematic while bias_gen has no layout.
+the sequencer's OpenROAD flow, the datasheet and the circuit fault that moves a
+figure of the model are not built yet. The logic fault bypass_count_short loads
+the BYPASS count one short, and in a scratch clone with it applied `signoff sim
+signoff/petacap.toml seq --corner tt` gave seq.failures = 178. The list also
+holds a hazard of the sequencer's output decode on a clear from BYPASS
+(seq_clear_glitch), which zero-delay RTL cannot show. The core's row stands
+there with a 'tool:' reason, since signoff holds it to the schematic while
+bias_gen has no layout.
