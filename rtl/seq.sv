@@ -16,8 +16,10 @@ module seq #(
   output logic ready
 );
 
-  // Gray order, so every decoded output changes with one flop
-  typedef enum logic [1:0] {OFF = 2'b00, BIAS = 2'b01, BYPASS = 2'b11, RUN = 2'b10} state_t;
+  // The state bits are the outputs {bias_en, precharge, ready}, so no decode
+  // lies between a flop and a pin. Each clocked step changes one flop, and
+  // the clear takes each flop straight to its OFF level.
+  typedef enum logic [2:0] {OFF = 3'b010, BIAS = 3'b110, BYPASS = 3'b100, RUN = 3'b101} state_t;
 
   state_t     state;
   logic [1:0] en_sync;
@@ -53,17 +55,15 @@ module seq #(
         end
         BYPASS: if (count == 0) state <= RUN;
                 else            count <= count - 1'b1;
-        default: state <= RUN;
+        RUN:     state <= RUN;
+        // the four unused codes restart the wake
+        default: state <= OFF;
       endcase
     end
   end
 
   // outputs straight from state flops
-  always_comb begin
-    bias_en   = state != OFF;
-    precharge = state == OFF || state == BIAS;
-    bypass    = state != RUN;
-    ready     = state == RUN;
-  end
+  assign {bias_en, precharge, ready} = state;
+  assign bypass = ~ready;
 
 endmodule

@@ -354,8 +354,6 @@ in signoff/pending, which `make test` prints at its end. The real-number model,
 the sequencer's OpenROAD flow, the datasheet and the circuit fault that moves a
 figure of the model are not built yet. The logic fault bypass_count_short loads
 the BYPASS count one short, and in a scratch clone with it applied `signoff sim
-signoff/petacap.toml seq --corner tt` gave seq.failures = 178. The list also
-holds a hazard of the sequencer's output decode on a clear from BYPASS
-(seq_clear_glitch), which zero-delay RTL cannot show. The core's row stands
+signoff/petacap.toml seq --corner tt` gave seq.failures = 178. The core's row stands
 there with a 'tool:' reason, since signoff holds it to the schematic while
 bias_gen has no layout.

@@ -1,4 +1,4 @@
-# The sequencer's decode can pass through RUN on a clear from BYPASS
+# The sequencer's decode passed through RUN on a clear from BYPASS
 
 The state register of rtl/seq.sv is two flops in Gray order (OFF 00, BIAS 01, BYPASS 11, RUN 10), and bias_en, bypass and ready are decoded from both flops. Every clocked step changes one flop, so those steps are free of hazards. The clear from BYPASS changes both. If state[0] falls before state[1], the decode reads 10 for the skew between the two flops, so ready pulses high and bypass pulses low while en falls. bias_en and precharge stay monotonic.
 
@@ -6,4 +6,4 @@ The seq bench cannot see this, because Icarus updates both flops in the same tim
 
 **Cause.** The outputs come from a decode of the state, not straight from one flop each, and only the clocked steps were arranged to change one flop.
 
-**Fix.** None in the RTL yet, and the case stands in signoff/pending as seq_clear_glitch. An encoding with one flop for each of bias_en, precharge and ready, with bypass as the complement of ready, would leave no decode on the outputs.
+**Fix.** The state bits are now the outputs themselves, {bias_en, precharge, ready} (OFF 010, BIAS 110, BYPASS 100, RUN 101), and bypass is the complement of ready. No decode lies between a flop and a pin, each clocked step still changes one flop, and the clear takes each flop straight to its OFF level. The four unused codes return to OFF. The seq bench gives 0 failures in 1,114 checks and 0 unknown outputs on the new RTL, and the planted BYPASS count one short still gives 178 failures.
