@@ -7,14 +7,16 @@ PYTHON   ?= python3
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    = bias_gen ota stab_ota stab_cm pseudo_res in_switch
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS     = ngspice xschem iverilog vvp signoff magic $(PYTHON)
+TOOLS     = ngspice xschem iverilog vvp signoff magic openroad yosys klayout $(PYTHON)
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
 SCHEMS    = $(LEAVES:%=cells/%.sch)
 
-.PHONY: all tools netlists rtl layout extracted core typ test test-measure test-seq signoff pending blocks corners crossings
+.PHONY: all tools netlists rtl flow layout extracted core typ test test-measure test-seq signoff pending blocks corners crossings
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -24,6 +26,7 @@ tools:
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing flow: FLOW_HOME/Makefile"; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Leaf schematics and netlists
@@ -87,6 +90,12 @@ build/rtl/seq_clear.vvp: tests/seq_clear_tb.sv rtl/seq.sv | tools
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# The flow and its timing write build/flow only, and take about a minute.
+flow: build/flow/timing/fast.rpt
+
+build/flow/timing/fast.rpt: rtl/seq.sv flow/flow.sh flow/config.mk flow/seq.sdc | tools
+	flow/flow.sh
+
 # ---------------------------------------------------------------------------
 # Typical run
 # ---------------------------------------------------------------------------
@@ -104,7 +113,7 @@ test-seq: build/rtl/seq_clear.vvp
 	vvp -n $< | tee build/rtl/seq_clear.log
 	@grep -q ' 0 failed' build/rtl/seq_clear.log
 
-signoff: netlists rtl extracted
+signoff: netlists rtl extracted flow
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -114,7 +123,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: tools netlists rtl test-measure test-seq signoff pending
+test: tools netlists rtl flow test-measure test-seq signoff pending
 
 # ---------------------------------------------------------------------------
 # Corner, mismatch and leakage runs, outside CI
