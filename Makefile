@@ -91,10 +91,16 @@ build/rtl/seq_clear.vvp: tests/seq_clear_tb.sv rtl/seq.sv | tools
 	iverilog -g2012 -Wall -o $@ $^
 
 # The flow and its timing write build/flow only, and take about a minute.
-flow: build/flow/timing/fast.rpt
+# The idle bench simulates the routed netlist in the kit's cell transistors.
+KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+flow: build/flow/timing/fast.rpt build/seq/seq_cells.spice
 
 build/flow/timing/fast.rpt: rtl/seq.sv flow/flow.sh flow/config.mk flow/seq.sdc | tools
 	flow/flow.sh
+
+build/seq/seq_cells.spice: build/flow/timing/fast.rpt tools/seq_cells.py
+	$(PYTHON) tools/seq_cells.py build/flow/seq_powered.v $(KIT_SPICE) $@
 
 # ---------------------------------------------------------------------------
 # Typical run

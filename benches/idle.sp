@@ -1,6 +1,6 @@
 * idle: supply current with enable low and the clock stopped
 .include $ROOT/spice/channel.spice
-.include $ROOT/spice/top.spice
+.include $ROOT/spice/top_cells.spice
 .include $ROOT/benches/fixture.spice
 
 * ---------------------------------------------------------------------------

@@ -169,10 +169,19 @@ is 1.2 to 1.9 mV on a full-scale 25 kHz tone and 2.2 to 4.0 mV on a
 full-scale 8 kHz tone. The supply current is 0.42 mA at slow_cold and
 0.75 mA at fast_hot.
 
-The power-down current counts the analog cells only. The sequencer runs in
-Icarus through d_cosim, so its leakage is not simulated. That part stands open
-in signoff/pending until the sequencer is simulated as the kit's cell
-transistors.
+The power-down current counts the logic too. The idle bench simulates the
+sequencer as the routed netlist of its flow (section 7) in the transistors of
+the kit's cell views, driven by the host model on its input cells, with its
+output cells on the channel's control nets. Its 60 cells with devices hold 692
+transistors, and the 144 fill and 16 tap cells that the flow placed have none.
+`signoff sim signoff/petacap.toml idle --corner fast_hot` on the extracted
+core reads 0.3927 uA with the cells, against 0.3834 uA with the sequencer in
+d_cosim, so the logic leaks about 9 nA at ff, 1.98 V and 85 C. The run took
+127 s against 39 s. Note that the kit's Liberty at ff, 1.95 V and 100 C sums
+to 774 nW of leakage for the same cells (about 0.4 uA), so the figure rests on
+the kit's SPICE models. Even that Liberty figure added to the analog cells'
+0.383 uA stays under the 1 uA limit. The other benches keep the sequencer in
+d_cosim (spice/top.spice).
 
 ## 5. Drawn core
 
@@ -285,10 +294,11 @@ The benches are listed in the following table.
 | ac | benches/ac.py | phase_8k_deg, phase_25k_deg, highpass_hz, headroom at the settled point |
 | noise | benches/noise.py | noise_8k_nv and each device group's share |
 | thd | benches/thd.sp, benches/thd_post.py | thd_dbc over 16 of 20 periods after the settle |
-| idle | benches/idle.sp | ipd_ua, clock stopped before en falls |
+| idle | benches/idle.sp | ipd_ua, clock stopped before en falls, sequencer as kit cells (spice/top_cells.spice) |
 | loop | benches/loop.py | pm_main_deg, pm_cmfb_deg (sampler connected and switch open), pm_stabilizer_deg, pm_bypass_deg, rd_gohm |
 | startup | benches/startup.sp, benches/startup_post.py | bias_start_us from a supply ramp and from an enable edge |
 | drift | benches/drift.py | phase_drift_25k_deg from -40 to 85 C |
+| flow | benches/flow.py | setup_slack_ns, hold_slack_ns, route_violations from the reports of `make flow` |
 
 The loop margins are read from closed-loop responses with no element inserted
 into the channel: the main loop from H = -(Cin/Cf) T/(1+T), the common-mode
@@ -309,7 +319,8 @@ doc/notes.
 
 ## 7. Use
 
-The project needs ngspice, xschem, Icarus Verilog, Magic, Python 3 with numpy and
+The project needs ngspice, xschem, Icarus Verilog, Magic, OpenROAD, Yosys,
+KLayout, the OpenROAD flow scripts under FLOW_HOME, Python 3 with numpy and
 pytest, the SKY130 kit under PDK_ROOT, and the `signoff` command, which judges
 the benches against the specification. Only a run whose last line is SIGNOFF
 PASS is signed off. While items stand in signoff/pending the verdict is
@@ -319,18 +330,43 @@ SIGNOFF OPEN or SIGNOFF FAIL.
     make core       # the drawn core: layout, DRC, LVS, extraction, benches beside the schematic
     make corners    # every bench at every corner, 100 mismatch samples, leakage sweep (doc/corners.md)
     make crossings  # ac and loop at crossed supply, temperature and passives, block benches (doc/crossings.md)
-    make test       # netlists, sequencer, measurement tests, signoff run, open items
+    make flow       # the sequencer through the sky130hd flow, its timing and its cell netlist
+    make test       # netlists, sequencer, flow, measurement tests, signoff run, open items
 
 `make typ` runs the channel and ac benches at tt through `signoff sim` and
 prints their figures. `make corners` and `make crossings` run outside CI and
 write their documents with the commands that made them. The corner run takes
 about 4.7 hours of CPU time, and its seeds are fixed in the Makefile.
 
+`make flow` runs flow/flow.sh, which takes rtl/seq.sv through the stock
+OpenROAD flow for sky130hd with flow/config.mk and flow/seq.sdc, and writes
+build/flow only. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast
+(ff, 1.95 V, -40 C) Liberty corners with a hold margin of 0.1 ns. The script
+then times the final database again at each corner in a session of its own,
+with the 1 MHz clock, a 5 % derate, en and rst_n arriving from 0 to 500 ns
+after the clock edge and the outputs due 200 ns before the next one.
+Recovery and removal are timed at every flop. Both corners are timed on the one
+parasitic file that the flow extracts, since its sky130hd rules hold a single
+RC corner. Lastly tools/seq_cells.py turns the powered netlist into
+build/seq/seq_cells.spice for the idle bench. The whole target took 76 s on
+two threads. The flow bench reads the worse corner of each check from its
+reports, and `signoff sim signoff/petacap.toml flow --corner tt` printed
+setup_slack_ns = 497.448 (recovery, slow), hold_slack_ns = 0.107 (hold, fast)
+and route_violations = 0. The worst slack of each check in the reports of that
+run is given in the following table.
+
+| Check | slow | fast |
+|---|---|---|
+| setup | 796.6 ns | 798.8 ns |
+| recovery | 497.4 ns | 499.0 ns |
+| hold | 0.580 ns | 0.107 ns |
+| removal | 0.464 ns | 0.161 ns |
+
 ## 8. Open items
 
 Every row not met and every part of the specification not built yet is listed
 in signoff/pending, which `make test` prints at its end. The real-number model,
-the sequencer's self-checking bench and reset test, its OpenROAD flow, the
+the sequencer's self-checking bench and reset test, the
 datasheet, the logic fault and the circuit fault that moves a figure of the
 model are not built yet. The core's row stands there with a 'tool:' reason,
 since signoff holds it to the schematic while bias_gen has no layout.
