@@ -7,14 +7,16 @@ PYTHON   ?= python3
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    = bias_gen ota stab_ota stab_cm pseudo_res in_switch
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS     = ngspice xschem iverilog vvp signoff magic $(PYTHON)
+TOOLS     = ngspice xschem iverilog vvp signoff magic openroad yosys klayout $(PYTHON)
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
 SCHEMS    = $(LEAVES:%=cells/%.sch)
 
-.PHONY: all tools netlists rtl seq layout extracted core typ test test-measure signoff pending blocks corners crossings datasheet
+.PHONY: all tools netlists rtl seq flow layout extracted core typ test test-measure signoff pending blocks corners crossings datasheet
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -24,6 +26,7 @@ tools:
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing flow: FLOW_HOME/Makefile"; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Leaf schematics and netlists
@@ -85,6 +88,18 @@ build/rtl/seq.vvp: rtl/seq.sv | tools
 seq:
 	SIGNOFF_DIR=build/seq $(PYTHON) benches/seq.py
 
+# The flow and its timing write build/flow only, and take about a minute.
+# The idle bench simulates the routed netlist in the kit's cell transistors.
+KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+flow: build/flow/timing/fast.rpt build/flow/seq_cells.spice
+
+build/flow/timing/fast.rpt: rtl/seq.sv flow/flow.sh flow/config.mk flow/seq.sdc | tools
+	flow/flow.sh
+
+build/flow/seq_cells.spice: build/flow/timing/fast.rpt tools/seq_cells.py
+	$(PYTHON) tools/seq_cells.py build/flow/seq_powered.v $(KIT_SPICE) $@
+
 # ---------------------------------------------------------------------------
 # Typical run
 # ---------------------------------------------------------------------------
@@ -98,7 +113,7 @@ typ: netlists rtl extracted
 test-measure:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl extracted
+signoff: netlists rtl extracted flow
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -108,7 +123,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: tools netlists rtl test-measure seq signoff pending
+test: tools netlists rtl flow test-measure seq signoff pending
 
 # ---------------------------------------------------------------------------
 # Corner, mismatch and leakage runs, outside CI
