@@ -592,8 +592,28 @@ def write_datasheet(args, config, values):
                ["power-down current, en low, clock stopped", "uA", "", "",
                 number(runs.figure(idle, "ipd_ua"))]]) + "\n")
 
+    # sequencer
+    put("## 10. Sequencer\n")
+    seq = bench_run(run_dir, "seq", "tt")
+    flow = bench_run(run_dir, "flow", "tt")
+    put("The sequencer is rtl/seq.sv. Its self-checking testbench runs it beside the model in "
+        "Icarus, and its reset test holds rst_n low with en and clk unknown. Its layout comes "
+        "from the kit's stock OpenROAD flow for sky130hd (`make flow`), timed at the slow and "
+        "the fast corner with a 5 % derate. The figures, from the seq and flow benches of "
+        f"{source}, are given in the following table.\n")
+    put(table(["Figure", "Value", "Limit"],
+              [["failed checks of the testbench", f"{number(runs.figure(seq, 'failures'))} of "
+                f"{number(runs.figure(seq, 'checks'))}", "0"],
+               ["unknown outputs after reset", f"{number(runs.figure(seq, 'unknown_outputs'))} of "
+                f"{number(runs.figure(seq, 'reset_checks'))} samples", "0"],
+               ["worst setup slack, slow and fast corners (ns)",
+                number(runs.figure(flow, "setup_slack_ns")), "at least 0"],
+               ["worst hold slack, slow and fast corners (ns)",
+                number(runs.figure(flow, "hold_slack_ns")), "at least 0"],
+               ["detailed-route violations", number(runs.figure(flow, "route_violations")), "0"]]) + "\n")
+
     # area and layout
-    put("## 10. Area and layout\n")
+    put("## 12. Area and layout\n")
     plot_layout(args.gds, pictures / "ota_layout.png")
     put(f"The drawn core (ota) covers {number(core['figures']['ota.area_um2'] / 1e6, 3)} mm^2 "
         f"(`signoff run signoff/core.toml` in {args.core}), with "
