@@ -15,8 +15,9 @@ module petacap_model #(
   parameter real A0      = 1000.0,
   parameter real GBW     = 45.0e6,
 
-  // stabilizer: one stab_ota's transconductance, pseudo-resistor
+  // stabilizer: one stab_ota's transconductance and its lag, pseudo-resistor
   parameter real GM_STAB = 1.2e-9,
+  parameter real F_STAB  = 4.0e3,
   parameter real RD      = 2.0e9,
 
   // levels, volts; time step, ns
@@ -61,6 +62,12 @@ module petacap_model #(
   localparam real W_CL  = W_OTA * (1.0 + A0 * BETA);
   localparam real K     = W_CL * DT / 2.0;
 
+  // The stab_ota's mirrors run at a few nA, so its current lags its input
+  // well inside the band. One pole at F_STAB stands for that lag, because
+  // a flat Gm makes the stabilizer's phase lead at 8 kHz several times too
+  // large.
+  localparam real KS    = 2.0 * PI * F_STAB * DT / 2.0;
+
   // ---------------------------------------------------------------------------
   // Differential state
   // ---------------------------------------------------------------------------
@@ -70,15 +77,18 @@ module petacap_model #(
   // vshunt vsp - vsn, the shunt nodes
   // qrd    charge through the pseudo-resistors since release
   // target output the charge balance asks for, before the loop's lag
-  real vin, vout, vsum, vshunt, qrd;
-  real target, target_last;
+  // istab  stabilizer current into the shunt nodes, after its lag
+  real vin, vout, vsum, vshunt, qrd, istab;
+  real target, target_last, vout_last;
 
   initial begin
     vout        = 0.0;
     vsum        = 0.0;
     vshunt      = 0.0;
     qrd         = 0.0;
+    istab       = 0.0;
     target_last = 0.0;
+    vout_last   = 0.0;
   end
 
   always #(STEP_NS) begin
@@ -91,7 +101,9 @@ module petacap_model #(
       vsum        = 0.0;
       vshunt      = 0.0;
       qrd         = 0.0;
+      istab       = 0.0;
       target_last = 0.0;
+      vout_last   = 0.0;
     end else begin
       // summing-node charge is only what the pseudo-resistors passed:
       //   Cin (vin - vsum) + Cf (vout - vsum) + Cd (vshunt - vsum) - Cp vsum + qrd = 0
@@ -105,8 +117,10 @@ module petacap_model #(
 
       // stabilizer: each stab_ota senses outp - outn and charges its shunt
       // node, which also feeds the summing node through Rd and Cd
-      qrd    = qrd + (vshunt - vsum) / RD * DT;
-      vshunt = vshunt + (2.0 * GM_STAB * vout - (vshunt - vsum) / RD) / (CS + CD) * DT;
+      istab     = ((1.0 - KS) * istab + KS * 2.0 * GM_STAB * (vout + vout_last)) / (1.0 + KS);
+      vout_last = vout;
+      qrd       = qrd + (vshunt - vsum) / RD * DT;
+      vshunt    = vshunt + (istab - (vshunt - vsum) / RD) / (CS + CD) * DT;
     end
   end
 

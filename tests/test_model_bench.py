@@ -1,0 +1,322 @@
+# ---------------------------------------------------------------------------
+# test_model_bench.py Known-answer tests of the model bench's measurements
+# ---------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+TWO_PI = 2 * math.pi
+
+TYPICAL = model.Parameters(CIN=4.0e-12, CF=0.4e-12, CD=2.8e-12, CP=1.6e-12, CS=50.3e-12,
+                           A0=3000.0, GBW=53.5e6, GM_STAB=1.3e-9, F_STAB=4.2e3, RD=1.4e9,
+                           VOCM=1.0)
+
+
+# ---------------------------------------------------------------------------
+# Channel capacitors
+# ---------------------------------------------------------------------------
+def unit_counts(units):
+    return {key: len(found) for key, found in units.items()}
+
+
+def test_channel_netlist_arrays():
+    units, loads = model.arrays(model.channel_capacitors((ROOT / "spice" / "channel.spice").read_text()))
+    assert unit_counts(units) == {("cin", 0): 10, ("cin", 1): 10, ("cf", 0): 1, ("cf", 1): 1,
+                                  ("cd", 0): 7, ("cd", 1): 7, ("cs", 0): 10, ("cs", 1): 10}
+    assert {(unit.width, unit.length) for unit in units[("cs", 0)]} == {(50.0, 50.0)}
+    assert {(unit.width, unit.length) for unit in units[("cin", 1)]} == {(14.0, 14.0)}
+    assert [load.value for load in loads["sump"]] == pytest.approx([30e-15])
+    assert [load.value for load in loads["vsn"]] == pytest.approx([40e-15])
+
+
+def test_cut_down_netlist_counts_each_side():
+    units, loads = model.arrays(model.channel_capacitors((CASES / "model_channel.spice").read_text()))
+    counts = unit_counts(units)
+    assert counts[("cin", 0)] == 3 and counts[("cin", 1)] == 2
+    assert counts[("cf", 0)] == counts[("cd", 1)] == counts[("cs", 0)] == 1
+    assert [unit.name for unit in units[("cin", 1)]] == ["xcin_n1", "xcin_n2"]
+    assert loads["vsn"][0].value == pytest.approx(40e-15)
+    assert "xc_other" not in {unit.name for found in units.values() for unit in found}
+
+
+def test_network_lines_keep_the_units_and_rename_the_plates():
+    capacitors = model.channel_capacitors((CASES / "model_channel.spice").read_text())
+    lines = [capacitor.line(model.OTA_NETS) for capacitor in capacitors]
+    assert "xcin_p3 drivep sump sky130_fd_pr__cap_mim_m3_1 w=14 l=14" in lines
+    assert "xcd_n1 sumn 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14" in lines
+    assert "cw_sump sump 0 3e-14" in lines
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xcf_p sump outp sky130_fd_pr__cap_mim_m3_1 w=14 l=14",
+     "xcf_p sump outp sky130_fd_pr__cap_mim_m3_1 w=14", "exactly w and l"),
+    ("xcf_p sump outp sky130_fd_pr__cap_mim_m3_1 w=14 l=14",
+     "xcf_p sump outp sky130_fd_pr__cap_mim_m3_1 w=14 l=1x4", "unreadable w or l"),
+    ("xcf_p sump outp sky130_fd_pr__cap_mim_m3_1 w=14 l=14",
+     "xcf_p sump vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14", "in no array"),
+    ("cw_sump sump vss 30f", "cw_sump sump vss 30 fF", "two nets and a value"),
+    ("cw_sump sump vss 30f", "cw_sump sump vss 3x0f", "unreadable value"),
+    ("cw_sump sump vss 30f", "cw_sump sump outp 30f", "one net to vss"),
+    (".ends channel", "* end of the channel", "no complete .subckt channel"),
+])
+def test_garbled_netlist_fails(old, new, message):
+    text = (CASES / "model_channel.spice").read_text()
+    assert text.count(old) == 1
+    with pytest.raises(SystemExit, match=message):
+        model.arrays(model.channel_capacitors(text.replace(old, new)))
+
+
+def test_missing_array_fails():
+    text = (CASES / "model_channel.spice").read_text()
+    text = text.replace("xcf_n sumn outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14\n", "")
+    with pytest.raises(SystemExit, match="cf side 1"):
+        model.arrays(model.channel_capacitors(text))
+
+
+@pytest.mark.parametrize("text, value", [("30f", 30e-15), ("0.04p", 40e-15), ("2e-12", 2e-12),
+                                         ("5n", 5e-9)])
+def test_capacitor_values(text, value):
+    assert model.common_number(text) == pytest.approx(value, rel=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# OTA in its network
+# ---------------------------------------------------------------------------
+def network_point(freq, cin, cf, cd, cp, gain, vdrive=1.0):
+    """Node voltages of one side pair with Cin driven by +-vdrive / 2.
+
+    With vsum = -vout / A, the charge balance at the summing node gives
+    vout = -Cin vdrive / (Cf + (Cin + Cf + Cd + Cp) / A) on each side.
+    """
+    vout = -cin * (vdrive / 2) / (cf + (cin + cf + cd + cp) / gain)
+    vsum = -vout / gain
+    return {"frequency": np.array([freq]),
+            "v(drivep)": np.array([vdrive / 2]), "v(driven)": np.array([-vdrive / 2]),
+            "v(outp)": np.array([vout]), "v(outn)": np.array([-vout]),
+            "v(sump)": np.array([vsum]), "v(sumn)": np.array([-vsum])}
+
+
+def one_pole(freq, a0, gbw):
+    return a0 / (1 + 1j * freq * a0 / gbw)
+
+
+@pytest.mark.parametrize("freq", [8e3, 25e3, 1e6])
+def test_open_loop_of_one_pole(freq):
+    table = network_point(freq, 4e-12, 0.4e-12, 2.8e-12, 1.5e-12, one_pole(freq, 3000.0, 53.5e6))
+    a0, gbw = model.open_loop(table)
+    assert a0 == pytest.approx(3000.0, rel=1e-9)
+    assert gbw == pytest.approx(53.5e6, rel=1e-9)
+
+
+def test_open_loop_with_the_summing_nodes_swapped_fails():
+    table = network_point(25e3, 4e-12, 0.4e-12, 2.8e-12, 1.5e-12, one_pole(25e3, 3000.0, 53.5e6))
+    table["v(sump)"], table["v(sumn)"] = table["v(sumn)"], table["v(sump)"]
+    with pytest.raises(SystemExit, match="not an inverting amplifier"):
+        model.open_loop(table)
+
+
+def test_open_loop_with_a_leading_pole_fails():
+    gain = np.conj(one_pole(25e3, 3000.0, 53.5e6))
+    with pytest.raises(SystemExit, match="lagging pole"):
+        model.open_loop(network_point(25e3, 4e-12, 0.4e-12, 2.8e-12, 1.5e-12, gain))
+
+
+def test_open_loop_needs_one_point():
+    table = network_point(25e3, 4e-12, 0.4e-12, 2.8e-12, 1.5e-12, 3000.0)
+    table = {name: np.append(value, value) for name, value in table.items()}
+    with pytest.raises(SystemExit, match="one .ac point"):
+        model.open_loop(table)
+
+
+def test_network_response_of_a_lagging_amplifier():
+    freq = 25e3
+    gain = one_pole(freq, 3000.0, 53.5e6)
+    table = network_point(freq, 4e-12, 0.4e-12, 2.8e-12, 1.5e-12, gain)
+    expected = -4e-12 / (0.4e-12 + 8.7e-12 / gain)
+    found = model.network_response(table)
+    assert found.gain == pytest.approx(abs(expected), rel=1e-12)
+    assert found.phase_deg == pytest.approx(math.degrees(np.angle(-expected)), abs=1e-9)
+    assert -0.7 < found.phase_deg < -0.4
+
+
+def test_network_response_of_a_follower_reads_180_deg():
+    table = network_point(25e3, 4e-12, 0.4e-12, 2.8e-12, 1.5e-12, 3000.0)
+    table["v(outp)"], table["v(outn)"] = table["v(outn)"], table["v(outp)"]
+    assert abs(model.network_response(table).phase_deg) == pytest.approx(180.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("cp", [0.8e-12, 1.6e-12])
+def test_summing_capacitance_from_the_charge_balance(cp):
+    table = network_point(1e6, 4e-12, 0.4e-12, 2.8e-12, cp, one_pole(1e6, 3000.0, 53.5e6))
+    found = model.summing_capacitance(table, [4e-12, 4e-12], [0.4e-12, 0.4e-12],
+                                      [2.8e-12, 2.8e-12])
+    assert found == pytest.approx([cp, cp], rel=1e-9)
+
+
+def test_summing_capacitance_reads_each_side_with_its_own_arrays():
+    table = network_point(1e6, 4e-12, 0.4e-12, 2.8e-12, 1.6e-12, one_pole(1e6, 3000.0, 53.5e6))
+    found = model.summing_capacitance(table, [3.6e-12, 4e-12], [0.4e-12, 0.4e-12],
+                                      [2.8e-12, 2.8e-12])
+    assert found[1] == pytest.approx(1.6e-12, rel=1e-9)
+    assert found[0] < 1.6e-12 - 0.3e-12
+
+
+# ---------------------------------------------------------------------------
+# Stabilizer and pseudo-resistors
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("pole", [2e3, 4.2e3, 20e3])
+def test_stabilizer_pole_of_one_lag(pole):
+    lag = 1 / (1 + 1j * 8e3 / pole)
+    assert model.stabilizer_pole(1.3, 1.3 * lag.real, 8e3) == pytest.approx(pole, rel=1e-12)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 1.2, 0.0, -0.1])
+def test_stabilizer_pole_out_of_range_fails(ratio):
+    with pytest.raises(SystemExit, match="no lag gives"):
+        model.stabilizer_pole(1.3, 1.3 * ratio, 8e3)
+
+
+def test_harmonic_mean_in_both_orders():
+    assert model.harmonic_mean([1.0, 3.0]) == pytest.approx(1.5)
+    assert model.harmonic_mean([3.0, 1.0]) == pytest.approx(1.5)
+    assert model.harmonic_mean([1.4, 1.4]) == pytest.approx(1.4)
+
+
+def test_stabilizer_poles_of_the_ideal_loop():
+    """With a flat Gm and a large A0 the loop is s^2 + (w1 + 1/(Rd C)) s + w1/(Rd Cd)."""
+    params = model.Parameters(**{**TYPICAL.__dict__, "A0": 1e12, "F_STAB": 1e12})
+    shunt = params.CS + params.CD
+    w1 = 2 * params.GM_STAB * params.CD / (params.CF * shunt)
+    expected = np.roots([1, w1 + 1 / (params.RD * shunt), w1 / (params.RD * params.CD)])
+    found = model.stabilizer_poles(params)
+    slow = sorted(found, key=abs)[:2]
+    assert sorted(slow, key=lambda pole: pole.imag) == pytest.approx(
+        sorted(expected, key=lambda pole: pole.imag), rel=1e-5)
+
+
+def test_unstable_stabilizer_fails():
+    params = model.Parameters(**{**TYPICAL.__dict__, "GM_STAB": -1.3e-9})
+    with pytest.raises(SystemExit, match="unstable"):
+        model.settle_time(params, 25e3)
+
+
+# ---------------------------------------------------------------------------
+# Steps, records and the error figure
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("freq, step", [(25e3, 20.0), (8e3, 100.0), (40.0, 10000.0), (1.0, 10000.0),
+                                        (1e6, 1.0), (1e8, 1.0), (400.0, 2000.0)])
+def test_step_for(freq, step):
+    assert model.step_for(freq) == pytest.approx(step)
+
+
+def test_record_reads():
+    table = model.read_record(CASES / "model_record.txt", 4e-7)
+    assert list(table) == ["time", "vin", "vout", "ready"]
+    assert table["vout"][2] == pytest.approx(-0.566)
+    assert list(table["ready"]) == [0, 0, 1, 1, 1]
+
+
+def test_record_short_of_its_stop_fails():
+    with pytest.raises(ValueError, match="before"):
+        model.read_record(CASES / "model_record.txt", 5e-7)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("time vin vout ready", "time vin vout", "header names 2 vectors for 3"),
+    ("time vin vout ready", "time vin vout state", "no vector 'ready'"),
+    ("-5.660000000000e-01 1", "-5.66e-01x 1", "non-numeric"),
+    ("-5.660000000000e-01 1", "-5.660000000000e-01 0.5", "other than 0 and 1"),
+])
+def test_garbled_record_fails(tmp_path, old, new, message):
+    text = (CASES / "model_record.txt").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "record.txt"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ValueError, match=message):
+        model.read_record(path, 4e-7)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(ValueError, match="not found"):
+        model.read_record(tmp_path / "none.txt", 4e-7)
+
+
+@pytest.mark.parametrize("model_us, transistor_us, error", [(130, 124, 4.83871), (118, 124, 4.83871),
+                                                            (124, 130, 4.61538), (124, 124, 0.0),
+                                                            (248, 124, 100.0)])
+def test_wake_error(model_us, transistor_us, error):
+    assert model.wake_error_pct(model_us * 1e-6, transistor_us * 1e-6) == pytest.approx(error, abs=1e-4)
+
+
+@pytest.mark.parametrize("model_s, transistor_s", [(124e-6, 0.0), (0.0, 124e-6), (-1e-6, 124e-6),
+                                                   (math.nan, 124e-6), (124e-6, math.inf)])
+def test_wake_error_of_no_wake_fails(model_s, transistor_s):
+    with pytest.raises(ValueError, match="not a positive time"):
+        model.wake_error_pct(model_s, transistor_s)
+
+
+def test_parameters_round_trip_through_figures():
+    figures = TYPICAL.figures()
+    assert figures["model_cin_pf"] == pytest.approx(4.0)
+    assert figures["model_gbw_mhz"] == pytest.approx(53.5)
+    again = model.Parameters.from_figures(figures)
+    for name, value in TYPICAL.__dict__.items():
+        assert getattr(again, name) == pytest.approx(value, rel=1e-12)
+    del figures["model_rd_gohm"]
+    with pytest.raises(ValueError, match="model_rd_gohm"):
+        model.Parameters.from_figures(figures)
+
+
+# ---------------------------------------------------------------------------
+# The model in Icarus
+# ---------------------------------------------------------------------------
+def closed_form(params, freq):
+    """The model's own equations in the frequency domain, main loop included."""
+    s = 1j * TWO_PI * freq
+    total = params.CIN + params.CF + params.CD + params.CP
+    cf_eff = params.CF + total / params.A0
+    w_cl = TWO_PI * params.GBW / params.A0 * (1 + params.A0 * params.CF / total)
+    lag = 1 / (1 + s / w_cl)
+    stab = 2 * params.GM_STAB / (1 + s / (TWO_PI * params.F_STAB))
+    # vout = -lag (CIN vin + CD vs + q) / cf_eff, s q = (vs - vsum) / RD,
+    # s (CS + CD) vs = stab vout - (vs - vsum) / RD, vsum = -vout / A0
+    matrix = np.array([[1, lag * params.CD / cf_eff, lag / cf_eff],
+                       [1 / (params.A0 * params.RD), 1 / params.RD, -s],
+                       [stab - 1 / (params.A0 * params.RD), -(s * (params.CS + params.CD)
+                                                               + 1 / params.RD), 0]])
+    vout, _, _ = np.linalg.solve(matrix, np.array([-lag * params.CIN / cf_eff, 0, 0]))
+    return abs(vout), math.degrees(math.atan2(vout.imag, vout.real)) - 180.0
+
+
+@pytest.mark.parametrize("freq", [8e3, 25e3])
+def test_model_response_against_its_equations(tmp_path, freq):
+    found, _ = model.response(tmp_path, TYPICAL, freq)
+    gain, phase = closed_form(TYPICAL, freq)
+    assert found.gain == pytest.approx(gain, rel=2e-5)
+    assert found.phase_deg == pytest.approx(model.common.wrap(phase), abs=2e-3)
+
+
+def test_model_highpass_against_its_equations(tmp_path):
+    freqs = np.geomspace(10, 200, 400)
+    reference = closed_form(TYPICAL, 8e3)[0]
+    gains = np.array([closed_form(TYPICAL, freq)[0] for freq in freqs])
+    expected = model.measure.highpass_corner(np.append(freqs, 8e3), np.append(gains, reference), 8e3)
+    found = model.highpass(tmp_path, TYPICAL, reference, grid=(20.0, 80.0, 30))
+    assert found == pytest.approx(expected, rel=5e-3)
+
+
+def test_model_wake_at_the_sequencer_release(tmp_path):
+    """Release falls 82.5 clocks after en, so the first settled window of the
+    4 us grid starts 84 us after en and wake reads 84 + 40 us."""
+    settled, _ = model.response(tmp_path, TYPICAL, 25e3)
+    assert model.wake(tmp_path, TYPICAL, settled) == pytest.approx(124e-6, abs=1e-9)
+    slow = model.wake(tmp_path, TYPICAL, settled, clock=2e-6, name="wake_slow")
+    assert slow == pytest.approx(124e-6 + 84e-6, abs=1e-9)
