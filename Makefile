@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
 SCHEMS    = $(LEAVES:%=cells/%.sch)
 
-.PHONY: all tools netlists rtl layout extracted core typ test test-measure test-seq signoff pending blocks corners crossings
+.PHONY: all tools netlists rtl layout extracted core typ model model-records test test-measure test-seq signoff pending blocks corners crossings
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -93,6 +93,22 @@ build/rtl/seq_clear.vvp: tests/seq_clear_tb.sv rtl/seq.sv | tools
 typ: netlists rtl extracted
 	signoff sim signoff/petacap.toml channel --corner tt
 	signoff sim signoff/petacap.toml ac --corner tt --samples 0
+
+# ---------------------------------------------------------------------------
+# Real-number model
+# ---------------------------------------------------------------------------
+MODEL_OUT = build/model/sim
+
+# The table is printed even when the bench or its row fails, and the
+# target still fails then.
+model: netlists rtl extracted
+	@signoff sim signoff/petacap.toml model --corner tt -j 1 --out $(MODEL_OUT); \
+	  status=$$?; \
+	  $(PYTHON) tools/model_records.py table $(MODEL_OUT) || status=1; \
+	  exit $$status
+
+model-records: model
+	$(PYTHON) tools/model_records.py records $(MODEL_OUT)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

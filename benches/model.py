@@ -14,16 +14,15 @@ import channel
 import common
 from common import FREQ, ROOT, T_ENABLE, measure
 
-MODEL_SOURCES = [ROOT / "rtl" / "seq.sv", ROOT / "rtl" / "model.sv", ROOT / "benches" / "model_tb.sv"]
-MIM           = "sky130_fd_pr__cap_mim_m3_1"
-LOW_FREQ      = 8e3
-CP_FREQ       = 1e6          # above the OTA's pole, where its input is a capacitance
-GM_FREQ       = 1.0
-LEAK_STEP     = 1e-12
-WAKE_STEP_NS  = 10.0
-CLOCKS        = 180
-RELEASE_CYCLES = 2 + 32 + 48
-HIGHPASS_GRID = (8.0, 400.0, 30)    # hertz, hertz, points a decade
+MODEL_SOURCES  = [ROOT / "rtl" / "seq.sv", ROOT / "rtl" / "model.sv", ROOT / "benches" / "model_tb.sv"]
+MIM            = "sky130_fd_pr__cap_mim_m3_1"
+LOW_FREQ       = 8e3
+CP_FREQ        = 1e6          # above the OTA's pole, where its input is a capacitance
+GM_FREQ        = 1.0
+LEAK_STEP      = 1e-12
+WAKE_STEP_NS   = 10.0
+RELEASE_CYCLES = 2 + 32 + 48  # synchronizer, BIAS, BYPASS
+HIGHPASS_GRID  = (8.0, 400.0, 30)    # hertz, hertz, points a decade
 
 # capacitor arrays of spice/channel.spice, by the nets of each side
 ARRAYS = {
@@ -114,14 +113,14 @@ def channel_capacitors(text):
             if len(fields) != 4:
                 raise BenchError(f"{fields[0]}: a capacitor takes two nets and a value")
             try:
-                value = common_number(fields[3])
+                value = spice_value(fields[3])
             except ValueError:
                 raise BenchError(f"{fields[0]}: unreadable value {fields[3]!r}") from None
             found.append(Capacitor(fields[0], (fields[1], fields[2]), value=value))
     return found
 
 
-def common_number(text):
+def spice_value(text):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnu]?)", text.lower())
     if not match:
         raise ValueError(text)
@@ -319,6 +318,7 @@ def ota_network(corner, capacitors):
                "let out_cm = (v(outp) + v(outn)) / 2",
                'echo "out_cm_v = $&out_cm"']
     for label, hertz in (("8k", LOW_FREQ), ("25k", FREQ), ("cp", CP_FREQ)):
+        (corner.folder / f"model_ota_{label}.txt").unlink(missing_ok=True)
         control += [f"ac lin 1 {hertz:g} {hertz:g}",
                     f"wrdata model_ota_{label}.txt {' '.join(vectors)}"]
     log = common.ngspice(corner, "model_ota", block_deck(corner, "model_ota: OTA in its network",
@@ -353,8 +353,8 @@ def open_loop(table):
     hertz, node = single_point(table)
     vsum = node["v(sump)"] - node["v(sumn)"]
     vout = node["v(outp)"] - node["v(outn)"]
-    if vsum == 0:
-        raise BenchError("the summing nodes do not move")
+    if vsum == 0 or vout == 0:
+        raise BenchError("the summing nodes or the outputs do not move")
     inverse = -vsum / vout
     if inverse.real <= 0 or inverse.imag <= 0:
         raise BenchError(f"A = {1 / inverse:.4g} at {hertz:g} Hz is not an inverting "
@@ -408,11 +408,20 @@ class Parameters:
     RD: float
     VOCM: float
 
-    FIGURES = {"CIN": ("model_cin_pf", 1e12), "CF": ("model_cf_pf", 1e12),
-               "CD": ("model_cd_pf", 1e12), "CP": ("model_cp_pf", 1e12),
-               "CS": ("model_cs_pf", 1e12), "A0": ("model_a0", 1.0),
-               "GBW": ("model_gbw_mhz", 1e-6), "GM_STAB": ("model_gm_stab_ns", 1e9),
-               "F_STAB": ("model_f_stab_khz", 1e-3), "RD": ("model_rd_gohm", 1e-9), "VOCM": ("model_vocm_v", 1.0)}
+    # printed figure and its scale
+    FIGURES = {
+        "CIN":     ("model_cin_pf",     1e12),
+        "CF":      ("model_cf_pf",      1e12),
+        "CD":      ("model_cd_pf",      1e12),
+        "CP":      ("model_cp_pf",      1e12),
+        "CS":      ("model_cs_pf",      1e12),
+        "A0":      ("model_a0",         1.0),
+        "GBW":     ("model_gbw_mhz",    1e-6),
+        "GM_STAB": ("model_gm_stab_ns", 1e9),
+        "F_STAB":  ("model_f_stab_khz", 1e-3),
+        "RD":      ("model_rd_gohm",    1e-9),
+        "VOCM":    ("model_vocm_v",     1.0),
+    }
 
     def figures(self):
         return {name: getattr(self, field) * scale for field, (name, scale) in self.FIGURES.items()}
@@ -458,6 +467,8 @@ def fit(corner, report=common.figure):
     network = network_response(tables["25k"])
     report("ota_network_gain_25k", network.gain)
     report("ota_network_phase_25k_deg", network.phase_deg)
+
+    # the 25 kHz point sets the model's OTA, the 8 kHz one only shows how flat it is
     a0, gbw = open_loop(tables["25k"])
     cp_ota = summing_capacitance(tables["cp"], side["cin"], side["cf"], side["cd"])
     for index, value in enumerate(cp_ota):
@@ -540,7 +551,7 @@ def run_model(folder, name, params, *, step_ns, stop, freq=FREQ, amplitude=chann
     stop = math.ceil(stop * 1e9 / step_ns - 1e-6) * step_ns * 1e-9
     settings = dict(dataclasses.asdict(params), STEP_NS=step_ns, VDD=vdd, VCM=common.VCM_IN,
                     FREQ=freq, AMPLITUDE=amplitude, TONE_NS=1e12 if tone is None else tone * 1e9,
-                    CLOCK_NS=clock * 1e9, CLOCKS=CLOCKS, RESET_NS=common.T_RESET * 1e9,
+                    CLOCK_NS=clock * 1e9, CLOCKS=common.CLOCKS, RESET_NS=common.T_RESET * 1e9,
                     ENABLE_NS=T_ENABLE * 1e9, STOP_NS=stop * 1e9,
                     SAMPLE_FROM_NS=sample_from * 1e9, SAMPLE_STEPS=sample_steps)
     defines = []
@@ -637,6 +648,7 @@ def transistors(corner):
                   f'echo "gain_{label} = $&gain_{label}"',
                   f'echo "phase_{label} = $&phase_{label}"']
     lines += ["ac dec 40 1 1meg", "wrdata model_sweep.txt v(outp) v(outn) v(inp) v(inn)"]
+    (corner.folder / "model_sweep.txt").unlink(missing_ok=True)
     log = common.stage_two(corner, "reference", finals, "\n".join(lines))
     values = common.printed(log, ["gain_8k", "phase_8k", "gain_25k", "phase_25k", "op_match_mv"])
     common.figure("op_match_mv", values["op_match_mv"])

@@ -84,7 +84,7 @@ def test_missing_array_fails():
 @pytest.mark.parametrize("text, value", [("30f", 30e-15), ("0.04p", 40e-15), ("2e-12", 2e-12),
                                          ("5n", 5e-9)])
 def test_capacitor_values(text, value):
-    assert model.common_number(text) == pytest.approx(value, rel=1e-12)
+    assert model.spice_value(text) == pytest.approx(value, rel=1e-12)
 
 
 # ---------------------------------------------------------------------------

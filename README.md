@@ -289,6 +289,7 @@ The benches are listed in the following table.
 | loop | benches/loop.py | pm_main_deg, pm_cmfb_deg (sampler connected and switch open), pm_stabilizer_deg, pm_bypass_deg, rd_gohm |
 | startup | benches/startup.sp, benches/startup_post.py | bias_start_us from a supply ramp and from an enable edge |
 | drift | benches/drift.py | phase_drift_25k_deg from -40 to 85 C |
+| model | benches/model.py | wake_error_pct, the model's gain_25k, phase_8k_deg, phase_25k_deg, highpass_hz and wake beside the transistors', and the fitted parameters |
 
 The loop margins are read from closed-loop responses with no element inserted
 into the channel: the main loop from H = -(Cin/Cf) T/(1+T), the common-mode
@@ -302,6 +303,25 @@ simulator output into figures are in tools/measure.py, with known-answer tests
 in tests/test_measure.py. The noise of a clocked circuit is not simulated:
 ngspice's devices are silent in transient, and the noise figure comes from
 .noise at the settled point.
+
+The real-number model of the channel, rtl/model.sv, balances the charge on
+the summing nodes with the OTA's finite gain, closes the main loop as a
+first-order lag and feeds the stabilizer back through Rd and Cd. It is woken
+by the same rtl/seq.sv. The model bench fits it at each corner from short
+block runs of the leaves: the OTA in its feedback network, the
+pseudo-resistors at the bench leakage, both stab_ota in RUN, and the
+capacitor units counted from spice/channel.spice at the corner's cap
+corner. It then runs the model in Icarus (benches/model_tb.sv) and the
+transistor channel on the channel bench's wake tone, and model_wake holds
+the two wake times within 15 %. Records too long for CI use the model and
+are listed in doc/model.md, which `make model-records` writes.
+
+The planted fault stab_first_division_doubled gives the stab_ota's first
+division four fingers where it has two, which doubles its Gm. On a copy with
+the patch, `signoff sim signoff/petacap.toml ac --corner
+tt,slow_cold,fast_hot --samples 0` read highpass_hz at 80.3, 59.1 and
+119.0 Hz, so the highpass row fails, and the model bench at tt read the
+model's high-pass corner at 79.5 Hz against 40.9 Hz without the patch.
 
 The design review of the plan and the run that covers each finding are in
 doc/design_review.rst. Each design failure met on the way is a short note in
@@ -319,18 +339,24 @@ SIGNOFF OPEN or SIGNOFF FAIL.
     make core       # the drawn core: layout, DRC, LVS, extraction, benches beside the schematic
     make corners    # every bench at every corner, 100 mismatch samples, leakage sweep (doc/corners.md)
     make crossings  # ac and loop at crossed supply, temperature and passives, block benches (doc/crossings.md)
+    make model      # model bench at tt: fit from block runs, model beside transistors
+    make model-records  # records from the model: response, temperature, wake against clock (doc/model.md)
     make test       # netlists, sequencer, measurement tests, signoff run, open items
 
 `make typ` runs the channel and ac benches at tt through `signoff sim` and
-prints their figures. `make corners` and `make crossings` run outside CI and
-write their documents with the commands that made them. The corner run takes
+prints their figures. `make model` runs the model bench at tt the same way
+and prints the model's figures beside the transistors'. `make model-records`
+fits the model that way, then writes gain and phase from 1 Hz to 1 MHz, the
+25 kHz phase from -40 to 85 C (fitted again at each temperature) and wake
+against the clock's frequency into build/model and doc/model.md. `make
+corners` and `make crossings` run outside CI and write their documents with
+the commands that made them. The corner run takes
 about 4.7 hours of CPU time, and its seeds are fixed in the Makefile.
 
 ## 8. Open items
 
 Every row not met and every part of the specification not built yet is listed
-in signoff/pending, which `make test` prints at its end. The real-number model,
-the sequencer's self-checking bench and reset test, its OpenROAD flow, the
-datasheet, the logic fault and the circuit fault that moves a figure of the
-model are not built yet. The core's row stands there with a 'tool:' reason,
-since signoff holds it to the schematic while bias_gen has no layout.
+in signoff/pending, which `make test` prints at its end. The sequencer's
+self-checking bench and reset test, its OpenROAD flow, the datasheet and the
+logic fault are not built yet. The core's row stands there with a 'tool:'
+reason, since signoff holds it to the schematic while bias_gen has no layout.
