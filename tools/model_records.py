@@ -269,7 +269,10 @@ def document(run, response, temperature, clocks, slowest):
             section 3 with a step of {model.WAKE_STEP_NS:g} ns, is in
             build/model/wake_clock.csv and given in the following table. Bisection between
             the sweep's points puts the slowest clock that still wakes within 200 us at
-            {slowest:.4g} MHz."""),
+            {slowest:.4g} MHz. Release falls 82 rising edges after the first edge that
+            follows en, so this figure depends on where en falls in the clock's period.
+            Here en rises at 30 us and the first rising edge of the clock at half a
+            period."""),
         markdown_table(["Clock (MHz)", "Wake (us)"],
                        [(f"{clock:g}", f"{wake * 1e6:.4g}") for clock, wake in clocks]),
     ]

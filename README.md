@@ -316,6 +316,24 @@ transistor channel on the channel bench's wake tone, and model_wake holds
 the two wake times within 15 %. Records too long for CI use the model and
 are listed in doc/model.md, which `make model-records` writes.
 
+The model bench's figures are given in the following table as model /
+transistors, from `signoff sim signoff/petacap.toml model --corner CORNER -j
+1` at each corner (schematic leaves, extracted OTA). The transistor gain and
+phases come from the settled .ac, and each wake from one release phase of
+the channel bench's tone. The model's 25 kHz phase lies 0.02 to 0.04 deg
+above the transistors', because one pole stands for the stab_ota's lag
+(doc/notes/55-model-stabilizer-lead.md).
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| wake_us | 124 / 124 | 124 / 124 | 124 / 124 |
+| wake_error_pct | 0 | 0 | 0 |
+| gain_25k | 9.929 / 9.922 | 9.937 / 9.930 | 9.917 / 9.911 |
+| phase_8k_deg | -0.104 / -0.103 | -0.155 / -0.161 | -0.038 / -0.036 |
+| phase_25k_deg | -0.583 / -0.601 | -0.613 / -0.657 | -0.536 / -0.555 |
+| highpass_hz | 40.86 / 40.24 | 34.02 / 33.26 | 53.06 / 52.94 |
+| bench run time | 103 s | 96 s | 90 s |
+
 The planted fault stab_first_division_doubled gives the stab_ota's first
 division four fingers where it has two, which doubles its Gm. On a copy with
 the patch, `signoff sim signoff/petacap.toml ac --corner
