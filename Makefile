@@ -16,7 +16,7 @@ export FLOW_HOME
 NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
 SCHEMS    = $(LEAVES:%=cells/%.sch)
 
-.PHONY: all tools netlists rtl seq flow layout extracted core typ test test-measure signoff pending blocks corners crossings datasheet
+.PHONY: all tools netlists rtl seq flow layout extracted core typ model model-records test test-measure signoff pending blocks corners crossings datasheet
 .DELETE_ON_ERROR:
 
 all: netlists rtl
@@ -106,6 +106,22 @@ build/flow/seq_cells.spice: build/flow/timing/fast.rpt tools/seq_cells.py
 typ: netlists rtl extracted
 	signoff sim signoff/petacap.toml channel --corner tt
 	signoff sim signoff/petacap.toml ac --corner tt --samples 0
+
+# ---------------------------------------------------------------------------
+# Real-number model
+# ---------------------------------------------------------------------------
+MODEL_OUT = build/model/sim
+
+# The table is printed even when the bench or its row fails, and the
+# target still fails then.
+model: netlists rtl extracted
+	@signoff sim signoff/petacap.toml model --corner tt -j 1 --out $(MODEL_OUT); \
+	  status=$$?; \
+	  $(PYTHON) tools/model_records.py table $(MODEL_OUT) || status=1; \
+	  exit $$status
+
+model-records: model
+	$(PYTHON) tools/model_records.py records $(MODEL_OUT)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -174,12 +174,13 @@ full-scale 8 kHz tone. The supply current is 0.42 mA at slow_cold and
 The power-down current counts the logic too. The idle bench simulates the
 sequencer as the routed netlist of its flow (section 7) in the transistors of
 the kit's cell views, driven by the host model on its input cells, with its
-output cells on the channel's control nets. Its 60 cells with devices hold 692
-transistors, and the 144 fill and 16 tap cells that the flow placed have none.
+output cells on the channel's control nets. Its 59 cells with devices hold 710
+transistors and the tie cell's two resistors, and the 143 fill and 16 tap cells
+that the flow placed have none.
 `signoff sim signoff/petacap.toml idle --corner fast_hot` on the extracted
-core reads 0.3927 uA with the cells, against 0.3834 uA with the sequencer in
+core reads 0.3928 uA with the cells, against 0.3834 uA with the sequencer in
 d_cosim, so the logic leaks about 9 nA at ff, 1.98 V and 85 C. The run took
-127 s against 39 s. Note that the kit's Liberty at ff, 1.95 V and 100 C sums
+about 130 s against 39 s. Note that the kit's Liberty at ff, 1.95 V and 100 C sums
 to 774 nW of leakage for the same cells (about 0.4 uA), so the figure rests on
 the kit's SPICE models. Even that Liberty figure added to the analog cells'
 0.383 uA stays under the 1 uA limit. The other benches keep the sequencer in
@@ -302,6 +303,7 @@ The benches are listed in the following table.
 | drift | benches/drift.py | phase_drift_25k_deg from -40 to 85 C |
 | seq | benches/seq.py | failures from tests/seq_tb.sv, unknown_outputs from tests/seq_reset_tb.sv, in Icarus |
 | flow | benches/flow.py | setup_slack_ns, hold_slack_ns, route_violations from the reports of `make flow` |
+| model | benches/model.py | wake_error_pct, the model's gain_25k, phase_8k_deg, phase_25k_deg, highpass_hz and wake beside the transistors', and the fitted parameters |
 
 The loop margins are read from closed-loop responses with no element inserted
 into the channel: the main loop from H = -(Cin/Cf) T/(1+T), the common-mode
@@ -328,6 +330,43 @@ give an inverting gain within 5 % of 10 and within 3 deg of inversion. The
 reset test asserts rst_n with en and clk unknown and counts every unknown
 output of seq and of the model's ready.
 
+The real-number model of the channel, rtl/model.sv, balances the charge on
+the summing nodes with the OTA's finite gain, closes the main loop as a
+first-order lag and feeds the stabilizer back through Rd and Cd. It is woken
+by the same rtl/seq.sv. The model bench fits it at each corner from short
+block runs of the leaves: the OTA in its feedback network, the
+pseudo-resistors at the bench leakage, both stab_ota in RUN, and the
+capacitor units counted from spice/channel.spice at the corner's cap
+corner. It then runs the model in Icarus (benches/model_tb.sv) and the
+transistor channel on the channel bench's wake tone, and model_wake holds
+the two wake times within 15 %. Records too long for CI use the model and
+are listed in doc/model.md, which `make model-records` writes.
+
+The model bench's figures are given in the following table as model /
+transistors, from `signoff sim signoff/petacap.toml model --corner CORNER -j
+1` at each corner (schematic leaves, extracted OTA). The transistor gain and
+phases come from the settled .ac, and each wake from one release phase of
+the channel bench's tone. The model's 25 kHz phase lies 0.02 to 0.04 deg
+above the transistors', because one pole stands for the stab_ota's lag
+(doc/notes/55-model-stabilizer-lead.md).
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| wake_us | 124 / 124 | 124 / 124 | 124 / 124 |
+| wake_error_pct | 0 | 0 | 0 |
+| gain_25k | 9.929 / 9.922 | 9.937 / 9.930 | 9.917 / 9.911 |
+| phase_8k_deg | -0.104 / -0.103 | -0.155 / -0.161 | -0.038 / -0.036 |
+| phase_25k_deg | -0.583 / -0.601 | -0.613 / -0.657 | -0.536 / -0.555 |
+| highpass_hz | 40.86 / 40.24 | 34.02 / 33.26 | 53.06 / 52.94 |
+| bench run time | 103 s | 96 s | 90 s |
+
+The planted fault stab_first_division_doubled gives the stab_ota's first
+division four fingers where it has two, which doubles its Gm. On a copy with
+the patch, `signoff sim signoff/petacap.toml ac --corner
+tt,slow_cold,fast_hot --samples 0` read highpass_hz at 80.3, 59.1 and
+119.0 Hz, so the highpass row fails, and the model bench at tt read the
+model's high-pass corner at 79.5 Hz against 40.9 Hz without the patch.
+
 The design review of the plan and the run that covers each finding are in
 doc/design_review.rst. Each design failure met on the way is a short note in
 doc/notes.
@@ -347,6 +386,8 @@ SIGNOFF OPEN or SIGNOFF FAIL.
     make crossings  # ac and loop at crossed supply, temperature and passives, block benches (doc/crossings.md)
     make seq        # sequencer testbench and reset test in Icarus, with their counts
     make flow       # the sequencer through the sky130hd flow, its timing and its cell netlist
+    make model      # model bench at tt: fit from block runs, model beside transistors
+    make model-records  # records from the model: response, temperature, wake against clock (doc/model.md)
     make test       # netlists, sequencer, flow, measurement tests, signoff run, open items
 
 `make typ` runs the channel and ac benches at tt through `signoff sim` and
@@ -359,6 +400,12 @@ outside CI and write their documents with the commands that made them. The
 corner run takes about 4.7 hours of CPU time, and its seeds are fixed in the
 Makefile.
 
+`make model` runs the model bench at tt through `signoff sim` and prints the
+model's figures beside the transistors'. `make model-records` fits the model
+that way, then writes gain and phase from 1 Hz to 1 MHz, the 25 kHz phase
+from -40 to 85 C (fitted again at each temperature) and wake against the
+clock's frequency into build/model and doc/model.md.
+
 `make flow` runs flow/flow.sh, which takes rtl/seq.sv through the stock
 OpenROAD flow for sky130hd with flow/config.mk and flow/seq.sdc, and writes
 build/flow only. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast
@@ -369,27 +416,23 @@ after the clock edge and the outputs due 200 ns before the next one.
 Recovery and removal are timed at every flop. Both corners are timed on the one
 parasitic file that the flow extracts, since its sky130hd rules hold a single
 RC corner. Lastly tools/seq_cells.py turns the powered netlist into
-build/flow/seq_cells.spice for the idle bench. The whole target took 76 s on
+build/flow/seq_cells.spice for the idle bench. The whole target took 72 s on
 two threads. The flow bench reads the worse corner of each check from its
 reports, and `signoff sim signoff/petacap.toml flow --corner tt` printed
-setup_slack_ns = 497.448 (recovery, slow), hold_slack_ns = 0.107 (hold, fast)
+setup_slack_ns = 497.313 (recovery, slow), hold_slack_ns = 0.107 (hold, fast)
 and route_violations = 0. The worst slack of each check in the reports of that
 run is given in the following table.
 
 | Check | slow | fast |
 |---|---|---|
-| setup | 796.6 ns | 798.8 ns |
-| recovery | 497.4 ns | 499.0 ns |
-| hold | 0.580 ns | 0.107 ns |
-| removal | 0.464 ns | 0.161 ns |
+| setup | 797.0 ns | 798.9 ns |
+| recovery | 497.3 ns | 498.9 ns |
+| hold | 0.577 ns | 0.107 ns |
+| removal | 0.464 ns | 0.166 ns |
 
 ## 8. Open items
 
 Every row not met and every part of the specification not built yet is listed
-in signoff/pending, which `make test` prints at its end. The real-number model,
-the datasheet and the circuit fault that moves a
-figure of the model are not built yet. The logic fault bypass_count_short loads
-the BYPASS count one short, and in a scratch clone with it applied `signoff sim
-signoff/petacap.toml seq --corner tt` gave seq.failures = 178. The core's row stands
-there with a 'tool:' reason, since signoff holds it to the schematic while
-bias_gen has no layout.
+in signoff/pending, which `make test` prints at its end. The datasheet is
+not built yet. The core's row stands there with a 'tool:' reason, since
+signoff holds it to the schematic while bias_gen has no layout.
