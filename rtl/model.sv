@@ -81,7 +81,8 @@ module petacap_model #(
   real vin, vout, vsum, vshunt, qrd, istab;
   real target, target_last, vout_last;
 
-  initial begin
+  // every state at its common mode, as in OFF, BIAS and BYPASS
+  task automatic hold();
     vout        = 0.0;
     vsum        = 0.0;
     vshunt      = 0.0;
@@ -89,7 +90,9 @@ module petacap_model #(
     istab       = 0.0;
     target_last = 0.0;
     vout_last   = 0.0;
-  end
+  endtask
+
+  initial hold();
 
   always #(STEP_NS) begin
     vin = inp - inn;
@@ -97,13 +100,7 @@ module petacap_model #(
     // BIAS and BYPASS: Cin off the pins, summing nodes on the shunt nodes,
     // so the output and every node are held at their common mode
     if (bypass) begin
-      vout        = 0.0;
-      vsum        = 0.0;
-      vshunt      = 0.0;
-      qrd         = 0.0;
-      istab       = 0.0;
-      target_last = 0.0;
-      vout_last   = 0.0;
+      hold();
     end else begin
       // summing-node charge is only what the pseudo-resistors passed:
       //   Cin (vin - vsum) + Cf (vout - vsum) + Cd (vshunt - vsum) - Cp vsum + qrd = 0

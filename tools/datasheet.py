@@ -249,13 +249,17 @@ def plot_response(run_dir, path):
     for panel in (gain, phase):
         for edge in (8e3, 25e3):
             panel.axvline(edge, color="#888888", linewidth=0.6, linestyle=":")
+    label_response(gain, phase)
+    save(plt, figure, path)
+
+
+def label_response(gain, phase):
     gain.set_ylabel("gain (dB)")
     gain.set_ylim(-20, 25)
     gain.legend(fontsize=7, loc="lower right")
     phase.set_ylabel("phase against -10 (deg)")
     phase.set_ylim(-30, 120)
     phase.set_xlabel("frequency (Hz)")
-    save(plt, figure, path)
 
 
 def plot_noise(run_dir, path):
@@ -306,6 +310,19 @@ def plot_leakage(points, path):
     phase.set_ylabel("phase at 25 kHz (deg)")
     phase.set_xscale("symlog", linthresh=20)
     phase.set_xlabel("leakage into each summing node (pA), fast_hot")
+    save(plt, figure, path)
+
+
+def plot_model(run_dir, records, path):
+    plt, figure, (gain, phase) = axes(2, 2.4)
+    freq, magnitude, lag = response(Path(run_dir) / "spec" / "ac" / "tt")
+    gain.semilogx(freq, 20 * np.log10(magnitude), color=COLOURS["tt"], label="transistors, tt")
+    phase.semilogx(freq, lag, color=COLOURS["tt"])
+    gain.semilogx([row["freq_hz"] for row in records], [20 * np.log10(row["gain"]) for row in records],
+                  color="#e67e22", linestyle="--", label="model, fitted at tt")
+    phase.semilogx([row["freq_hz"] for row in records], [row["phase_deg"] for row in records],
+                   color="#e67e22", linestyle="--")
+    label_response(gain, phase)
     save(plt, figure, path)
 
 
@@ -611,6 +628,50 @@ def write_datasheet(args, config, values):
                ["worst hold slack, slow and fast corners (ns)",
                 number(runs.figure(flow, "hold_slack_ns")), "at least 0"],
                ["detailed-route violations", number(runs.figure(flow, "route_violations")), "0"]]) + "\n")
+
+    # model
+    put("## 11. Model\n")
+    put("rtl/model.sv is a real-number SystemVerilog model of the channel, woken by the same "
+        "rtl/seq.sv. Its parameters are fitted at each corner from short block runs of the "
+        "leaves by the model bench, which then runs the model and the transistor channel on "
+        "the same wake tone. The model's figures beside the transistors', from the model bench "
+        f"of {source}, are given in the following table as model / transistors.\n")
+    pairs = [("wake", "us", "wake_us"), ("gain at 25 kHz", "V/V", "gain_25k"),
+             ("phase at 8 kHz", "deg", "phase_8k_deg"), ("phase at 25 kHz", "deg", "phase_25k_deg"),
+             ("high-pass corner", "Hz", "highpass_hz")]
+    model_runs = {corner: bench_run(run_dir, "model", corner) for corner in CORNERS}
+    model_rows = [[text, unit] + [f"{number(runs.figure(model_runs[corner], 'model_' + name))} / "
+                                  f"{number(runs.figure(model_runs[corner], 'transistor_' + name))}"
+                                  for corner in CORNERS] for text, unit, name in pairs]
+    model_rows.append(["wake error (model_wake, at most 15)", "%"]
+                      + [number(runs.figure(model_runs[corner], "wake_error_pct")) for corner in CORNERS])
+    put(table(["Figure", "Unit"] + CORNERS, model_rows) + "\n")
+
+    records = Path(args.model)
+    response_rows = read_csv(records / "response.csv", ["freq_hz", "gain", "phase_deg", "step_ns"])
+    plot_model(run_dir, response_rows, pictures / "datasheet_model.png")
+    put("Records too long for CI come from the model, fitted at tt by `make model-records` "
+        f"(files in {records}; doc/model.md lists the parameters and the step of each run). "
+        "The model's response from 1 Hz to 1 MHz is shown below beside the transistors' at tt "
+        "from the ac bench of the same signoff run.\n")
+    put("![model response](datasheet_model.png)\n")
+    temperature = read_csv(records / "temperature.csv", ["temp_c", "phase_25k_deg", "phase_8k_deg"])
+    phases = [row["phase_25k_deg"] for row in temperature]
+    put(f"From the model fitted again at each temperature from {number(temperature[0]['temp_c'])} "
+        f"to {number(temperature[-1]['temp_c'])} C on tt devices at 1.8 V, the 25 kHz phase spans "
+        f"{number(min(phases), 4)} to {number(max(phases), 4)} deg, a drift of "
+        f"{number(max(phases) - min(phases), 3)} deg.\n")
+    clocks = read_csv(records / "wake_clock.csv", ["clock_mhz", "wake_us"])
+    slowest = runs.crossings([(row["clock_mhz"], row["wake_us"]) for row in clocks], 200.0)
+    put("Wake against the clock's frequency, from the model, is given in the following table.\n")
+    put(table(["Clock (MHz)", "Wake (us)"],
+              [[number(row["clock_mhz"]), number(row["wake_us"])] for row in clocks]) + "\n")
+    if len(slowest) != 1:
+        raise ValueError(f"{records}/wake_clock.csv crosses 200 us {len(slowest)} times")
+    put(f"The slowest clock that still wakes within the 200 us limit is about "
+        f"{number(slowest[0][0], 3)} MHz (linear between the runs above). Below 1 MHz the "
+        "sequencer's 82 cycles take most of the wake, so the figure moves with where en falls "
+        "in the clock period.\n")
 
     # area and layout
     put("## 12. Area and layout\n")

@@ -388,6 +388,7 @@ SIGNOFF OPEN or SIGNOFF FAIL.
     make flow       # the sequencer through the sky130hd flow, its timing and its cell netlist
     make model      # model bench at tt: fit from block runs, model beside transistors
     make model-records  # records from the model: response, temperature, wake against clock (doc/model.md)
+    make datasheet  # doc/datasheet.md, its plots and the results table above, from the last runs
     make test       # netlists, sequencer, flow, measurement tests, signoff run, open items
 
 `make typ` runs the channel and ac benches at tt through `signoff sim` and
@@ -405,6 +406,17 @@ model's figures beside the transistors'. `make model-records` fits the model
 that way, then writes gain and phase from 1 Hz to 1 MHz, the 25 kHz phase
 from -40 to 85 C (fitted again at each temperature) and wake against the
 clock's frequency into build/model and doc/model.md.
+
+`make datasheet` runs tools/datasheet.py, which writes doc/datasheet.md, its
+plots in doc/ and the results table of section 4 from runs already made: the
+last whole `signoff run` of each configuration (build/signoff/petacap and
+build/signoff/core), `make corners` (build/corners) and `make model-records`
+(build/model). It runs no simulation, and it stops when a run, file or figure
+that it reads is missing. DATASHEET_ARGS can point it at the runs of another
+clone, for example `make datasheet DATASHEET_ARGS="--run
+../clean/build/signoff/petacap --core ../clean/build/signoff/core"`. The plots
+need matplotlib, which the CI does not install because it does not run this
+target.
 
 `make flow` runs flow/flow.sh, which takes rtl/seq.sv through the stock
 OpenROAD flow for sky130hd with flow/config.mk and flow/seq.sdc, and writes
