@@ -149,3 +149,12 @@ def test_input_noise_with_other_frequencies_fails(tmp_path):
 def test_input_noise_without_its_sweep_fails(tmp_path):
     with pytest.raises(ValueError):
         datasheet.input_noise(tmp_path)
+
+
+def test_later_run_replaces_an_earlier_value():
+    first = datasheet.read_values(CASES / "values.csv")
+    second = [datasheet.Value("gain", "tt", None, "", 9.95, "V/V")]
+    for groups, expected in (([first, second], 9.95), ([second, first], 9.92)):
+        gains = [value for value in datasheet.latest(groups) if value.row == "gain" and value.corner == "tt"]
+        assert [value.value for value in gains] == [expected]
+    assert len(datasheet.latest([first, second])) == len(first)

@@ -104,6 +104,15 @@ def spread(values):
     return Spread(min(numbers), typical[0] if typical else None, max(numbers), len(numbers))
 
 
+def latest(groups):
+    """Values of several runs, a later run's value replacing an earlier one's."""
+    chosen = {}
+    for values in groups:
+        for value in values:
+            chosen[(value.row, value.corner, value.sample, value.at)] = value
+    return list(chosen.values())
+
+
 def by_row(values):
     table = {}
     for value in values:
@@ -701,7 +710,8 @@ def main():
     parser.add_argument("--core", default="build/signoff/core")
     parser.add_argument("--corners", default="build/corners")
     parser.add_argument("--model", default="build/model")
-    parser.add_argument("--schematic", default="", help="a --schematic signoff sim folder for the README")
+    parser.add_argument("--schematic", action="append", default=[],
+                        help="a --schematic signoff sim folder for the README; a later one wins")
     parser.add_argument("--gds", default="build/gds/ota.gds")
     parser.add_argument("--doc", default="doc/datasheet.md")
     parser.add_argument("--readme", default="README.md")
@@ -710,7 +720,8 @@ def main():
     config = corner_runs.load_config(args.config)
     try:
         values = read_values(Path(args.run) / "spec" / "values.csv")
-        schematic = read_values(Path(args.schematic) / "spec" / "values.csv") if args.schematic else None
+        schematic = latest([read_values(Path(folder) / "spec" / "values.csv")
+                            for folder in args.schematic]) if args.schematic else None
         write_datasheet(args, config, values)
         readme = Path(args.readme)
         readme.write_text(replace_between(readme.read_text(), README_BEGIN, README_END,
