@@ -75,7 +75,10 @@ benches are in the README's results table, with the run that made them.
        release.
      - seq bench (tests/seq_tb.sv in Icarus) drops en and rst_n in every
        state with the clock running, held low and held high, and stops the
-       clock in BYPASS. The idle bench stops the clock before en falls.
+       clock in BYPASS. The idle bench stops the clock before en falls,
+       with the sequencer as the flow's cells in transistors. The flow
+       bench times recovery and removal of the clear at the slow and fast
+       corners with a 5 % derate.
    * - R7
      - Flicker noise of short NMOS folding sinks adds 60 to 270 nV/rtHz at
        the input.
