@@ -218,6 +218,18 @@ def read_csv(path, columns):
     return rows
 
 
+def shown(folder):
+    """A run folder as the documents name it: inside this project, or inside another clone."""
+    folder = Path(folder).resolve()
+    if folder.is_relative_to(ROOT):
+        return str(folder.relative_to(ROOT))
+    top = subprocess.run(["git", "-C", str(folder), "rev-parse", "--show-toplevel"],
+                         capture_output=True, text=True).stdout.strip()
+    if not top:
+        raise ValueError(f"{folder}: in no git clone")
+    return f"{folder.relative_to(top)} of a clean clone"
+
+
 def revision(folder):
     """The commit of the clone that a run folder lies in."""
     try:
@@ -264,7 +276,7 @@ def plot_response(run_dir, path):
 
 def label_response(gain, phase):
     gain.set_ylabel("gain (dB)")
-    gain.set_ylim(-20, 25)
+    gain.set_ylim(-40, 25)
     gain.legend(fontsize=7, loc="lower right")
     phase.set_ylabel("phase against -10 (deg)")
     phase.set_ylim(-30, 120)
@@ -472,7 +484,7 @@ def write_datasheet(args, config, values):
     doc = Path(args.doc)
     pictures = doc.parent
     found = by_row(values)
-    source = (f"`signoff run signoff/petacap.toml` in {run_dir} (revision {revision(run_dir)}), "
+    source = (f"`signoff run signoff/petacap.toml` in {shown(run_dir)} (revision {revision(run_dir)}), "
               "every block as its schematic and the OTA as extracted from its layout")
     out = []
     put = out.append
@@ -520,7 +532,7 @@ def write_datasheet(args, config, values):
     reach = runs.crossings([(point[0], point[1]) for point in points], 70.0)
     put("### 4.2 Summing-node leakage\n")
     put("The high-pass corner and the 25 kHz phase against the leakage into each summing node at "
-        f"fast_hot are shown below, from the ac runs of `make corners` in {args.corners} "
+        f"fast_hot are shown below, from the ac runs of `make corners` in {shown(args.corners)} "
         "(doc/corners.md gives its command; extracted core, nominal devices).\n")
     put("![leakage](datasheet_leakage.png)\n")
     put(table(["Leakage (pA)", "High-pass corner (Hz)", "Phase at 25 kHz (deg)"],
@@ -584,7 +596,7 @@ def write_datasheet(args, config, values):
     put("The drawn core's own row, the phase margin of its differential loop through 4 pF and "
         "400 fF with the 5 pF sampler, read by a loop-gain probe on the extracted OTA, is "
         f"{number(core['figures']['spec.ota_loop_margin.schematic'], 3)} deg at its worst corner "
-        f"(`signoff run signoff/core.toml` in {args.core}). signoff files it under the schematic, "
+        f"(`signoff run signoff/core.toml` in {shown(args.core)}). signoff files it under the schematic, "
         "as signoff/pending explains.\n")
 
     # wake
@@ -660,7 +672,7 @@ def write_datasheet(args, config, values):
     response_rows = read_csv(records / "response.csv", ["freq_hz", "gain", "phase_deg", "step_ns"])
     plot_model(run_dir, response_rows, pictures / "datasheet_model.png")
     put("Records too long for CI come from the model, fitted at tt by `make model-records` "
-        f"(files in {records}; doc/model.md lists the parameters and the step of each run). "
+        f"(files in {shown(records)}; doc/model.md lists the parameters and the step of each run). "
         "The model's response from 1 Hz to 1 MHz is shown below beside the transistors' at tt "
         "from the ac bench of the same signoff run.\n")
     put("![model response](datasheet_model.png)\n")
@@ -671,25 +683,23 @@ def write_datasheet(args, config, values):
         f"{number(min(phases), 4)} to {number(max(phases), 4)} deg, a drift of "
         f"{number(max(phases) - min(phases), 3)} deg.\n")
     clocks = read_csv(records / "wake_clock.csv", ["clock_mhz", "wake_us"])
-    slowest = runs.crossings([(row["clock_mhz"], row["wake_us"]) for row in clocks], 200.0)
+    [slowest] = read_csv(records / "slowest_clock.csv", ["clock_mhz", "wake_limit_us"])
     put("Wake against the clock's frequency, from the model, is given in the following table.\n")
     put(table(["Clock (MHz)", "Wake (us)"],
               [[number(row["clock_mhz"]), number(row["wake_us"])] for row in clocks]) + "\n")
-    if len(slowest) != 1:
-        raise ValueError(f"{records}/wake_clock.csv crosses 200 us {len(slowest)} times")
-    put(f"The slowest clock that still wakes within the 200 us limit is about "
-        f"{number(slowest[0][0], 3)} MHz (linear between the runs above). Below 1 MHz the "
-        "sequencer's 82 cycles take most of the wake, so the figure moves with where en falls "
-        "in the clock period.\n")
+    put(f"The slowest clock that still wakes within the {number(slowest['wake_limit_us'])} us limit "
+        f"is {number(slowest['clock_mhz'], 3)} MHz, found by bisection between the runs above. "
+        "Below 1 MHz the sequencer's 82 cycles take most of the wake, so the figure moves with "
+        "where en falls in the clock period.\n")
 
     # area and layout
     put("## 12. Area and layout\n")
     plot_layout(args.gds, pictures / "ota_layout.png")
     put(f"The drawn core (ota) covers {number(core['figures']['ota.area_um2'] / 1e6, 3)} mm^2 "
-        f"(`signoff run signoff/core.toml` in {args.core}), with "
+        f"(`signoff run signoff/core.toml` in {shown(args.core)}), with "
         f"{number(core['figures']['ota.wiring_fF'] / 1e3, 3)} pF of extracted wiring capacitance. "
         "The other blocks are not drawn, so no area is given for the whole channel. The core's "
-        f"layout, from {args.gds}, is shown below.\n")
+        f"layout, from {shown(args.gds)}, is shown below.\n")
     put("![core layout](ota_layout.png)\n")
 
     doc.write_text("\n".join(out))

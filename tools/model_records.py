@@ -172,6 +172,8 @@ def clock_record(params):
     slowest = slowest_clock(params, reference, rows)
     write_csv(RECORDS / "wake_clock.csv", ["clock_mhz", "wake_us", "step_ns"],
               [(f"{clock:g}", f"{wake * 1e6:.6g}", f"{model.WAKE_STEP_NS:g}") for clock, wake in rows])
+    write_csv(RECORDS / "slowest_clock.csv", ["clock_mhz", "wake_limit_us", "bisections"],
+              [(f"{slowest:.6g}", f"{WAKE_LIMIT * 1e6:g}", f"{CLOCK_BISECTIONS}")])
     return rows, slowest
 
 

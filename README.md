@@ -51,6 +51,8 @@ The blocks are listed in the following table.
 | channel | spice/channel.spice | SPICE above the leaves, with the capacitor arrays as repeated unit instances |
 | petacap | spice/top.spice | top level, channel and sequencer |
 | seq | rtl/seq.sv | synthesisable SystemVerilog |
+| petacap, cells | spice/top_cells.spice | top level for the idle bench, with the sequencer as the flow's kit cells in transistors |
+| model | rtl/model.sv | real-number SystemVerilog model of the channel, woken by rtl/seq.sv |
 
 Each leaf schematic is typed out by cells/mksch.py from its device table
 cells/NAME.cell, which holds the reason for every size beside the device. The
@@ -98,19 +100,23 @@ The OTA in every channel bench is the drawn core, as Magic extracts it from
 layout/ota.tcl with each device's fingers merged (section 5), and the other
 cells are their schematics. The first figure in each cell comes from that
 extracted core, from the `signoff run signoff/petacap.toml` that .ci/run ran
-in a clean clone of the revision before this table was written, which
-differs from it in the README only (12 minutes on 8 cores). The second figure
-comes from
-the same benches with every cell as schematic, on nominal devices
+in a clean clone of revision 85fd29b (22 minutes on 8 cores for the whole of
+.ci/run, which ended SIGNOFF PASS for petacap). Later revisions change the
+datasheet generator, the script of the model's records, their tests and the
+documents only. The second figure
+comes from the same benches with every cell as schematic, on nominal devices
 (`signoff sim signoff/petacap.toml channel ac noise loop drift thd idle
-startup --corner tt,slow_cold,fast_hot --samples 0 --schematic`), where ota
-carries no wire load of its own. signoff labels every figure of this
-configuration "on the schematic", because it is of kind models and judges no
-layout. The corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
-high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low), and the
-mismatch rows run 20 fixed-seed samples of the ac bench at each corner on the
-extracted core only. The results are given in the following table, where a
-blank cell is a corner that the row does not bind. loop_margin_switch_open,
+startup --corner tt,slow_cold,fast_hot --samples 0 --schematic`, with idle
+run again at fast_hot once the sequencer was simulated as cells), where ota
+carries no wire load of its own. The model, seq and flow rows have no second
+figure. signoff labels every analog figure of this configuration "on the
+schematic", because it is of kind models and judges no layout. The corners
+are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and
+capacitors) and fast_hot (ff, 1.98 V, 85 C, low), and the mismatch rows run
+20 fixed-seed samples of the ac bench at each corner on the extracted core
+only. The results are given in the following table, where a blank cell is a
+corner that the row does not bind. The table is written by `make datasheet`
+from the same runs as doc/datasheet.md. loop_margin_switch_open,
 cmfb_margin_switch_open, output_cm, thd_low_supply_hot and bypass_loop_margin
 are the project's own rows.
 
@@ -130,19 +136,22 @@ are the project's own rows.
 | thd | at most -60 | dBc | -84.92 / -86.08 | -87.66 / -88.92 | -82.41 / -83.61 |
 | wake | at most 200 | us | 124 / 124 | 124 / 124 | 124 / 124 |
 | supply_current | at most 1.6 | mA | 0.5693 / 0.5692 |  |  |
-| powerdown_current | at most 1 | uA |  |  | 0.3834 / 0.3834 |
+| powerdown_current | at most 1 | uA |  |  | 0.3928 / 0.3928 |
 | loop_margin | at least 45 | deg | 89.35 / 89.83 | 87.55 / 87.94 | 90.14 / 90.64 |
 | cmfb_margin | at least 45 | deg | 101.2 / 104 | 101.5 / 103.6 | 102.4 / 105.6 |
 | stabilizer_margin | at least 45 | deg | 60.24 / 60.26 | 52.35 / 52.36 | 71.92 / 71.93 |
 | startup | at most 30 | us | 4.71 / 4.667 | 5.435 / 5.425 | 4.118 / 3.951 |
+| model_wake | at most 15 | % | 0 | 0 | 0 |
+| sequencer_bench | at most 0 |  | 0 |  |  |
+| sequencer_reset | at most 0 |  | 0 |  |  |
+| flow_setup | at least 0 | ns | 497.3 |  |  |
+| flow_hold | at least 0 | ns | 0.107 |  |  |
+| flow_route | at most 0 |  | 0 |  |  |
 | loop_margin_switch_open | at least 45 | deg | 67.33 / 66.57 | 68.98 / 69.07 | 67.06 / 65.92 |
 | cmfb_margin_switch_open | at least 45 | deg | 73.85 / 73.26 | 80.39 / 79.53 | 71.21 / 70.75 |
 | output_cm | -50 to 50 | mV | -6.123 to 19.33 (20 samples) | -17.59 to 11.31 (20 samples) | -0.01454 to 23.73 (20 samples) |
 | thd_low_supply_hot | at most -60 | dBc |  |  | -62.71 / -63.82 |
 | bypass_loop_margin | at least 45 | deg | 58.6 / 58.65 | 60.35 / 60.38 | 56.77 / 56.83 |
-| model_wake | at most 15 | % | not built, in signoff/pending | | |
-| sequencer_bench, sequencer_reset | 0 | | not built, in signoff/pending | | |
-| flow_setup, flow_hold, flow_route | 0 | | not built, in signoff/pending | | |
 <!-- end of results table -->
 
 The untrimmed differential output offset, v(outp) - v(outn) at the settled
@@ -445,6 +454,6 @@ run is given in the following table.
 ## 8. Open items
 
 Every row not met and every part of the specification not built yet is listed
-in signoff/pending, which `make test` prints at its end. The datasheet is
-not built yet. The core's row stands there with a 'tool:' reason, since
-signoff holds it to the schematic while bias_gen has no layout.
+in signoff/pending, which `make test` prints at its end. Only the core's row
+stands there, with a 'tool:' reason, since signoff holds it to the schematic
+while bias_gen has no layout. The datasheet is doc/datasheet.md.
