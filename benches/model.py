@@ -13,6 +13,7 @@ import numpy as np
 import channel
 import common
 from common import FREQ, ROOT, T_ENABLE, measure
+import runs  # noqa: E402  (in tools/, which common puts on the path)
 
 MODEL_SOURCES  = [ROOT / "rtl" / "seq.sv", ROOT / "rtl" / "model.sv", ROOT / "benches" / "model_tb.sv"]
 MIM            = "sky130_fd_pr__cap_mim_m3_1"
@@ -113,18 +114,11 @@ def channel_capacitors(text):
             if len(fields) != 4:
                 raise BenchError(f"{fields[0]}: a capacitor takes two nets and a value")
             try:
-                value = spice_value(fields[3])
+                value = runs.spice_number(fields[3])
             except ValueError:
                 raise BenchError(f"{fields[0]}: unreadable value {fields[3]!r}") from None
             found.append(Capacitor(fields[0], (fields[1], fields[2]), value=value))
     return found
-
-
-def spice_value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnu]?)", text.lower())
-    if not match:
-        raise ValueError(text)
-    return float(match.group(1)) * common.SPICE_SCALE.get(match.group(2), 1.0)
 
 
 def arrays(capacitors):

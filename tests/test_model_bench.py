@@ -81,12 +81,6 @@ def test_missing_array_fails():
         model.arrays(model.channel_capacitors(text))
 
 
-@pytest.mark.parametrize("text, value", [("30f", 30e-15), ("0.04p", 40e-15), ("2e-12", 2e-12),
-                                         ("5n", 5e-9)])
-def test_capacitor_values(text, value):
-    assert model.spice_value(text) == pytest.approx(value, rel=1e-12)
-
-
 # ---------------------------------------------------------------------------
 # OTA in its network
 # ---------------------------------------------------------------------------

@@ -53,7 +53,8 @@ def test_figure_missing_fails(out):
 
 
 @pytest.mark.parametrize("text, value", [("20p", 20e-12), ("-1e-10", -1e-10), ("1n", 1e-9),
-                                         ("0", 0.0), ("2.5e-11", 2.5e-11)])
+                                         ("0", 0.0), ("2.5e-11", 2.5e-11), ("30f", 30e-15),
+                                         ("0.04p", 40e-15)])
 def test_spice_number(text, value):
     assert runs.spice_number(text) == pytest.approx(value, rel=1e-12)
 
