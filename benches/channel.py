@@ -54,12 +54,7 @@ def main():
     # settled .ac reference at both tones
     lines = [common.op_check(finals)]
     for label, freq in (("low", LOW_FREQ), ("ref", FREQ)):
-        response = "(v(outp) - v(outn)) / (v(inp) - v(inn))"
-        lines += [f"ac lin 1 {freq:g} {freq:g}",
-                  f"let gain_{label} = mag({response})",
-                  f"let phase_{label} = cph({response}) * 180 / pi",
-                  f'echo "gain_{label} = $&gain_{label}"',
-                  f'echo "phase_{label} = $&phase_{label}"']
+        lines += common.tone_lines(label, freq)
     log_ac = common.stage_two(corner, "reference", finals, "\n".join(lines))
     reference = common.printed(log_ac, ["gain_ref", "phase_ref", "gain_low", "phase_low",
                                         "op_match_mv"])

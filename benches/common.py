@@ -315,6 +315,16 @@ ileakn 0 xchan.sumn dc {ileakn:g}
     return log
 
 
+def tone_lines(label, freq):
+    """Control lines printing gain_LABEL and phase_LABEL of the pins' response at one tone."""
+    response = "(v(outp) - v(outn)) / (v(inp) - v(inn))"
+    return [f"ac lin 1 {freq:g} {freq:g}",
+            f"let gain_{label} = mag({response})",
+            f"let phase_{label} = cph({response}) * 180 / pi",
+            f'echo "gain_{label} = $&gain_{label}"',
+            f'echo "phase_{label} = $&phase_{label}"']
+
+
 def op_check(finals):
     """Control lines printing how far .op lands from the settle."""
     lines = ["op", "let worst = 0"]

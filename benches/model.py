@@ -633,14 +633,9 @@ def transistors(corner):
     common.figure("settle_drift_mv", drift * 1e3)
     print(f"settle_drift_node = {node}")
 
-    response_pins = "(v(outp) - v(outn)) / (v(inp) - v(inn))"
     lines = [common.op_check(finals)]
     for label, hertz in (("8k", LOW_FREQ), ("25k", FREQ)):
-        lines += [f"ac lin 1 {hertz:g} {hertz:g}",
-                  f"let gain_{label} = mag({response_pins})",
-                  f"let phase_{label} = cph({response_pins}) * 180 / pi",
-                  f'echo "gain_{label} = $&gain_{label}"',
-                  f'echo "phase_{label} = $&phase_{label}"']
+        lines += common.tone_lines(label, hertz)
     lines += ["ac dec 40 1 1meg", "wrdata model_sweep.txt v(outp) v(outn) v(inp) v(inn)"]
     (corner.folder / "model_sweep.txt").unlink(missing_ok=True)
     log = common.stage_two(corner, "reference", finals, "\n".join(lines))

@@ -10,6 +10,7 @@ A run, file or figure that is missing stops the generator.
 """
 import argparse
 import csv
+import json
 import math
 import os
 import re
@@ -706,7 +707,6 @@ def write_datasheet(args, config, values):
 
 
 def runs_report(folder):
-    import json
     path = Path(folder) / "report.json"
     if not path.is_file():
         raise ValueError(f"{path}: file not found")
