@@ -103,7 +103,8 @@ extracted core, from the `signoff run signoff/petacap.toml` that .ci/run ran
 in a clean clone of revision 85fd29b (22 minutes on 8 cores for the whole of
 .ci/run, which ended SIGNOFF PASS for petacap). Later revisions change the
 datasheet generator, the script of the model's records, their tests and the
-documents only. The second figure
+documents, and move two helpers of the channel and model benches into shared
+code with the same deck text. The second figure
 comes from the same benches with every cell as schematic, on nominal devices
 (`signoff sim signoff/petacap.toml channel ac noise loop drift thd idle
 startup --corner tt,slow_cold,fast_hot --samples 0 --schematic`, with idle
