@@ -2,20 +2,28 @@
 # ---------------------------------------------------------------------------
 # loop.py             Phase margins of the main, CMFB and stabilizer loops
 # ---------------------------------------------------------------------------
-"""Loop gains from closed-loop responses at the settled point.
+"""Loop gains at the settled point.
 
-Each loop is read from its closed-loop response with its own ideal: the main
-loop from H = -(Cin/Cf) T/(1+T), the common-mode loops from a reference
-into which a test current is injected, as T = sense / (reference - sense) at
-the sensing amplifier's own inputs, and the differential stabilizer from
-H = H0/(1+T), where H0 is the mid-band gain. No element is inserted into the
-channel for these.
+The main loop is read from its closed-loop response, H = -(Cin/Cf) T/(1+T),
+and the differential stabilizer from H = H0/(1+T), where H0 is the mid-band
+gain. The summing-node common-mode loop is read from the tracking of vsum_ref,
+into which a test current is injected, as T = sense / (reference - sense).
 
-The boosted stabilizer loop of BYPASS has no such reading, since the inputs
-are switched off then. It is broken at the stabilizers' gates, which draw no
-current, by a series source on each side (Middlebrook's voltage injection),
-in a copy of channel.spice made here: T = -v(out) / v(gate side).
+The output common-mode loop is broken at the gates of the CMFB's top sources
+(XM11 and XM12), in a copy of the netlist made here, by Middlebrook's double
+injection: a series source between vcmfb and the gates, then a current into
+vcmfb, each in its own run. A closed-loop reading would take feed-forward
+through the CMFB pair and the wiring from vocm for loop gain.
+
+The boosted stabilizer loop of BYPASS has no closed-loop reading either, since
+the inputs are switched off then. It is broken at the stabilizers' gates,
+which draw no current, by a series source on each side (Middlebrook's voltage
+injection), in a copy of channel.spice made here: T = -v(out) / v(gate side).
 """
+
+import copy
+import re
+
 import numpy as np
 
 import common
@@ -39,6 +47,60 @@ def broken_channel():
     if text.count(".ends channel") != 1:
         raise SystemExit("loop: spice/channel.spice has no single '.ends channel'")
     return text.replace(".ends channel", PROBE + ".ends channel")
+
+
+CMFB_NET    = "vcmfb"
+CMFB_SIDES  = ("topn", "topp")
+CMFB_PROBE  = {"voltage": "vcmfb_probe vcmfb_gate vcmfb dc 0 ac 1\nicmfb_probe 0 vcmfb dc 0 ac 0\n",
+               "current": "vcmfb_probe vcmfb_gate vcmfb dc 0 ac 0\nicmfb_probe 0 vcmfb dc 0 ac 1\n"}
+
+
+def cmfb_probed_netlist(text, injection):
+    """The cells' netlist with the ota's CMFB top-source gates behind a probe.
+
+    The top sources (XM11 and XM12, or their fingers in Magic's netlist) are
+    the devices gated by vcmfb with a channel end on topn or topp. The series
+    source runs from vcmfb (the CMFB amplifier's side) to their gates, and the
+    current source drives vcmfb.
+    """
+    start = re.search(r"(?im)^\.subckt\s+ota\s", text)
+    if not start:
+        raise SystemExit("loop: the netlist has no .subckt ota")
+    end = re.compile(r"(?im)^\.ends\b").search(text, start.end())
+    if not end:
+        raise SystemExit("loop: the ota subcircuit has no .ends")
+    lines = text[start.start():end.start()].split("\n")
+    found = {side: 0 for side in CMFB_SIDES}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 5 or words[0][0].lower() not in "xm" or words[2].lower() != CMFB_NET:
+            continue
+        ends = {words[1].lower(), words[3].lower()}
+        sides = [side for side in CMFB_SIDES if side in ends]
+        if not sides:
+            continue
+        words[2] = "vcmfb_gate"
+        lines[index] = " ".join(words)
+        for side in sides:
+            found[side] += 1
+    missing = [side for side, count in found.items() if count == 0]
+    if missing:
+        raise SystemExit(f"loop: ota has no device gated by {CMFB_NET} on {', '.join(missing)}")
+    body = "\n".join(lines).rstrip("\n") + "\n" + CMFB_PROBE[injection]
+    return text[:start.start()] + body + text[end.start():]
+
+
+def cmfb_saves(ota="xchan.xota"):
+    return [f"v({ota}.vcmfb)", f"v({ota}.vcmfb_gate)", f"i(v.{ota}.vcmfb_probe)"]
+
+
+def cmfb_loop(voltage, current, ota="xchan.xota"):
+    """Loop gain from the two runs of the CMFB probe, by double injection."""
+    tv = -voltage[f"v({ota}.vcmfb)"] / voltage[f"v({ota}.vcmfb_gate)"]
+    # the source's own current runs from the gate side into vcmfb
+    gate = -current[f"i(v.{ota}.vcmfb_probe)"]
+    ti = (1 - gate) / gate
+    return measure.double_injection(tv, ti)
 
 
 def bypass_loop(table):
@@ -77,15 +139,20 @@ def main():
         common.figure(f"pm_main{label}_deg", margin)
         common.figure(f"ugf_main{label}_mhz", crossing / 1e6)
 
-    # output common-mode loop, read at the CMFB amplifier's own inputs
-    inject = "iinject 0 xchan.vocm dc 0 ac 1"
+    # output common-mode loop, broken at the CMFB source gates
+    probed = {}
+    for injection in CMFB_PROBE:
+        probed[injection] = copy.copy(corner)
+        probed[injection].netlist = corner.folder / f"cells_cmfb_{injection}.spice"
+        probed[injection].netlist.write_text(
+            cmfb_probed_netlist(corner.netlist.read_text(), injection))
     for sampler in (True, False):
-        freq, table = sweep(corner, f"cmfb_{int(sampler)}", finals, 1e4, 1e9,
-                            ["v(xchan.xota.cms)", "v(xchan.vocm)"], sampler=sampler,
-                            extra=inject, drive=QUIET)
-        sense = table["v(xchan.xota.cms)"]
-        loop = sense / (table["v(xchan.vocm)"] - sense)
-        margin, crossing = measure.phase_margin(freq, loop)
+        runs = {}
+        for injection, probe_corner in probed.items():
+            freq, runs[injection] = sweep(
+                probe_corner, f"cmfb_{injection}_{int(sampler)}", finals, 1e4, 1e9,
+                cmfb_saves(), sampler=sampler, drive=QUIET)
+        margin, crossing = measure.phase_margin(freq, cmfb_loop(runs["voltage"], runs["current"]))
         label = "" if sampler else "_open"
         common.figure(f"pm_cmfb{label}_deg", margin)
         common.figure(f"ugf_cmfb{label}_mhz", crossing / 1e6)

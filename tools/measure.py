@@ -407,6 +407,25 @@ def phase_margin(freq, loop_gain):
     return LoopMargin(float(_wrap_deg(180.0 + phase_at)), float(crossover))
 
 
+def double_injection(voltage_ratio, current_ratio):
+    """Middlebrook's loop gain from a voltage and a current injection.
+
+    voltage_ratio is -v(driver side) / v(load side) with the series source
+    driven, current_ratio is i(into the driver side) / i(into the load side)
+    with the shunt source driven, both at the same frequencies.
+    """
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    if tv.shape != ti.shape or tv.ndim != 1 or len(tv) == 0:
+        raise ValueError("voltage and current ratios must be equal, non-empty 1-D sweeps")
+    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
+        raise ValueError("an injection ratio is not finite")
+    denominator = tv + ti + 2
+    if np.any(denominator == 0):
+        raise ValueError("the injection ratios give no loop gain (Tv + Ti = -2)")
+    return (tv * ti - 1) / denominator
+
+
 def highpass_corner(freq, magnitude, f_ref):
     """Highest frequency below f_ref where |H| falls 3 dB under |H(f_ref)|."""
     freq, magnitude = _sweep(freq, magnitude, "magnitude")
