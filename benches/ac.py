@@ -12,6 +12,7 @@ SWEEP = "ac dec 40 1 1meg"
 
 def main():
     corner = common.Corner()
+    common.choose_sensor()
     tail = f"v(xdut.{common.TAIL_NODE})"
     finals, drift, node, table = common.settled_finals(corner, extra_saves=[tail, "v(vdd)"])
     common.figure("settle_drift_mv", drift * 1e3)
@@ -20,12 +21,25 @@ def main():
     # the same record cut 40 ms after the clock stops, as a short settle would
     short = table["time"] <= common.T_QUIET + 40e-3
     nodes = {net: table[f"v(xdut.xchan.{net})"][short] for net in common.SETTLE_NETS}
+    nodes.update({net: table[f"v({net})"][short] for net in common.PIN_NETS})
     early = measure.settle_drift(table["time"][short], nodes, common.DRIFT_SPAN)
     common.figure("short_settle_drift_mv", early.change * 1e3)
     sum_cm = (table["v(xdut.xchan.sump)"] + table["v(xdut.xchan.sumn)"]) / 2
     after = table["time"] >= common.T_QUIET
     common.figure("sum_cm_peak_v", float(sum_cm[after].max()))
     common.figure("tail_vsd_min_v", float((table["v(vdd)"] - table[tail])[after].min()))
+
+    # pins at the end of the settle, handed to the .op with the channel nets
+    stop = common.T_QUIET + common.T_SETTLE
+    pins = {net: float(np.interp(stop, table["time"], table[f"v({net})"]))
+            for net in common.PIN_NETS}
+    common.figure("pin_cm_v", (pins["inp"] + pins["inn"]) / 2)
+    common.figure("pin_diff_mv", (pins["inp"] - pins["inn"]) * 1e3)
+    pin_drift = measure.settle_drift(table["time"], {net: table[f"v({net})"]
+                                                     for net in common.PIN_NETS},
+                                     common.DRIFT_SPAN)
+    common.figure("pin_drift_mv", pin_drift.change * 1e3)
+    pin_nodeset = ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in pins.items())
 
     analyses = "\n".join([
         common.op_check(finals),
@@ -41,13 +55,15 @@ def main():
         'echo "out_cm_shift_mv = $&out_cm_shift"',
         f'let tail_vsd = v(vdd) - v({common.TAIL_NODE})',
         'echo "tail_vsd_v = $&tail_vsd"',
+        "let pin_cm_op = (v(inp) + v(inn)) / 2",
+        'echo "pin_cm_op_v = $&pin_cm_op"',
         SWEEP,
         "wrdata sweep.txt v(outp) v(outn) v(inp) v(inn) v(drivep) v(driven)",
     ])
-    log = common.stage_two(corner, "settled", finals, analyses)
+    log = common.stage_two(corner, "settled", finals, analyses, extra=pin_nodeset)
     values = common.printed(log, ["op_match_mv", "sum_cm_v", "shunt_p_v", "shunt_n_v",
                                   "tail_vsd_v", "out_offset_mv", "out_cm_v",
-                                  "out_cm_shift_mv"])
+                                  "out_cm_shift_mv", "pin_cm_op_v"])
     for name, value in values.items():
         common.figure(name, value)
 

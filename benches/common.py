@@ -10,6 +10,7 @@ levels, takes the end of that settle as .nodeset and runs .op, .ac or .noise
 there. The analog devices are instantiated in the same order in both stages,
 so a mismatch sample draws the same values twice; the match is printed.
 """
+import argparse
 import math
 import os
 import re
@@ -40,11 +41,16 @@ OP_MATCH_MAX = 5.0              # mV between the settle and the .op built on it
 FREQ       = 25e3
 VCM_IN     = 0.9        # sensor drive common mode
 
+# sensor models of benches/fixture.spice
+SENSORS    = {"resistive": "sensor", "series": "sensor_series"}
+SENSOR     = SENSORS["resistive"]
+
 # channel nets handed from stage one to stage two
 CHANNEL_NETS = ["sump", "sumn", "vsp", "vsn", "outp", "outn", "vocm", "vsum_ref",
                 "cmc", "vbp", "vbpc", "vbnc", "vbn", "ibstab_p", "ibstab_n",
                 "ibcm", "ibcmfb"]
 SETTLE_NETS  = ["sump", "sumn", "vsp", "vsn"]
+PIN_NETS     = ["inp", "inn"]
 PINS         = {"outp", "outn"}
 
 
@@ -155,6 +161,16 @@ def values_at(table, time):
             for net in CHANNEL_NETS}
 
 
+def choose_sensor(argv=None):
+    """Sets the sensor model from --sensor (resistive or series) and returns its name."""
+    global SENSOR
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--sensor", choices=sorted(SENSORS), default="resistive")
+    name = parser.parse_args(argv).sensor
+    SENSOR = SENSORS[name]
+    return name
+
+
 def wrap(degrees):
     return (degrees + 180.0) % 360.0 - 180.0
 
@@ -202,7 +218,7 @@ def fixture(corner, *, amplitude=0.0, windows=(), freq=FREQ, ileakp=None,
     else:
         lines += ["vdrivep drivep drive_cm 0", "vdriven driven drive_cm 0"]
     lines += [
-        "xsensor drivep driven inp inn 0 sensor",
+        f"xsensor drivep driven inp inn 0 {SENSOR}",
         "xloadp outp 0 sampler",
         "xloadn outn 0 sampler",
         f"ileakp 0 xdut.xchan.sump dc {ileakp:g}",
@@ -252,12 +268,13 @@ def check_woke(vdd, table, name):
 
 
 def settle_drift(table, stop):
-    """Largest change of a summing or shunt node over the drift window.
+    """Largest change of a summing node, shunt node or input pin over the drift window.
 
     Nothing may be measured from a point that still moves, so a drift above
     DRIFT_MAX stops the bench.
     """
     nodes = {net: table[f"v(xdut.xchan.{net})"] for net in SETTLE_NETS}
+    nodes.update({net: table[f"v({net})"] for net in PIN_NETS})
     time = table["time"]
     if time[-1] < stop * 0.999:
         raise SystemExit(f"bench: transient ended at {time[-1]:g} s, before {stop:g} s")
@@ -295,7 +312,7 @@ vprecharge precharge 0 0
 vbypass bypass 0 {vdd if bypass else 0:g}
 vcm drive_cm 0 {VCM_IN:g}
 {drive}
-xsensor drivep driven inp inn 0 sensor
+xsensor drivep driven inp inn 0 {SENSOR}
 {loads}
 ileakp 0 xchan.sump dc {ileakp:g}
 ileakn 0 xchan.sumn dc {ileakn:g}

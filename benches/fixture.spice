@@ -11,6 +11,18 @@ cep inp vss 2p
 cen inn vss 2p
 .ends sensor
 
+* Sensor as a differential capacitor: 2 pF of sense capacitance in series
+* with each pin, driven behind 10 kohm, and 2 pF electrode per pin. Nothing
+* here sets the pins' DC, which is the channel's own.
+.subckt sensor_series drivep driven inp inn vss
+rsp drivep platep 10k noisy=0
+rsn driven platen 10k noisy=0
+csp platep inp 2p
+csn platen inn 2p
+cep inp vss 2p
+cen inn vss 2p
+.ends sensor_series
+
 * ADC sampler: 5 pF through its 1 kohm switch
 .subckt sampler out vss
 rsw out hold 1k

@@ -5,6 +5,8 @@
 import re
 from collections import defaultdict
 
+import numpy as np
+
 import common
 
 # leaf instance of the channel -> group; OTA devices by role
@@ -27,6 +29,8 @@ OTA_ROLES = {
     "xm9":  "ota top sources",    "xm10": "ota top sources",
     "xm11": "ota cmfb sources",   "xm12": "ota cmfb sources",
 }
+# pin bias diodes and precharge switches of in_switch
+INPUT_BIAS = {"xm23", "xm24", "xm25", "xm26", "xm27", "xm28", "xm29", "xm30"}
 
 
 def group_of(device):
@@ -41,6 +45,8 @@ def group_of(device):
         if device.startswith("xdummy"):
             return "ota dummies"
         return OTA_ROLES.get(device, "ota cmfb amplifier")
+    if group == "input switches" and len(parts) > 2 and parts[2] in INPUT_BIAS:
+        return "input bias"
     return group
 
 
@@ -60,9 +66,17 @@ def device_totals(log):
 
 def main():
     corner = common.Corner()
-    finals, drift, node, _ = common.settled_finals(corner)
+    common.choose_sensor()
+    finals, drift, node, table = common.settled_finals(corner)
     common.figure("settle_drift_mv", drift * 1e3)
     print(f"settle_drift_node = {node}")
+
+    # a capacitive sensor leaves the pins' DC to the channel, so they get a nodeset too
+    stop = common.T_QUIET + common.T_SETTLE
+    pins = {net: float(np.interp(stop, table["time"], table[f"v({net})"]))
+            for net in common.PIN_NETS}
+    common.figure("pin_cm_v", (pins["inp"] + pins["inn"]) / 2)
+    pin_nodeset = ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in pins.items())
 
     analyses = "\n".join([
         common.op_check(finals),
@@ -79,7 +93,8 @@ def main():
         "setplot noise2",
         "wrdata noise_sweep.txt onoise_spectrum",
     ])
-    log = common.stage_two(corner, "settled", finals, analyses, drive=common.SINGLE)
+    log = common.stage_two(corner, "settled", finals, analyses, drive=common.SINGLE,
+                           extra=pin_nodeset)
     values = common.printed(log, ["op_match_mv", "gain_8k", "onoise_spectrum"])
     common.figure("op_match_mv", values["op_match_mv"])
 

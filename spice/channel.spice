@@ -28,7 +28,7 @@ xcm     vdd vss sump sumn vsum_ref cmc ibcm stab_cm
 * ---------------------------------------------------------------------------
 * The bottom plates leave the pins and sit shorted at the pins' common mode
 * while bypass is high, so release stores no sample of the signal.
-xin     vdd vss inp inn cinp cinn bypass in_switch
+xin     vdd vss inp inn cinp cinn bypass vsum_ref precharge in_switch
 xcin_p1 sump cinp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin_p2 sump cinp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcin_p3 sump cinp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
