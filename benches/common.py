@@ -31,6 +31,7 @@ T_ENABLE   = 30e-6      # en rises
 CLOCK      = 1e-6       # 1 MHz
 CLOCKS     = 180        # clock stops after RUN (release near 112 us)
 T_SETTLE   = 0.6        # settle with clock stopped and signal off
+T_LONG     = 3.0        # settle when that one still moves
 DRIFT_SPAN = 20e-3      # drift window at the end of the settle
 DRIFT_MAX  = 2e-3       # volts
 T_QUIET    = T_ENABLE + CLOCKS * CLOCK
@@ -251,18 +252,18 @@ def check_woke(vdd, table, name):
                          "so the sequencer never reached RUN")
 
 
-def settle_drift(table, stop):
+def settle_drift(table, stop, strict=True):
     """Largest change of a summing or shunt node over the drift window.
 
     Nothing may be measured from a point that still moves, so a drift above
-    DRIFT_MAX stops the bench.
+    DRIFT_MAX stops the bench unless strict is off.
     """
     nodes = {net: table[f"v(xdut.xchan.{net})"] for net in SETTLE_NETS}
     time = table["time"]
     if time[-1] < stop * 0.999:
         raise SystemExit(f"bench: transient ended at {time[-1]:g} s, before {stop:g} s")
     drift = measure.settle_drift(time, nodes, DRIFT_SPAN)
-    if drift.change > DRIFT_MAX:
+    if strict and drift.change > DRIFT_MAX:
         raise SystemExit(f"bench: {drift.node} still moves {drift.change * 1e3:.3g} mV in the "
                          f"last {DRIFT_SPAN * 1e3:g} ms of the settle")
     return drift
@@ -337,11 +338,35 @@ def op_check(finals):
 
 
 def settled_finals(corner, name="settle", **kwargs):
-    """Stage one with the signal off; returns the finals, drift, its node and the record."""
-    stop = T_QUIET + T_SETTLE
-    _, table = stage_one(corner, name, stop=stop, **kwargs)
-    drift, node = settle_drift(table, stop)
-    return values_at(table, stop), drift, node, table
+    """Stage one with the signal off; returns the finals, drift, its node and the record.
+
+    With no leakage when cold, a shunt node walks at the stabilizer's own
+    current imbalance until a diode of its pseudo-resistor carries it, which
+    takes longer than T_SETTLE, so a record still moving is run again for
+    T_LONG. The settle's length and the stabilizer's DC settling time from
+    enable are printed.
+    """
+    label = name.removeprefix("settle")
+    for length in (T_SETTLE, T_LONG):
+        stop = T_QUIET + length
+        _, table = stage_one(corner, name if length == T_SETTLE else f"{name}_long",
+                             stop=stop, **kwargs)
+        drift = settle_drift(table, stop, strict=length == T_LONG)
+        if drift.change <= DRIFT_MAX:
+            break
+    figure(f"settle{label}_length_s", length)
+    figure(f"dc_settle{label}_ms", dc_settling(table) * 1e3)
+    return values_at(table, stop), drift.change, drift.node, table
+
+
+def dc_settling(table):
+    """Seconds from enable until the summing and shunt nodes stay within DRIFT_MAX of their end."""
+    nodes = {net: table[f"v(xdut.xchan.{net})"] for net in SETTLE_NETS}
+    try:
+        return measure.dc_settling_time(table["time"], nodes, T_ENABLE, DRIFT_MAX,
+                                        DRIFT_SPAN).value
+    except ValueError as error:
+        raise SystemExit(f"bench: DC settling: {error}")
 
 
 def figure(name, value):

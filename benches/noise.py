@@ -2,10 +2,14 @@
 # ---------------------------------------------------------------------------
 # noise.py            Input-referred noise at 8 kHz by device group
 # ---------------------------------------------------------------------------
+import math
 import re
 from collections import defaultdict
 
 import common
+
+BOLTZMANN = 1.380649e-23
+CHARGE    = 1.602176634e-19
 
 # leaf instance of the channel -> group; OTA devices by role
 GROUPS = {
@@ -30,6 +34,8 @@ OTA_ROLES = {
 
 
 def group_of(device):
+    if device.startswith("rshot"):
+        return "leakage shot noise"
     parts = device.split(".")
     if len(parts) < 2 or parts[0] != "xchan":
         return "outside the channel"
@@ -58,6 +64,28 @@ def device_totals(log):
     return {name: float(entries[name]) for name in names if name not in parts}
 
 
+def shot_gain(current, temp_c, ohms=1.0):
+    """Gain of a CCCS that copies a resistor's thermal noise current at 2 q I.
+
+    The resistor's 4 k T / R times the gain squared is the shot noise of the
+    leakage current, so the copy loads nothing and adds noise alone.
+    """
+    kelvin = temp_c + 273.15
+    if not (math.isfinite(current) and math.isfinite(kelvin) and kelvin > 0 and ohms > 0):
+        raise SystemExit(f"noise: no shot noise for {current!r} A at {temp_c!r} C")
+    return math.sqrt(2 * CHARGE * abs(current) * ohms / (4 * BOLTZMANN * kelvin))
+
+
+def shot_sources(corner):
+    """Shot noise of each leakage current, injected at its summing node."""
+    lines = ["* leakage shot noise, 1 ohm's thermal noise copied at 2 q I"]
+    for side, current in (("p", corner.ileakp), ("n", corner.ileakn)):
+        lines += [f"rshot{side} shot{side} 0 1",
+                  f"vshot{side} shot{side} 0 0",
+                  f"fshot{side} 0 xchan.sum{side} vshot{side} {shot_gain(current, corner.temp):.6g}"]
+    return "\n".join(lines)
+
+
 def main():
     corner = common.Corner()
     finals, drift, node, _ = common.settled_finals(corner)
@@ -79,7 +107,8 @@ def main():
         "setplot noise2",
         "wrdata noise_sweep.txt onoise_spectrum",
     ])
-    log = common.stage_two(corner, "settled", finals, analyses, drive=common.SINGLE)
+    log = common.stage_two(corner, "settled", finals, analyses, drive=common.SINGLE,
+                           extra=shot_sources(corner))
     values = common.printed(log, ["op_match_mv", "gain_8k", "onoise_spectrum"])
     common.figure("op_match_mv", values["op_match_mv"])
 
@@ -94,6 +123,10 @@ def main():
         power[group_of(device)] += (value / gain) ** 2
     if not power:
         raise SystemExit("noise: ngspice printed no device contributions")
+    if "leakage shot noise" not in power:
+        raise SystemExit("noise: ngspice printed no leakage shot noise")
+    common.figure("noise_8k_leakage_share_pct",
+                  100 * power["leakage shot noise"] / sum(power.values()))
     for group, value in sorted(power.items(), key=lambda item: -item[1]):
         label = re.sub(r"\W+", "_", group)
         common.figure(f"noise_8k_{label}_nv", value ** 0.5 * 1e9)

@@ -554,3 +554,82 @@ def test_start_time_refuses_a_garbled_record():
         measure.start_time(t, np.ones(len(t) - 1), 0.0, 0.3)
     with pytest.raises(ValueError):
         measure.start_time(t, np.ones_like(t), 200e-6, 0.3)
+
+
+# ---------------------------------------------------------------------------
+# DC settling, track settling and sparse sine fits
+# ---------------------------------------------------------------------------
+def test_dc_settling_time_takes_the_slowest_node():
+    t = np.linspace(0, 1.0, 20001)
+    fast = 0.5 + 0.1 * np.exp(-t / 0.01)
+    slow = 0.7 - 0.2 * np.exp(-t / 0.1)
+    # 1 mV band: 0.01 ln(100) = 46 ms and 0.1 ln(200) = 530 ms
+    for nodes in ({"fast": fast, "slow": slow}, {"slow": slow, "fast": fast}):
+        result = measure.dc_settling_time(t, nodes, 0.0, 1e-3, 0.1)
+        assert result.name == "slow"
+        assert result.value == pytest.approx(0.1 * math.log(200), abs=1e-3)
+
+
+def test_dc_settling_time_counts_from_the_start():
+    t = np.linspace(0, 1.0, 20001)
+    node = 0.5 + 0.1 * np.exp(-np.clip(t - 0.2, 0, None) / 0.01)
+    result = measure.dc_settling_time(t, {"sum": node}, 0.2, 1e-3, 0.1)
+    assert result.value == pytest.approx(0.01 * math.log(100), abs=1e-4)
+
+
+def test_dc_settling_time_refuses_a_node_still_moving():
+    t = np.linspace(0, 1.0, 1001)
+    with pytest.raises(ValueError, match="ramp"):
+        measure.dc_settling_time(t, {"ramp": 0.4 * t}, 0.0, 1e-3, 0.1)
+    with pytest.raises(ValueError):
+        measure.dc_settling_time(t, {}, 0.0, 1e-3, 0.1)
+    with pytest.raises(ValueError):
+        measure.dc_settling_time(t, {"sum": np.full(1001, np.nan)}, 0.0, 1e-3, 0.1)
+
+
+def test_track_settling_of_an_exponential_kick():
+    t = np.linspace(0, 40e-6, 40001)
+    starts = [2e-6, 22e-6]
+    error = np.zeros_like(t)
+    for start, size in zip(starts, (0.1, -0.3)):
+        inside = (t >= start) & (t < start + 18e-6)
+        error[inside] = size * np.exp(-(t[inside] - start) / 0.5e-6)
+    times = measure.track_settling(t, error, starts, 15e-6, 0.22e-3)
+    assert times[0] == pytest.approx(0.5e-6 * math.log(0.1 / 0.22e-3), abs=5e-9)
+    assert times[1] == pytest.approx(0.5e-6 * math.log(0.3 / 0.22e-3), abs=5e-9)
+
+
+def test_track_settling_takes_the_last_exit():
+    t = np.linspace(0, 10e-6, 10001)
+    error = np.where((t > 3e-6) & (t < 3.5e-6), 1e-3, 0.0) + np.where(t < 1e-6, 1e-3, 0.0)
+    times = measure.track_settling(t, error, [0.0], 8e-6, 0.22e-3)
+    assert times[0] == pytest.approx(3.5e-6, abs=2e-9)
+
+
+def test_track_settling_refuses_an_unsettled_window():
+    t = np.linspace(0, 10e-6, 10001)
+    with pytest.raises(ValueError, match="end of the window"):
+        measure.track_settling(t, np.full_like(t, 1e-3), [0.0], 8e-6, 0.22e-3)
+    with pytest.raises(ValueError):
+        measure.track_settling(t, np.zeros_like(t), [5e-6], 8e-6, 0.22e-3)
+    with pytest.raises(ValueError):
+        measure.track_settling(t, np.zeros_like(t), [], 8e-6, 0.22e-3)
+
+
+def test_sampled_sine_known_tone():
+    times = 80e-6 + np.arange(16) * 14.3e-6
+    values = 0.6 * np.sin(OMEGA * times + math.radians(-30)) + 1.0
+    fit = measure.sampled_sine(times, values, F_TONE)
+    assert fit.amplitude == pytest.approx(0.6, rel=1e-9)
+    assert fit.phase_deg == pytest.approx(-30, abs=1e-9)
+    assert fit.offset == pytest.approx(1.0, abs=1e-9)
+    shuffled = np.random.default_rng(3).permutation(16)
+    again = measure.sampled_sine(times[shuffled], values[shuffled], F_TONE)
+    assert again.phase_deg == pytest.approx(-30, abs=1e-9)
+
+
+def test_sampled_sine_refuses_aliased_or_short_samples():
+    with pytest.raises(ValueError, match="apart"):
+        measure.sampled_sine(np.arange(8) * PERIOD, np.ones(8), F_TONE)
+    with pytest.raises(ValueError):
+        measure.sampled_sine([0.0, 1e-6, 2e-6], [0.0, 1.0, 0.0], F_TONE)

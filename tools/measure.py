@@ -499,6 +499,78 @@ def settling_time(t, y, t_start, tolerance, hold):
     return float(entered - t_start)
 
 
+def dc_settling_time(t, nodes, t_start, band, hold):
+    """Seconds from t_start until every node is within band volts of its final value for good.
+
+    Each node's final value is its last sample, so the record must hold every
+    node in its band for at least hold seconds before it ends.
+    """
+    band = _positive(band, "band")
+    hold = _positive(hold, "hold")
+    if not nodes:
+        raise ValueError("no nodes given")
+    latest = None
+    for name, values in nodes.items():
+        try:
+            times, values = _record(t, values)
+        except ValueError as error:
+            raise ValueError(f"node {name}: {error}") from None
+        if not times[0] <= t_start < times[-1]:
+            raise ValueError(f"start {t_start:.6g} s is not inside the record")
+        outside = np.flatnonzero((np.abs(values - values[-1]) > band) & (times >= t_start))
+        entered = t_start if len(outside) == 0 else times[outside[-1] + 1]
+        if times[-1] - entered < hold:
+            raise ValueError(f"node {name} is in its band for {times[-1] - entered:.6g} s "
+                             f"only, {hold:.6g} s needed")
+        if latest is None or entered > latest.value:
+            latest = Worst(name, float(entered))
+    return Worst(latest.name, latest.value - t_start)
+
+
+def track_settling(t, error, starts, window, bound):
+    """Shortest track time after which |error| stays within bound, for each window.
+
+    Each window runs from one of starts for window seconds. An error still
+    outside the bound at a window's end has no answer, so it raises.
+    """
+    window = _positive(window, "window")
+    bound = _positive(bound, "bound")
+    t, error = _record(t, error)
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or len(starts) == 0 or not np.all(np.isfinite(starts)):
+        raise ValueError("starts must be a non-empty list of finite times")
+    times = []
+    for start in starts:
+        _check_window(t, start, window)
+        inside = (t >= start) & (t <= start + window)
+        t_in, e_in = t[inside], np.abs(error[inside])
+        if e_in[-1] > bound:
+            raise ValueError(f"error is {e_in[-1]:.3g} at the end of the window from "
+                             f"{start:.6g} s, above {bound:.3g}")
+        outside = np.flatnonzero(e_in > bound)
+        times.append(0.0 if len(outside) == 0 else float(t_in[outside[-1] + 1] - start))
+    return np.array(times)
+
+
+def sampled_sine(times, values, freq):
+    """Fit a sin + b cos + offset to samples at arbitrary times.
+
+    The phase is that of sin(2 pi freq t) in absolute time, in degrees.
+    """
+    times, values = _record(np.sort(np.asarray(times, dtype=float)),
+                            np.asarray(values, dtype=float)[np.argsort(times)])
+    freq = _positive(freq, "freq")
+    if len(times) < 4:
+        raise ValueError(f"{len(times)} samples cannot fix a sine and its offset")
+    omega = 2 * math.pi * freq
+    basis = np.column_stack([np.sin(omega * times), np.cos(omega * times), np.ones(len(times))])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise ValueError("the sample times do not tell sine, cosine and offset apart")
+    (a, b, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    phase = _wrap_deg(math.degrees(math.atan2(b, a)))
+    return SineFit(float(math.hypot(a, b)), float(phase), float(offset), 0.0)
+
+
 def start_time(t, core, t_start, on_level):
     """Seconds from t_start until core rises past on_level and stays there.
 
