@@ -7,12 +7,12 @@ import numpy as np
 import common
 from common import measure
 
-SWEEP = "ac dec 40 1 1meg"
+SWEEP = "ac dec 40 10m 1meg"
 
 
 def main():
     corner = common.Corner()
-    common.choose_sensor()
+    sensor = common.choose_sensor()
     tail = f"v(xdut.{common.TAIL_NODE})"
     finals, drift, node, table = common.settled_finals(corner, extra_saves=[tail, "v(vdd)"])
     common.figure("settle_drift_mv", drift * 1e3)
@@ -29,17 +29,7 @@ def main():
     common.figure("sum_cm_peak_v", float(sum_cm[after].max()))
     common.figure("tail_vsd_min_v", float((table["v(vdd)"] - table[tail])[after].min()))
 
-    # pins at the end of the settle, handed to the .op with the channel nets
-    stop = common.T_QUIET + common.T_SETTLE
-    pins = {net: float(np.interp(stop, table["time"], table[f"v({net})"]))
-            for net in common.PIN_NETS}
-    common.figure("pin_cm_v", (pins["inp"] + pins["inn"]) / 2)
-    common.figure("pin_diff_mv", (pins["inp"] - pins["inn"]) * 1e3)
-    pin_drift = measure.settle_drift(table["time"], {net: table[f"v({net})"]
-                                                     for net in common.PIN_NETS},
-                                     common.DRIFT_SPAN)
-    common.figure("pin_drift_mv", pin_drift.change * 1e3)
-    pin_nodeset = ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in pins.items())
+    pin_nodeset = common.pin_levels(table)
 
     analyses = "\n".join([
         common.op_check(finals),
@@ -81,6 +71,15 @@ def main():
     common.figure("phase_25k_source_deg", phase_at(source, 25e3))
     common.figure("gain_8k", np.interp(np.log(8e3), np.log(freq), np.abs(pins)))
     common.figure("highpass_hz", measure.highpass_corner(freq, np.abs(pins), 8e3))
+
+    # band edge of the sensor's series capacitance against the pin bias
+    if sensor == "series":
+        coupling = (sweep["v(inp)"] - sweep["v(inn)"]) / (sweep["v(drivep)"] - sweep["v(driven)"])
+        try:
+            corner_hz = measure.highpass_corner(freq, np.abs(coupling), 8e3)
+        except ValueError as error:
+            raise SystemExit(f"ac: pin band edge: {error}")
+        common.figure("pin_highpass_hz", corner_hz)
 
 
 if __name__ == "__main__":

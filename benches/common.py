@@ -162,6 +162,28 @@ def values_at(table, time):
             for net in CHANNEL_NETS}
 
 
+def pin_levels(table):
+    """Pins at the end of a settle record; prints their level and drift.
+
+    Returns the .nodeset line that hands them to stage two, where a
+    capacitive sensor leaves their DC to the channel alone.
+    """
+    missing = [key for key in ["time"] + [f"v({net})" for net in PIN_NETS] if key not in table]
+    if missing:
+        raise SystemExit(f"bench: the settle record has no {' '.join(missing)}")
+    time = table["time"]
+    pins = {net: table[f"v({net})"] for net in PIN_NETS}
+    try:
+        drift = measure.settle_drift(time, pins, DRIFT_SPAN)
+    except ValueError as error:
+        raise SystemExit(f"bench: pin drift: {error}")
+    ends = {net: float(values[-1]) for net, values in pins.items()}
+    figure("pin_cm_v", (ends["inp"] + ends["inn"]) / 2)
+    figure("pin_diff_mv", (ends["inp"] - ends["inn"]) * 1e3)
+    figure("pin_drift_mv", drift.change * 1e3)
+    return ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in ends.items())
+
+
 def choose_sensor(argv=None):
     """Sets the sensor model from --sensor (resistive or series) and returns its name."""
     global SENSOR

@@ -6,8 +6,6 @@ import math
 import re
 from collections import defaultdict
 
-import numpy as np
-
 import common
 
 BOLTZMANN = 1.380649e-23
@@ -99,12 +97,7 @@ def main():
     common.figure("settle_drift_mv", drift * 1e3)
     print(f"settle_drift_node = {node}")
 
-    # a capacitive sensor leaves the pins' DC to the channel, so they get a nodeset too
-    stop = common.T_QUIET + common.T_SETTLE
-    pins = {net: float(np.interp(stop, table["time"], table[f"v({net})"]))
-            for net in common.PIN_NETS}
-    common.figure("pin_cm_v", (pins["inp"] + pins["inn"]) / 2)
-    pin_nodeset = ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in pins.items())
+    pin_nodeset = common.pin_levels(table)
 
     analyses = "\n".join([
         common.op_check(finals),
