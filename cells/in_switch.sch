@@ -159,7 +159,7 @@ N 540 430 540 450 {lab=vsum_ref}
 C {lab_pin.sym} 540 450 0 0 {name=l14_S lab=vsum_ref}
 N 540 400 560 400 {lab=vss}
 C {lab_pin.sym} 560 400 0 0 {name=l14_B lab=vss}
-T {pin bias diode, 2 pA at 0.35 V and fast_hot} 490 445 0 0 0.15 0.15 {}
+T {pin bias diode, narrow and long, under 1 nA from a 0.9 V source at fast_hot} 490 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=M24 nf=1 mult=1 W=0.42 L=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 800 370 800 350 {lab=vsum_ref}
 C {lab_pin.sym} 800 350 0 0 {name=l15_D lab=vsum_ref}
@@ -169,7 +169,7 @@ N 800 430 800 450 {lab=cinp}
 C {lab_pin.sym} 800 450 0 0 {name=l15_S lab=cinp}
 N 800 400 820 400 {lab=vss}
 C {lab_pin.sym} 820 400 0 0 {name=l15_B lab=vss}
-T {pin bias diode, reverse of XM23} 750 445 0 0 0.15 0.15 {}
+T {pin bias diode, reverse of XM23, the pair 0.3 Tohm near zero bias at fast_hot} 750 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=M25 nf=1 mult=1 W=0.42 L=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1060 370 1060 350 {lab=cinn}
 C {lab_pin.sym} 1060 350 0 0 {name=l16_D lab=cinn}
@@ -199,7 +199,7 @@ N 20 630 20 650 {lab=prep}
 C {lab_pin.sym} 20 650 0 0 {name=l18_S lab=prep}
 N 20 600 40 600 {lab=vss}
 C {lab_pin.sym} 40 600 0 0 {name=l18_B lab=vss}
-T {pin precharge, two in series for about 1 Mohm} -30 645 0 0 0.15 0.15 {}
+T {pin precharge, 0.37 Mohm in two at slow_cold, 3 us with 8 pF} -30 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=M28 nf=1 mult=1 W=0.42 L=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 280 570 280 550 {lab=prep}
 C {lab_pin.sym} 280 550 0 0 {name=l19_D lab=prep}
@@ -209,7 +209,7 @@ N 280 630 280 650 {lab=vsum_ref}
 C {lab_pin.sym} 280 650 0 0 {name=l19_S lab=vsum_ref}
 N 280 600 300 600 {lab=vss}
 C {lab_pin.sym} 300 600 0 0 {name=l19_B lab=vss}
-T {pin precharge, L=20 gives no operating point at slow_cold} 230 645 0 0 0.15 0.15 {}
+T {pin precharge, long so a 10 kohm source moves about 10 mV} 230 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=M29 nf=1 mult=1 W=0.42 L=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 540 570 540 550 {lab=inn}
 C {lab_pin.sym} 540 550 0 0 {name=l20_D lab=inn}
