@@ -54,9 +54,9 @@ def sampler_lines(reset_level, switched=True):
         lines += ["vtrack track 0 1", "vresetctl reset 0 0"]
         return "\n".join(lines)
 
-    # track is low from the end of one window to the start of the next
-    low_from = FIRST - HOLD - RESET - 2 * EDGE
-    low_for = HOLD + RESET
+    # track opens at the end of one window and is closed again at the next start
+    low_from = FIRST + TRACK - PERIOD
+    low_for = HOLD + RESET - 2 * EDGE
     reset_from = low_from + HOLD + GAP
     reset_for = RESET - 2 * GAP - 2 * EDGE
     lines += [
@@ -78,20 +78,31 @@ def far_rail(vdd, common_mode):
     return 0.0 if common_mode >= vdd / 2 else vdd
 
 
+def on_grid(table, name, times):
+    """A record's column at the given times, which it must span with finite values."""
+    time, values = table["time"], table[name]
+    if np.min(times) < time[0] or np.max(times) > time[-1]:
+        raise ValueError(f"{name} is recorded from {time[0]:.6g} to {time[-1]:.6g} s only")
+    found = np.interp(times, time, values)
+    if not np.all(np.isfinite(found)):
+        raise ValueError(f"{name} is not finite")
+    return found
+
+
 def errors(switched, reference, grid):
     """Differential and worst single-ended sample error on a common grid."""
-    def on_grid(table, name):
-        return np.interp(grid, table["time"], table[name])
-    error_p = on_grid(switched, "v(holdp)") - on_grid(reference, "v(holdp)")
-    error_n = on_grid(switched, "v(holdn)") - on_grid(reference, "v(holdn)")
+    def on_grid_(table, name):
+        return on_grid(table, name, grid)
+    error_p = on_grid_(switched, "v(holdp)") - on_grid_(reference, "v(holdp)")
+    error_n = on_grid_(switched, "v(holdn)") - on_grid_(reference, "v(holdn)")
     return error_p - error_n, np.maximum(np.abs(error_p), np.abs(error_n))
 
 
 def sampled_gain_phase(table, track):
     """Gain and phase of the sampled sine against an inverting gain, pins to holds."""
     times = track_starts() + track
-    held = np.interp(times, table["time"], table["v(holdp)"] - table["v(holdn)"])
-    pins = np.interp(times, table["time"], table["v(inp)"] - table["v(inn)"])
+    held = on_grid(table, "v(holdp)", times) - on_grid(table, "v(holdn)", times)
+    pins = on_grid(table, "v(inp)", times) - on_grid(table, "v(inn)", times)
     fit_out = measure.sampled_sine(times, held, FREQ)
     fit_in = measure.sampled_sine(times, pins, FREQ)
     phase = common.wrap(fit_out.phase_deg - fit_in.phase_deg - 180.0)
@@ -131,7 +142,10 @@ def main():
     grid = np.arange(FIRST - PERIOD / 2, stop, STEP / 2)
     for label, level in resets.items():
         switched = run(corner, f"switched_{label}", finals, level, True, amplitude)
-        differential, single = errors(switched, reference, grid)
+        try:
+            differential, single = errors(switched, reference, grid)
+        except ValueError as failure:
+            raise SystemExit(f"bench: samples after a {label} reset: {failure}")
         for kind, error in (("diff", differential), ("se", single)):
             try:
                 times = measure.track_settling(grid, error, track_starts(), TRACK, BOUND)
@@ -139,7 +153,10 @@ def main():
                 raise SystemExit(f"bench: {kind} samples after a {label} reset: {failure}")
             track = float(times.max())
             common.figure(f"track_{kind}_{label}_us", track * 1e6)
-            gain, phase = sampled_gain_phase(switched, track)
+            try:
+                gain, phase = sampled_gain_phase(switched, track)
+            except ValueError as failure:
+                raise SystemExit(f"bench: sampled sine after a {label} reset: {failure}")
             common.figure(f"gain_{kind}_{label}", gain)
             common.figure(f"phase_{kind}_{label}_deg", phase)
 

@@ -158,3 +158,35 @@ def test_later_run_replaces_an_earlier_value():
         gains = [value for value in datasheet.latest(groups) if value.row == "gain" and value.corner == "tt"]
         assert [value.value for value in gains] == [expected]
     assert len(datasheet.latest([first, second])) == len(first)
+
+
+# ---------------------------------------------------------------------------
+# DC settling from the ac runs
+# ---------------------------------------------------------------------------
+def write_ac_run(root, name, leak, log, params=""):
+    folder = root / "spec" / "ac" / name
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(".param MC_MM_SWITCH=0\n.option seed=1\n" + params)
+    (folder / "settle.sp").write_text(f"ileakp 0 xdut.xchan.sump dc {leak:g}\n"
+                                      f"ileakn 0 xdut.xchan.sumn dc {leak:g}\n")
+    (folder / "command.log").write_text(log)
+
+
+def test_dc_settling_by_corner_and_leakage(tmp_path):
+    write_ac_run(tmp_path, "tt", 20e-12, "dc_settle_ms = 212.5\nsettle_length_s = 0.6\n")
+    write_ac_run(tmp_path, "tt_ileakn_0_ileakp_0", 0.0, "dc_settle_ms = 999.9\nsettle_length_s = 3\n",
+                 ".param ileakn=0\n.param ileakp=0\n")
+    found = datasheet.dc_settling(tmp_path)
+    assert found[("tt", 20.0)] == (212.5, 0.6)
+    assert found[("tt", 0.0)] == (999.9, 3.0)
+
+
+def test_dc_settling_without_its_figure_fails(tmp_path):
+    write_ac_run(tmp_path, "tt", 20e-12, "settle_length_s = 0.6\n")
+    with pytest.raises(ValueError, match="dc_settle_ms"):
+        datasheet.dc_settling(tmp_path)
+
+
+def test_dc_settling_without_ac_runs_fails(tmp_path):
+    with pytest.raises(ValueError):
+        datasheet.dc_settling(tmp_path)

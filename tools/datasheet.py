@@ -198,6 +198,26 @@ def offsets(corners_dir):
     return found
 
 
+def dc_settling(run_dir):
+    """(corner, leakage pA) -> (DC settling ms, settle length s) of the nominal ac runs."""
+    found = {}
+    for run in runs.read_runs(run_dir, "ac", CORNERS):
+        if run.seed is not None:
+            continue
+        arrived = runs.leakage_arrived(run.folder)
+        if abs(arrived["p"] - arrived["n"]) > 1e-15:
+            continue
+        key = (run.corner, round(arrived["p"] * 1e12, 3))
+        found[key] = (runs.figure(run, "dc_settle_ms"), runs.figure(run, "settle_length_s"))
+    return found
+
+
+SAMPLER_CASES = [("diff", "cm", "differential, reset near the common mode"),
+                 ("se", "cm", "single-ended, reset near the common mode"),
+                 ("diff", "rail", "differential, reset to the far rail"),
+                 ("se", "rail", "single-ended, reset to the far rail")]
+
+
 def read_csv(path, columns):
     """Rows of a model record with the named columns as numbers."""
     path = Path(path)
@@ -585,6 +605,11 @@ def write_datasheet(args, config, values):
     put("The contributions at tt by device group, root-sum-square to the total, are given in the "
         "following table.\n")
     put(table(["Group", "nV/rtHz"], [[name.replace("_", " "), number(value, 3)] for name, value in groups]) + "\n")
+    shares = [number(bench_figure(run_dir, "noise", corner, "noise_8k_leakage_share_pct"), 3)
+              for corner in CORNERS]
+    put("Each summing node's leakage carries its shot noise, 2qI, into the figures above. Its "
+        "share of the noise power at 8 kHz is given in the following table, in %.\n")
+    put(table(["Figure"] + CORNERS, [["leakage shot noise, share of the power at 8 kHz"] + shares]) + "\n")
 
     # stability
     put("## 7. Stability\n")
@@ -599,6 +624,25 @@ def write_datasheet(args, config, values):
         f"{number(core['figures']['spec.ota_loop_margin.schematic'], 3)} deg at its worst corner "
         f"(`signoff run signoff/core.toml` in {shown(args.core)}). signoff files it under the schematic, "
         "as signoff/pending explains.\n")
+
+    settling = dc_settling(run_dir)
+    settle_rows = []
+    for corner in CORNERS:
+        for leak in sorted({key[1] for key in settling if key[0] == corner}):
+            ms, length = settling[(corner, leak)]
+            settle_rows.append([corner, number(leak), number(ms, 3), number(length)])
+    for corner in CORNERS:
+        if not any(key[0] == corner and key[1] == 0 for key in settling) or \
+                not any(key[0] == corner and key[1] != 0 for key in settling):
+            raise ValueError(f"{run_dir}: the ac bench lacks a run at {corner} with and without leakage")
+    put("### 7.1 DC settling of the stabilizer\n")
+    put("The stabilizer's DC settling time is counted from the enable edge until every summing "
+        "and shunt node stays within 2 mV of its final value. With no leakage the pseudo-resistors "
+        "carry only the stabilizer's own current imbalance, so a shunt node takes longer to reach "
+        "the diode that carries it, and the ac bench then settles for 3 s instead of 0.6 s. The "
+        f"figures, from the ac bench of {source} at each corner with the leakage into each summing "
+        "node set by the configuration, are given in the following table.\n")
+    put(table(["Corner", "Leakage (pA)", "DC settling (ms)", "Settle run (s)"], settle_rows) + "\n")
 
     # wake
     put("## 8. Wake\n")
@@ -618,6 +662,23 @@ def write_datasheet(args, config, values):
     put("The wake waveform at tt, with the first window that passes and its fit "
         f"({number(fit.amplitude, 4)} V amplitude), is shown below.\n")
     put("![wake](datasheet_wake.png)\n")
+
+    put("### 8.1 ADC sampler\n")
+    put("The ADC's hold capacitor, 5 pF a side, joins each output through a 300 ohm switch for a "
+        "track window, holds through a 1.3 us conversion and is reset before the next track, on a "
+        "full-scale 25 kHz tone (1.2 Vpp differential). The shortest track time after which every "
+        "one of 16 samples is within half an LSB of a 12-bit, 1.8 V converter of a run whose "
+        "switches never open is given below, with the gain and phase of the sampled sine at that "
+        f"track time, from the sampler bench of {source}.\n")
+    sampler_rows = []
+    for kind, reset, text in SAMPLER_CASES:
+        sampler = {corner: bench_run(run_dir, "sampler", corner) for corner in CORNERS}
+        for figure, unit, what in ((f"track_{kind}_{reset}_us", "us", "track time"),
+                                   (f"gain_{kind}_{reset}", "V/V", "gain"),
+                                   (f"phase_{kind}_{reset}_deg", "deg", "phase")):
+            sampler_rows.append([f"{what}, {text}", unit]
+                                + [number(runs.figure(sampler[corner], figure), 4) for corner in CORNERS])
+    put(table(["Figure", "Unit"] + CORNERS, sampler_rows) + "\n")
 
     # power
     put("## 9. Power\n")
