@@ -36,7 +36,11 @@ two summing nodes at vsum_ref (0.286 vdd), which keeps the input pair's tail in
 saturation at ss, 1.62 V and -40 C. While the pseudo-resistors are bypassed,
 in_switch disconnects each Cin array from its pin and ties both bottom plates
 to the pins' own common mode, so release leaves under 5 mV of the sensor
-signal as an output offset.
+signal as an output offset. The specification's sensor is a differential
+capacitor, which sets no DC on the pins, so in RUN a back-to-back
+diode-connected NMOS pair in in_switch holds each pin-side plate, and the pin
+through its closed gate, near vsum_ref. A weak switch precharges each pin to
+vsum_ref during BIAS.
 
 The blocks are listed in the following table.
 
@@ -292,12 +296,12 @@ Every bench ramps the supply from 0 V, injects 20 pA into each summing node,
 drives the inputs through the sensor model (10 kohm per side and 2 pF per
 electrode) and loads each output with 5 pF through 1 kohm. The sequencer wakes
 the channel from its pins, then the clock stops, the signal is held off and
-the channel settles for 0.6 s with coarse steps. The drift of the summing and
-shunt nodes over the last 20 ms is printed before anything is measured. The
-.ac and .noise runs rebuild the channel with its controls at their RUN levels
-and take the end of the settle as .nodeset, and they print how far their
-operating point lands from it (op_match_mv). Gain and phase are judged from
-the input pins to the output pins.
+the channel settles for 0.6 s with coarse steps. The drift of the summing
+nodes, shunt nodes and input pins over the last 20 ms is printed before
+anything is measured. The .ac and .noise runs rebuild the channel with its
+controls at their RUN levels and take the end of the settle as .nodeset, and
+they print how far their operating point lands from it (op_match_mv). Gain
+and phase are judged from the input pins to the output pins.
 
 The benches are listed in the following table.
 
@@ -305,7 +309,9 @@ The benches are listed in the following table.
 |---|---|---|
 | channel | benches/channel.py | gain_25k, wake_us, idd_ma, and wake from summing and shunt nodes started at vdd |
 | ac | benches/ac.py | phase_8k_deg, phase_25k_deg, highpass_hz, headroom at the settled point |
+| ac_sensor | benches/ac.py --sensor series | the ac figures with the sensor as 2 pF in series with each pin, pin_cm_v, pin_drift_mv and pin_highpass_hz |
 | noise | benches/noise.py | noise_8k_nv and each device group's share |
+| noise_sensor | benches/noise.py --sensor series | the noise figures with the sensor as 2 pF in series with each pin |
 | thd | benches/thd.sp, benches/thd_post.py | thd_dbc over 16 of 20 periods after the settle |
 | idle | benches/idle.sp | ipd_ua, clock stopped before en falls, sequencer as kit cells (spice/top_cells.spice) |
 | loop | benches/loop.py | pm_main_deg, pm_cmfb_deg (sampler connected and switch open), pm_stabilizer_deg, pm_bypass_deg, rd_gohm |
