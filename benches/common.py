@@ -31,8 +31,11 @@ T_ENABLE   = 30e-6      # en rises
 CLOCK      = 1e-6       # 1 MHz
 CLOCKS     = 180        # clock stops after RUN (release near 112 us)
 T_SETTLE   = 0.6        # settle with clock stopped and signal off
-T_LONG     = 3.0        # settle when that one still moves
+STEP       = 1e-3       # its largest time step
 DRIFT_SPAN = 20e-3      # drift window at the end of the settle
+T_LONG     = 3000.0     # settle when that one is not yet the DC point
+STEP_LONG  = 0.5
+SPAN_LONG  = 100.0
 DRIFT_MAX  = 2e-3       # volts
 T_QUIET    = T_ENABLE + CLOCKS * CLOCK
 T_RUN      = T_ENABLE + 100e-6   # RUN is due 2 + 32 + 48 cycles after en
@@ -216,7 +219,8 @@ def fixture(corner, *, amplitude=0.0, windows=(), freq=FREQ, ileakp=None,
 
 
 def stage_one(corner, name, *, stop, extra_saves=(), amplitude=0.0, windows=(),
-              freq=FREQ, ileakp=None, ileakn=None, start_high=False, header=None):
+              freq=FREQ, ileakp=None, ileakn=None, start_high=False, header=None,
+              max_step=STEP):
     """Wake and settle; returns the log and the saved waveforms."""
     nets = [net_in("xdut.xchan", net) for net in CHANNEL_NETS]
     saves = ["v(inp)", "v(inn)", "v(ready)", "i(vsup)"] + [f"v({net})" for net in nets] + \
@@ -228,7 +232,7 @@ def stage_one(corner, name, *, stop, extra_saves=(), amplitude=0.0, windows=(),
          ileakn=ileakn, start_high=start_high)}
 .control
 save {' '.join(saves)}
-tran 1u {stop:g} 0 1m{uic}
+tran 1u {stop:g} 0 {max_step:g}{uic}
 wrdata {name}.txt {' '.join(saves)}
 .endc
 .end
@@ -252,8 +256,8 @@ def check_woke(vdd, table, name):
                          "so the sequencer never reached RUN")
 
 
-def settle_drift(table, stop, strict=True):
-    """Largest change of a summing or shunt node over the drift window.
+def settle_drift(table, stop, span=DRIFT_SPAN, strict=True):
+    """Largest change of a summing or shunt node over the last span seconds.
 
     Nothing may be measured from a point that still moves, so a drift above
     DRIFT_MAX stops the bench unless strict is off.
@@ -262,10 +266,10 @@ def settle_drift(table, stop, strict=True):
     time = table["time"]
     if time[-1] < stop * 0.999:
         raise SystemExit(f"bench: transient ended at {time[-1]:g} s, before {stop:g} s")
-    drift = measure.settle_drift(time, nodes, DRIFT_SPAN)
+    drift = measure.settle_drift(time, nodes, span)
     if strict and drift.change > DRIFT_MAX:
         raise SystemExit(f"bench: {drift.node} still moves {drift.change * 1e3:.3g} mV in the "
-                         f"last {DRIFT_SPAN * 1e3:g} ms of the settle")
+                         f"last {span * 1e3:g} ms of the settle")
     return drift
 
 
@@ -279,7 +283,7 @@ TAIL_NODE = "xchan.xota.tail"
 
 def stage_two(corner, name, finals, analyses, *, sampler=True, ileakp=None,
               ileakn=None, header=None, extra="", drive=BALANCED, bypass=False,
-              channel=None):
+              channel=None, check_op=True):
     """The channel at its RUN controls, or at BYPASS's, from the settled point."""
     vdd = corner.vdd
     ileakp = corner.ileakp if ileakp is None else ileakp
@@ -308,7 +312,7 @@ ileakn 0 xchan.sumn dc {ileakn:g}
 .end
 """
     log = ngspice(corner, name, deck)
-    if "op_match_mv" in log:
+    if check_op and "op_match_mv" in log:
         match = printed(log, ["op_match_mv"])["op_match_mv"]
         if match > OP_MATCH_MAX:
             raise SystemExit(f"bench: {name}: .op lands {match:.3g} mV from the settle, "
@@ -340,23 +344,40 @@ def op_check(finals):
 def settled_finals(corner, name="settle", **kwargs):
     """Stage one with the signal off; returns the finals, drift, its node and the record.
 
-    With no leakage when cold, a shunt node walks at the stabilizer's own
-    current imbalance until a diode of its pseudo-resistor carries it, which
-    takes longer than T_SETTLE, so a record still moving is run again for
-    T_LONG. The settle's length and the stabilizer's DC settling time from
+    The gigaohm shunt nodes can still be far from their DC point when the
+    0.6 s settle has stopped moving by any measure that fits inside it: with
+    no leakage when cold they walk at a few fA for minutes. So the .op built
+    on the settle is checked too, and where it lands more than OP_MATCH_MAX
+    away the settle is run again for T_LONG with coarse steps, to the DC
+    point. The settle's length and the stabilizer's DC settling time from
     enable are printed.
     """
     label = name.removeprefix("settle")
-    for length in (T_SETTLE, T_LONG):
+    same = {key: kwargs[key] for key in ("ileakp", "ileakn", "header") if key in kwargs}
+    for length, step, span in ((T_SETTLE, STEP, DRIFT_SPAN), (T_LONG, STEP_LONG, SPAN_LONG)):
         stop = T_QUIET + length
-        _, table = stage_one(corner, name if length == T_SETTLE else f"{name}_long",
-                             stop=stop, **kwargs)
-        drift = settle_drift(table, stop, strict=length == T_LONG)
-        if drift.change <= DRIFT_MAX:
+        last = length == T_LONG
+        _, table = stage_one(corner, f"{name}_long" if last else name, stop=stop,
+                             max_step=step, **kwargs)
+        drift = settle_drift(table, stop, span, strict=last)
+        finals = values_at(table, stop)
+        if drift.change > DRIFT_MAX:
+            continue
+        match = op_match(corner, f"{name}_op" if not last else f"{name}_long_op", finals, **same)
+        if match <= OP_MATCH_MAX:
             break
+        if last:
+            raise SystemExit(f"bench: .op lands {match:.3g} mV from the end of a "
+                             f"{T_LONG:g} s settle")
     figure(f"settle{label}_length_s", length)
     figure(f"dc_settle{label}_ms", dc_settling(table) * 1e3)
-    return values_at(table, stop), drift.change, drift.node, table
+    return finals, drift.change, drift.node, table
+
+
+def op_match(corner, name, finals, **kwargs):
+    """mV between the settle's end and the .op built on it, in RUN with the sampler."""
+    log = stage_two(corner, name, finals, op_check(finals), check_op=False, **kwargs)
+    return printed(log, ["op_match_mv"])["op_match_mv"]
 
 
 def dc_settling(table):

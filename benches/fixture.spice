@@ -19,9 +19,9 @@ chold hold vss 5p
 
 * Host logic: 1 MHz clock for a set number of cycles, reset, enable
 * Every edge is 5 ns, through 1 kohm into 50 fF of pin and wire.
-* en falls at t_disable, which is left past the longest settle (3 s) unless a
+* en falls at t_disable, which is left past the longest settle (3000 s) unless a
 * bench powers the channel down.
-.subckt host clk rst_n en vss clocks=180 t_reset=15u t_enable=30u t_disable=10
+.subckt host clk rst_n en vss clocks=180 t_reset=15u t_enable=30u t_disable=1e4
 vclk clk_src vss pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u {clocks})
 rclk clk_src clk 1k
 cclk clk vss 50f

@@ -630,7 +630,7 @@ def write_datasheet(args, config, values):
     for corner in CORNERS:
         for leak in sorted({key[1] for key in settling if key[0] == corner}):
             ms, length = settling[(corner, leak)]
-            settle_rows.append([corner, number(leak), number(ms, 3), number(length)])
+            settle_rows.append([corner, number(leak), number(ms / 1e3, 3), number(length)])
     for corner in CORNERS:
         if not any(key[0] == corner and key[1] == 0 for key in settling) or \
                 not any(key[0] == corner and key[1] != 0 for key in settling):
@@ -638,11 +638,13 @@ def write_datasheet(args, config, values):
     put("### 7.1 DC settling of the stabilizer\n")
     put("The stabilizer's DC settling time is counted from the enable edge until every summing "
         "and shunt node stays within 2 mV of its final value. With no leakage the pseudo-resistors "
-        "carry only the stabilizer's own current imbalance, so a shunt node takes longer to reach "
-        "the diode that carries it, and the ac bench then settles for 3 s instead of 0.6 s. The "
-        f"figures, from the ac bench of {source} at each corner with the leakage into each summing "
-        "node set by the configuration, are given in the following table.\n")
-    put(table(["Corner", "Leakage (pA)", "DC settling (ms)", "Settle run (s)"], settle_rows) + "\n")
+        "carry only the junctions' own femtoamperes, so when cold a shunt node walks for minutes "
+        "to its DC point while the summing nodes and outputs stay put. A bench whose .op lands "
+        "more than 5 mV from the end of its 0.6 s settle therefore settles again for 3000 s with "
+        f"coarse steps. The figures, from the ac bench of {source} at each corner with the "
+        "leakage into each summing node set by the configuration, are given in the following "
+        "table.\n")
+    put(table(["Corner", "Leakage (pA)", "DC settling (s)", "Settle run (s)"], settle_rows) + "\n")
 
     # wake
     put("## 8. Wake\n")

@@ -293,7 +293,14 @@ drives the inputs through the sensor model (10 kohm per side and 2 pF per
 electrode) and loads each output with 5 pF through 1 kohm. The sequencer wakes
 the channel from its pins, then the clock stops, the signal is held off and
 the channel settles for 0.6 s with coarse steps. The drift of the summing and
-shunt nodes over the last 20 ms is printed before anything is measured. The
+shunt nodes over the last 20 ms is printed before anything is measured. A
+settle whose nodes still move more than 2 mV there, or whose .op lands more
+than 5 mV from its end, is run again for 3000 s with coarse steps, which
+happens with no leakage when cold (doc/notes/70-no-leakage-cold.md). The
+stabilizer's DC settling time from enable is printed as dc_settle_ms.
+ngspice's gmin is set to 1 fS, below the kit's own junction leakage, because
+its default of 1 pS across every junction adds tens of pA to the gigaohm
+shunt nodes. The
 .ac and .noise runs rebuild the channel with its controls at their RUN levels
 and take the end of the settle as .nodeset, and they print how far their
 operating point lands from it (op_match_mv). Gain and phase are judged from
@@ -305,10 +312,11 @@ The benches are listed in the following table.
 |---|---|---|
 | channel | benches/channel.py | gain_25k, wake_us, idd_ma, and wake from summing and shunt nodes started at vdd |
 | ac | benches/ac.py | phase_8k_deg, phase_25k_deg, highpass_hz, headroom at the settled point |
-| noise | benches/noise.py | noise_8k_nv and each device group's share |
+| noise | benches/noise.py | noise_8k_nv, each device group's share, and the share of the leakage's shot noise |
 | thd | benches/thd.sp, benches/thd_post.py | thd_dbc over 16 of 20 periods after the settle |
 | idle | benches/idle.sp | ipd_ua, clock stopped before en falls, sequencer as kit cells (spice/top_cells.spice) |
 | loop | benches/loop.py | pm_main_deg, pm_cmfb_deg (sampler connected and switch open), pm_stabilizer_deg, pm_bypass_deg, rd_gohm |
+| sampler | benches/sampler.py | track_{diff,se}_{cm,rail}_us, the shortest track time for 12-bit samples through the ADC's switched 5 pF, with the sampled sine's gain and phase |
 | startup | benches/startup.sp, benches/startup_post.py | bias_start_us from a supply ramp and from an enable edge |
 | drift | benches/drift.py | phase_drift_25k_deg from -40 to 85 C |
 | seq | benches/seq.py | failures from tests/seq_tb.sv, unknown_outputs from tests/seq_reset_tb.sv, in Icarus |
@@ -316,13 +324,18 @@ The benches are listed in the following table.
 | model | benches/model.py | wake_error_pct, the model's gain_25k, phase_8k_deg, phase_25k_deg, highpass_hz and wake beside the transistors', and the fitted parameters |
 
 The loop margins are read from closed-loop responses with no element inserted
-into the channel: the main loop from H = -(Cin/Cf) T/(1+T), the common-mode
-loops from the tracking of a reference into which a test current is injected,
-and the differential stabilizer from H = H0/(1+T). The boosted stabilizer
-loop of BYPASS has no such reading, since the inputs are switched off then, so
-the bench breaks it at the stabilizers' gates with a series source on each
-side, in a copy of spice/channel.spice that it writes into the deck
-(tests/test_loop_probe.py). The measurements that turn
+into the channel: the main loop from H = -(Cin/Cf) T/(1+T), the summing-node
+common-mode loop from the tracking of a reference into which a test current
+is injected, and the differential stabilizer from H = H0/(1+T). The CMFB loop
+is broken at the gates of the OTA's top sources (XM11 and XM12) by a
+Middlebrook double injection, a series voltage source and a shunt current
+source in turn, with the sampler connected and with its switch open. The
+boosted stabilizer loop of BYPASS has no closed-loop reading, since the
+inputs are switched off then, so the bench breaks it at the stabilizers'
+gates with a series source on each side. Both probes sit in a copy of
+spice/channel.spice that the bench writes into its deck
+(tests/test_loop_probe.py). The ota_loop bench reads the same CMFB loop on
+the extracted OTA alone, around its feedback capacitors and the sampler. The measurements that turn
 simulator output into figures are in tools/measure.py, with known-answer tests
 in tests/test_measure.py. The noise of a clocked circuit is not simulated:
 ngspice's devices are silent in transient, and the noise figure comes from
