@@ -176,8 +176,9 @@ def pin_levels(table):
         raise SystemExit(f"bench: the settle record has no {' '.join(missing)}")
     time = table["time"]
     pins = {net: table[f"v({net})"] for net in PIN_NETS}
+    span = SPAN_LONG if time[-1] > T_QUIET + T_SETTLE + SPAN_LONG else DRIFT_SPAN
     try:
-        drift = measure.settle_drift(time, pins, DRIFT_SPAN)
+        drift = measure.settle_drift(time, pins, span)
     except ValueError as error:
         raise SystemExit(f"bench: pin drift: {error}")
     ends = {net: float(values[-1]) for net, values in pins.items()}

@@ -61,3 +61,11 @@ def test_missing_or_garbled_record_fails():
     table = record(lambda t: 0.5 + 0 * t, lambda t: 0.5 + 0 * t, stop=5e-3)
     with pytest.raises(SystemExit):
         common.pin_levels(table)
+
+
+def test_long_settle_reads_drift_over_its_own_span(capsys):
+    # 10 uV/s on inp moves 1 mV over the 100 s span of the 3000 s settle
+    table = record(lambda t: 0.5 + 1e-5 * t, lambda t: 0.5 + 0 * t, stop=3000.0, points=6001)
+    common.pin_levels(table)
+    values = printed(capsys.readouterr().out)
+    assert values["pin_drift_mv"] == pytest.approx(1.0, rel=1e-6)
