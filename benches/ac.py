@@ -7,7 +7,7 @@ import numpy as np
 import common
 from common import measure
 
-SWEEP = "ac dec 40 10m 1meg"
+SWEEP = "ac dec 40 1u 1meg"
 
 
 def main():
