@@ -169,7 +169,7 @@ N 800 430 800 450 {lab=cinp}
 C {lab_pin.sym} 800 450 0 0 {name=l15_S lab=cinp}
 N 800 400 820 400 {lab=vss}
 C {lab_pin.sym} 820 400 0 0 {name=l15_B lab=vss}
-T {pin bias diode, reverse of XM23, the pair 0.3 Tohm near zero bias at fast_hot} 750 445 0 0 0.15 0.15 {}
+T {pin bias diode, reverse of XM23, pin band edge 0.13 Hz at fast_hot} 750 445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=M25 nf=1 mult=1 W=0.42 L=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1060 370 1060 350 {lab=cinn}
 C {lab_pin.sym} 1060 350 0 0 {name=l16_D lab=cinn}
