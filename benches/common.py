@@ -184,15 +184,17 @@ def tone_pwl(windows, amplitude, freq=FREQ, step=100e-9):
 
 
 def fixture(corner, *, amplitude=0.0, windows=(), freq=FREQ, ileakp=None,
-            ileakn=None, start_high=False):
+            ileakn=None, start_high=False, clock=CLOCK):
     """Supply, clocks, sensor, sampler and leakage around the top level."""
     vdd = corner.vdd
     ileakp = corner.ileakp if ileakp is None else ileakp
     ileakn = corner.ileakn if ileakn is None else ileakn
+    clocks = max(CLOCKS, round(CLOCKS * CLOCK / clock))   # a faster clock still runs to T_QUIET
     lines = [
         f"vsup vdd 0 pwl(0 0 {T_RAMP:g} {vdd:g})",
         "xdut vdd 0 inp inn outp outn en clk rst_n ready petacap",
-        f"xhost clk rst_n en 0 host clocks={CLOCKS} t_reset={T_RESET:g} t_enable={T_ENABLE:g}",
+        f"xhost clk rst_n en 0 host clocks={clocks} t_reset={T_RESET:g} t_enable={T_ENABLE:g} "
+        f"period={clock:g}",
         "crdy ready 0 50f",
         f"vcm drive_cm 0 {VCM_IN:g}",
     ]
@@ -215,7 +217,8 @@ def fixture(corner, *, amplitude=0.0, windows=(), freq=FREQ, ileakp=None,
 
 
 def stage_one(corner, name, *, stop, extra_saves=(), amplitude=0.0, windows=(),
-              freq=FREQ, ileakp=None, ileakn=None, start_high=False, header=None):
+              freq=FREQ, ileakp=None, ileakn=None, start_high=False, header=None,
+              clock=CLOCK):
     """Wake and settle; returns the log and the saved waveforms."""
     nets = [net_in("xdut.xchan", net) for net in CHANNEL_NETS]
     saves = ["v(inp)", "v(inn)", "v(ready)", "i(vsup)"] + [f"v({net})" for net in nets] + \
@@ -224,7 +227,7 @@ def stage_one(corner, name, *, stop, extra_saves=(), amplitude=0.0, windows=(),
     deck = f"""* {name}: wake and settle at {corner.name}
 {includes(corner, header)}
 {fixture(corner, amplitude=amplitude, windows=windows, freq=freq, ileakp=ileakp,
-         ileakn=ileakn, start_high=start_high)}
+         ileakn=ileakn, start_high=start_high, clock=clock)}
 .control
 save {' '.join(saves)}
 tran 1u {stop:g} 0 1m{uic}
@@ -236,18 +239,19 @@ wrdata {name}.txt {' '.join(saves)}
     table = measure.read_table(corner.folder / f"{name}.txt")
     if table["time"][-1] < stop * 0.999:
         raise SystemExit(f"bench: {name} ended at {table['time'][-1]:g} s, before {stop:g} s")
-    check_woke(corner.vdd, table, name)
+    check_woke(corner.vdd, table, name, clock)
     return log, table
 
 
-def check_woke(vdd, table, name):
+def check_woke(vdd, table, name, clock=CLOCK):
     """The sequencer must have reached RUN, or nothing after it is the channel's."""
     time = table["time"]
-    if time[-1] < T_RUN:
+    due = T_ENABLE + (T_RUN - T_ENABLE) * clock / CLOCK
+    if time[-1] < due:
         raise SystemExit(f"bench: {name} ends before the sequencer can reach RUN")
-    ready = float(np.interp(T_RUN, time, table["v(ready)"]))
+    ready = float(np.interp(due, time, table["v(ready)"]))
     if ready < vdd / 2:
-        raise SystemExit(f"bench: {name}: ready is {ready:.3g} V at {T_RUN * 1e6:g} us, "
+        raise SystemExit(f"bench: {name}: ready is {ready:.3g} V at {due * 1e6:g} us, "
                          "so the sequencer never reached RUN")
 
 

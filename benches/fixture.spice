@@ -17,10 +17,11 @@ rsw out hold 1k
 chold hold vss 5p
 .ends sampler
 
-* Host logic: 1 MHz clock for a set number of cycles, reset, enable
+* Host logic: clock of the given period (1 MHz unless set) for a set number
+* of cycles, reset, enable
 * Every edge is 5 ns, through 1 kohm into 50 fF of pin and wire.
-.subckt host clk rst_n en vss clocks=180 t_reset=15u t_enable=30u t_disable=1
-vclk clk_src vss pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u {clocks})
+.subckt host clk rst_n en vss clocks=180 t_reset=15u t_enable=30u t_disable=1 period=1u
+vclk clk_src vss pulse(0 {vdd} {period/2} 5n 5n {period/2 - 5n} {period} {clocks})
 rclk clk_src clk 1k
 cclk clk vss 50f
 vrst rst_src vss pwl(0 0 {t_reset} 0 {t_reset + 5n} {vdd})

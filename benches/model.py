@@ -22,6 +22,8 @@ CP_FREQ        = 1e6          # above the OTA's pole, where its input is a capac
 GM_FREQ        = 1.0
 LEAK_STEP      = 1e-12
 WAKE_STEP_NS   = 10.0
+FAST_CLOCK     = 0.25e-6      # 4 MHz, where BIAS and BYPASS near the analog settling
+WAKE_LIMIT     = 200e-6
 RELEASE_CYCLES = 2 + 32 + 48  # synchronizer, BIAS, BYPASS
 HIGHPASS_GRID  = (8.0, 400.0, 30)    # hertz, hertz, points a decade
 
@@ -646,8 +648,14 @@ def transistors(corner):
 
     reference = measure.GainPhase(values["gain_25k"], common.wrap(values["phase_25k"] - 180.0))
     release = {key: value[table["time"] <= channel.T_SIGNAL_OFF] for key, value in table.items()}
+
+    # the same wake with the host clock at 4 MHz
+    _, fast = common.stage_one(corner, "wake_4mhz", stop=channel.T_SIGNAL_OFF,
+                               amplitude=channel.AMPLITUDE, windows=[(0.0, channel.WAKE_CYCLES)],
+                               clock=FAST_CLOCK)
     return {
         "wake": channel.wake_of(release, FREQ, reference.gain, reference.phase_deg),
+        "wake_4mhz": channel.wake_of(fast, FREQ, reference.gain, reference.phase_deg),
         "gain_25k": reference.gain,
         "phase_8k_deg": common.wrap(values["phase_8k"] - 180.0),
         "phase_25k_deg": reference.phase_deg,
