@@ -26,6 +26,21 @@ FAST_CLOCK     = 0.25e-6      # 4 MHz, where BIAS and BYPASS near the analog set
 WAKE_LIMIT     = 200e-6
 RELEASE_CYCLES = 2 + 32 + 48  # synchronizer, BIAS, BYPASS
 HIGHPASS_GRID  = (8.0, 400.0, 30)    # hertz, hertz, points a decade
+NO_AGREEMENT   = 100.0        # percent, when only one of the two wakes in time
+
+# wake block run: the channel on its control pins, seconds from the start
+T_BIAS_EN      = 1e-6
+T_PRECHARGE    = 41e-6
+T_KICK         = 51e-6
+KICK_LENGTH    = 1e-6
+KICK_CURRENT   = 8e-9         # into one shunt node and out of the other, about 40 mV out
+T_RELEASE      = 131e-6
+T_WAKE_STOP    = 151e-6
+BIAS_BAND      = 0.01
+BIAS_HOLD      = 10e-6
+BYPASS_READ    = 0.5e-6       # after precharge falls
+RELEASE_READ   = (0.1e-6, 5e-6)   # before and after bypass falls
+BIAS_NETS      = ["vbp", "vbpc", "vbnc", "vbn", "vocm", "vsum_ref"]
 
 # capacitor arrays of spice/channel.spice, by the nets of each side
 ARRAYS = {
@@ -328,6 +343,133 @@ def ota_network(corner, capacitors):
     return values, tables
 
 
+def control_source(name, vdd, edges):
+    """A control pin driven through 1 kohm and 50 fF, with 5 ns edges at the given times."""
+    level = edges[0]
+    points = [f"0 {level * vdd:g}"]
+    for time in edges[1:]:
+        points += [f"{time:g} {level * vdd:g}", f"{time + 5e-9:g} {(1 - level) * vdd:g}"]
+        level = 1 - level
+    return [f"v{name} {name}_src 0 pwl({' '.join(points)})",
+            f"r{name} {name}_src {name} 1k",
+            f"c{name} {name} 0 50f"]
+
+
+def wake_block(corner):
+    """The channel woken on its own control pins, pins at the drive's common
+    mode: bias_en rises, precharge falls, a charge kick is put on the shunt
+    nodes in BYPASS, then bypass falls. Returns the record."""
+    vdd = corner.vdd
+    kick_end = T_KICK + KICK_LENGTH
+    kick = (f"0 0 {T_KICK:g} 0 {T_KICK + 10e-9:g} {KICK_CURRENT:g} {kick_end:g} "
+            f"{KICK_CURRENT:g} {kick_end + 10e-9:g} 0")
+    body = ["vsup vdd 0 {:g}".format(vdd),
+            "xchan vdd 0 inp inn outp outn bias_en precharge bypass channel",
+            *control_source("bias_en", vdd, [0, T_BIAS_EN]),
+            *control_source("precharge", vdd, [1, T_PRECHARGE]),
+            *control_source("bypass", vdd, [1, T_RELEASE]),
+            f"vcm drive_cm 0 {common.VCM_IN:g}",
+            "xsensor drive_cm drive_cm inp inn 0 sensor",
+            "xloadp outp 0 sampler",
+            "xloadn outn 0 sampler",
+            f"ileakp 0 xchan.sump dc {corner.ileakp:g}",
+            f"ileakn 0 xchan.sumn dc {corner.ileakn:g}",
+            f"ikick xchan.vsn xchan.vsp pwl({kick})"]
+    vectors = ["v(outp)", "v(outn)", "v(bias_en)"] + [f"v(xchan.{net})" for net in BIAS_NETS]
+    (corner.folder / "model_wake.txt").unlink(missing_ok=True)
+    deck = f"""* model_wake: channel on its control pins at {corner.name}
+{common.includes(corner)}
+{chr(10).join(body)}
+.control
+save {' '.join(vectors)}
+tran 10n {T_WAKE_STOP:g} 0 100n
+wrdata model_wake.txt {' '.join(vectors)}
+.endc
+.end
+"""
+    common.ngspice(corner, "model_wake", deck)
+    table = table_of(corner, "model_wake.txt", vectors)
+    if table["time"][-1] < T_WAKE_STOP * 0.999:
+        raise BenchError(f"model_wake ended at {table['time'][-1]:g} s, before {T_WAKE_STOP:g} s")
+    return table
+
+
+def bias_start(time, nodes, start, end, band=BIAS_BAND, hold=BIAS_HOLD):
+    """Slowest node's time from start until it stays within band of its value at end."""
+    inside = time <= end
+    times = {}
+    for name, values in nodes.items():
+        try:
+            times[name] = measure.settling_time(time[inside], values[inside], start, band, hold)
+        except ValueError as error:
+            raise BenchError(f"bias start of {name}: {error}") from None
+    return measure.worst(times, "max")
+
+
+def decay_time_constant(time, values, start, stop):
+    """Time constant of a decay that begins at start and has ended by stop.
+
+    The excursion from the value at stop is read where it falls through 60 %
+    and 20 % of its largest size after start, so a first-order decay gives
+    exactly its time constant and a small overshoot changes little. The
+    record must hold two more time constants after the 20 % point.
+    """
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1 or len(time) < 3:
+        raise ValueError("the decay needs matching time and value records of 3 points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("the decay record holds a value that is not a number")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the decay from {start:g} to {stop:g} s is not inside the record")
+    window = (time >= start) & (time <= stop)
+    excursion = values[window] - float(np.interp(stop, time, values))
+    when = time[window]
+    peak = int(np.argmax(np.abs(excursion)))
+    size = abs(excursion[peak])
+    if size == 0:
+        raise ValueError("nothing decays in the window")
+    after = np.sign(excursion[peak]) * excursion[peak:]
+    moments = when[peak:]
+    crossings = []
+    for fraction in (0.6, 0.2):
+        level = fraction * size
+        below = np.flatnonzero(after <= level)
+        if len(below) == 0:
+            raise ValueError(f"the excursion never falls to {fraction:.0%} of its peak")
+        index = below[0]
+        share = (after[index - 1] - level) / (after[index - 1] - after[index])
+        crossings.append(moments[index - 1] + share * (moments[index] - moments[index - 1]))
+    tau = (crossings[1] - crossings[0]) / math.log(3.0)
+    if stop - crossings[1] < 2 * tau:
+        raise ValueError("the record ends within two time constants of the 20 % point, "
+                         "so the decay has not ended")
+    return tau
+
+
+def wake_parameters(table):
+    """Bias start, output at BYPASS's start, boosted time constant and release step."""
+    time = table["time"]
+    vout = table["v(outp)"] - table["v(outn)"]
+    nodes = {net: table[f"v(xchan.{net})"] for net in BIAS_NETS}
+    nodes["output_cm"] = (table["v(outp)"] + table["v(outn)"]) / 2
+    slowest = bias_start(time, nodes, T_BIAS_EN, T_PRECHARGE)
+
+    def at(when):
+        return float(np.interp(when, time, vout))
+    try:
+        tau = decay_time_constant(time, vout, T_KICK + KICK_LENGTH, T_RELEASE - RELEASE_READ[0])
+    except ValueError as error:
+        raise BenchError(f"boosted stabilizer: {error}") from None
+    if not 0 < tau < (T_RELEASE - T_KICK) / 5:
+        raise BenchError(f"the boosted stabilizer's time constant of {tau * 1e6:.3g} us does not "
+                         "settle before release")
+    before, after = RELEASE_READ
+    return slowest, {"T_BIAS": slowest.value,
+                     "V_BYPASS": at(T_PRECHARGE + BYPASS_READ),
+                     "TAU_BOOST": tau,
+                     "V_RELEASE": at(T_RELEASE + after) - at(T_RELEASE - before)}
+
+
 # ---------------------------------------------------------------------------
 # Figures from the block runs
 # ---------------------------------------------------------------------------
@@ -403,6 +545,10 @@ class Parameters:
     F_STAB: float
     RD: float
     VOCM: float
+    T_BIAS: float = 0.0
+    V_BYPASS: float = 0.0
+    TAU_BOOST: float = 1e-6
+    V_RELEASE: float = 0.0
 
     # printed figure and its scale
     FIGURES = {
@@ -417,6 +563,10 @@ class Parameters:
         "F_STAB":  ("model_f_stab_khz", 1e-3),
         "RD":      ("model_rd_gohm",    1e-9),
         "VOCM":    ("model_vocm_v",     1.0),
+        "T_BIAS":    ("model_t_bias_us",    1e6),
+        "V_BYPASS":  ("model_v_bypass_mv",  1e3),
+        "TAU_BOOST": ("model_tau_boost_us", 1e6),
+        "V_RELEASE": ("model_v_release_mv", 1e3),
     }
 
     def figures(self):
@@ -470,6 +620,10 @@ def fit(corner, report=common.figure):
     for index, value in enumerate(cp_ota):
         report(f"cp_ota_{'pn'[index]}_pf", value * 1e12)
 
+    _, wake_fit = wake_parameters(wake_block(corner))
+    for name, value in wake_fit.items():
+        report(f"wake_{name.lower()}", value)
+
     gm_dc = (stabilizer["gm_stab_p_ns"] + stabilizer["gm_stab_n_ns"]) / 2
     gm_8k = (stabilizer["gm_stab_p_8k_ns"] + stabilizer["gm_stab_n_8k_ns"]) / 2
     cp = (np.mean(cp_ota) + 1e-15 * (np.mean([resistors["c_pseudo_res_p_ff"],
@@ -481,7 +635,7 @@ def fit(corner, report=common.figure):
         A0=a0, GBW=gbw,
         GM_STAB=1e-9 * gm_dc, F_STAB=stabilizer_pole(gm_dc, gm_8k, LOW_FREQ),
         RD=1e9 * harmonic_mean([resistors["rd_p_gohm"], resistors["rd_n_gohm"]]),
-        VOCM=levels["vocm_v"])
+        VOCM=levels["vocm_v"], **wake_fit)
 
 
 # ---------------------------------------------------------------------------
@@ -539,6 +693,11 @@ def read_record(path, stop):
     return table
 
 
+def clock_cycles(clock):
+    """Host clock cycles, as many as the transistor fixture gives at that clock."""
+    return max(common.CLOCKS, round(common.CLOCKS * common.CLOCK / clock))
+
+
 def run_model(folder, name, params, *, step_ns, stop, freq=FREQ, amplitude=channel.AMPLITUDE,
               tone=None, sample_from=0.0, sample_steps=10, clock=common.CLOCK, vdd=1.8):
     """Compile model_tb with the parameters and run it; returns its record."""
@@ -547,7 +706,7 @@ def run_model(folder, name, params, *, step_ns, stop, freq=FREQ, amplitude=chann
     stop = math.ceil(stop * 1e9 / step_ns - 1e-6) * step_ns * 1e-9
     settings = dict(dataclasses.asdict(params), STEP_NS=step_ns, VDD=vdd, VCM=common.VCM_IN,
                     FREQ=freq, AMPLITUDE=amplitude, TONE_NS=1e12 if tone is None else tone * 1e9,
-                    CLOCK_NS=clock * 1e9, CLOCKS=common.CLOCKS, RESET_NS=common.T_RESET * 1e9,
+                    CLOCK_NS=clock * 1e9, CLOCKS=clock_cycles(clock), RESET_NS=common.T_RESET * 1e9,
                     ENABLE_NS=T_ENABLE * 1e9, STOP_NS=stop * 1e9,
                     SAMPLE_FROM_NS=sample_from * 1e9, SAMPLE_STEPS=sample_steps)
     defines = []
@@ -622,6 +781,32 @@ def wake_error_pct(model_wake, transistor_wake):
     return 100 * abs(model_wake - transistor_wake) / transistor_wake
 
 
+def wake_agreement_pct(model_wake, transistor_wake, limit=WAKE_LIMIT):
+    """wake_error_pct where None stands for no wake within the record.
+
+    Two that do not wake agree. Where only one wakes, or only one wakes
+    within the limit, the model tells the wrong story and NO_AGREEMENT is
+    returned.
+    """
+    if model_wake is None and transistor_wake is None:
+        return 0.0
+    if model_wake is None or transistor_wake is None:
+        return NO_AGREEMENT
+    if (model_wake <= limit) != (transistor_wake <= limit):
+        return NO_AGREEMENT
+    return wake_error_pct(model_wake, transistor_wake)
+
+
+def wake_or_none(read):
+    """A wake time, or None where the output is not settled by the record's end."""
+    try:
+        return read()
+    except ValueError as error:
+        if "not within tolerance at the end" not in str(error):
+            raise
+        return None
+
+
 # ---------------------------------------------------------------------------
 # Transistors
 # ---------------------------------------------------------------------------
@@ -655,7 +840,8 @@ def transistors(corner):
                                clock=FAST_CLOCK)
     return {
         "wake": channel.wake_of(release, FREQ, reference.gain, reference.phase_deg),
-        "wake_4mhz": channel.wake_of(fast, FREQ, reference.gain, reference.phase_deg),
+        "wake_4mhz": wake_or_none(lambda: channel.wake_of(fast, FREQ, reference.gain,
+                                                          reference.phase_deg)),
         "gain_25k": reference.gain,
         "phase_8k_deg": common.wrap(values["phase_8k"] - 180.0),
         "phase_25k_deg": reference.phase_deg,
@@ -674,6 +860,8 @@ def model_figures(folder, params, vdd):
     print(f"model_step_8k_ns = {step_8k:g}")
     return {
         "wake": wake(folder, params, settled, vdd=vdd),
+        "wake_4mhz": wake_or_none(lambda: wake(folder, params, settled, clock=FAST_CLOCK, vdd=vdd,
+                                               name="wake_4mhz")),
         "gain_25k": settled.gain,
         "phase_8k_deg": low.phase_deg,
         "phase_25k_deg": settled.phase_deg,
@@ -695,6 +883,16 @@ def main():
     common.figure("model_wake_us", model["wake"] * 1e6)
     common.figure("transistor_wake_us", circuit["wake"] * 1e6)
     common.figure("wake_error_pct", wake_error_pct(model["wake"], circuit["wake"]))
+
+    # 4 MHz clock
+    for side, found in (("model", model), ("transistor", circuit)):
+        if found["wake_4mhz"] is None:
+            print(f"{side}_wake_4mhz = not settled by the end of the record")
+        else:
+            common.figure(f"{side}_wake_4mhz_us", found["wake_4mhz"] * 1e6)
+            common.figure(f"{side}_wake_4mhz_within_200us", float(found["wake_4mhz"] <= WAKE_LIMIT))
+    common.figure("wake_4mhz_error_pct", wake_agreement_pct(model["wake_4mhz"],
+                                                            circuit["wake_4mhz"]))
 
 
 if __name__ == "__main__":

@@ -15,6 +15,10 @@ module model_tb #(
   parameter real GM_STAB = 1.2e-9,
   parameter real F_STAB  = 4.0e3,
   parameter real RD      = 2.0e9,
+  parameter real T_BIAS    = 5.0e-6,
+  parameter real V_BYPASS  = 0.0,
+  parameter real TAU_BOOST = 7.0e-6,
+  parameter real V_RELEASE = 0.0,
   parameter real VOCM    = 0.9,
   parameter real STEP_NS = 10.0,
 
@@ -44,7 +48,8 @@ module model_tb #(
 
   petacap_model #(
     .CIN(CIN), .CF(CF), .CD(CD), .CP(CP), .CS(CS), .A0(A0), .GBW(GBW),
-    .GM_STAB(GM_STAB), .F_STAB(F_STAB), .RD(RD), .VOCM(VOCM), .STEP_NS(STEP_NS)
+    .GM_STAB(GM_STAB), .F_STAB(F_STAB), .RD(RD), .T_BIAS(T_BIAS), .V_BYPASS(V_BYPASS),
+    .TAU_BOOST(TAU_BOOST), .V_RELEASE(V_RELEASE), .VOCM(VOCM), .STEP_NS(STEP_NS)
   ) dut (
     .vdd, .vss, .inp, .inn, .outp, .outn, .en, .clk, .rst_n, .ready
   );

@@ -20,6 +20,12 @@ module petacap_model #(
   parameter real F_STAB  = 4.0e3,
   parameter real RD      = 2.0e9,
 
+  // wake, fitted at tt by the model bench's model_wake block run
+  parameter real T_BIAS    = 5.0e-6,   // bias start after bias_en rises
+  parameter real V_BYPASS  = 0.0,      // outp - outn as BYPASS begins
+  parameter real TAU_BOOST = 7.0e-6,   // boosted stabilizer loop in BYPASS
+  parameter real V_RELEASE = 0.0,      // outp - outn step at release
+
   // levels, volts; time step, ns
   parameter real VOCM    = 0.9,
   parameter real STEP_NS = 10.0,
@@ -81,7 +87,13 @@ module petacap_model #(
   real vin, vout, vsum, vshunt, qrd, istab;
   real target, target_last, vout_last;
 
-  // every state at its common mode, as in OFF, BIAS and BYPASS
+  // wake: time since bias_en rose, and whether RUN has begun
+  real  bias_age;
+  logic bias_up, released;
+
+  localparam real CF_EFF = CF + CTOT / A0;
+  localparam real DECAY  = $exp(-DT / TAU_BOOST);
+
   task automatic hold();
     vout        = 0.0;
     vsum        = 0.0;
@@ -92,43 +104,82 @@ module petacap_model #(
     vout_last   = 0.0;
   endtask
 
-  initial hold();
+  // The offset left at release stays on the summing nodes as charge, which
+  // the stabilizer then removes at its own slow rate in RUN.
+  task automatic enter_run(input real vstart);
+    hold();
+    vout        = vstart + V_RELEASE;
+    qrd         = -CF_EFF * vout;
+    vsum        = -vout / A0;
+    target_last = vout;
+    vout_last   = vout;
+    released    = 1'b1;
+  endtask
+
+  initial begin
+    hold();
+    bias_age = 0.0;
+    bias_up  = 1'b0;
+    released = 1'b0;
+  end
 
   always #(STEP_NS) begin
     vin = inp - inn;
 
-    // BIAS and BYPASS: Cin off the pins, summing nodes on the shunt nodes,
-    // so the output and every node are held at their common mode
-    if (bypass) begin
+    // OFF, and BIAS until the bias has started: nothing amplifies
+    if (!bias_en) begin
+      bias_age = 0.0;
+      bias_up  = 1'b0;
+      released = 1'b0;
       hold();
-    end else begin
-      // summing-node charge is only what the pseudo-resistors passed:
-      //   Cin (vin - vsum) + Cf (vout - vsum) + Cd (vshunt - vsum) - Cp vsum + qrd = 0
-      // with vsum = -vout / A0
-      target = -(CIN * vin + CD * vshunt + qrd) / (CF + CTOT / A0);
+    end else if (!bias_up) begin
+      bias_age = bias_age + DT;
+      bias_up  = bias_age >= T_BIAS;
+      if (bias_up) vout = V_BYPASS;
+    end
 
-      // main loop, first-order lag at W_CL by the trapezoidal rule
-      vout = ((1.0 - K) * vout + K * (target + target_last)) / (1.0 + K);
-      target_last = target;
-      vsum = -vout / A0;
+    if (bias_up) begin
+      if (precharge) begin
+        // BIAS: summing and shunt nodes on vsum_ref
+        vout = V_BYPASS;
+      end else if (bypass) begin
+        // BYPASS: the boosted stabilizer's loop as one pole
+        vout = vout * DECAY;
+      end else begin
+        if (!released) enter_run(vout);
 
-      // stabilizer: each stab_ota senses outp - outn and charges its shunt
-      // node, which also feeds the summing node through Rd and Cd
-      istab     = ((1.0 - KS) * istab + KS * 2.0 * GM_STAB * (vout + vout_last)) / (1.0 + KS);
-      vout_last = vout;
-      qrd       = qrd + (vshunt - vsum) / RD * DT;
-      vshunt    = vshunt + (istab - (vshunt - vsum) / RD) / (CS + CD) * DT;
+        // summing-node charge is only what the pseudo-resistors passed:
+        //   Cin (vin - vsum) + Cf (vout - vsum) + Cd (vshunt - vsum) - Cp vsum + qrd = 0
+        // with vsum = -vout / A0
+        target = -(CIN * vin + CD * vshunt + qrd) / CF_EFF;
+
+        // main loop, first-order lag at W_CL by the trapezoidal rule
+        vout = ((1.0 - K) * vout + K * (target + target_last)) / (1.0 + K);
+        target_last = target;
+        vsum = -vout / A0;
+
+        // stabilizer: each stab_ota senses outp - outn and charges its shunt
+        // node, which also feeds the summing node through Rd and Cd
+        istab     = ((1.0 - KS) * istab + KS * 2.0 * GM_STAB * (vout + vout_last)) / (1.0 + KS);
+        vout_last = vout;
+        qrd       = qrd + (vshunt - vsum) / RD * DT;
+        vshunt    = vshunt + (istab - (vshunt - vsum) / RD) / (CS + CD) * DT;
+      end
     end
   end
 
   // ---------------------------------------------------------------------------
   // Outputs
   // ---------------------------------------------------------------------------
+  function automatic real rail(input real level);
+    return level > vdd ? vdd : (level < vss ? vss : level);
+  endfunction
+
   // real outputs, so a plain always rather than always_comb
   always @* begin
-    if (bias_en) begin
-      outp = vss + VOCM + vout / 2.0;
-      outn = vss + VOCM - vout / 2.0;
+    if (bias_up) begin
+      outp = rail(vss + VOCM + vout / 2.0);
+      outn = rail(vss + VOCM - vout / 2.0);
     end else begin
       outp = vss;
       outn = vss;

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_model_bench.py Known-answer tests of the model bench's measurements
 # ---------------------------------------------------------------------------
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -314,3 +315,176 @@ def test_model_wake_at_the_sequencer_release(tmp_path):
     assert model.wake(tmp_path, TYPICAL, settled) == pytest.approx(124e-6, abs=1e-9)
     slow = model.wake(tmp_path, TYPICAL, settled, clock=2e-6, name="wake_slow")
     assert slow == pytest.approx(124e-6 + 84e-6, abs=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Wake block run
+# ---------------------------------------------------------------------------
+def first_order(tau, size=0.04, start=10e-6, base=0.002, stop=100e-6, points=4001):
+    time = np.linspace(0.0, stop, points)
+    values = base + size * np.exp(-np.clip(time - start, 0.0, None) / tau) * (time >= start)
+    return time, values
+
+
+@pytest.mark.parametrize("tau", [2e-6, 7e-6])
+@pytest.mark.parametrize("size", [0.04, -0.04])
+def test_decay_time_constant_of_one_pole(tau, size):
+    time, values = first_order(tau, size)
+    assert model.decay_time_constant(time, values, 10e-6, 100e-6) == pytest.approx(tau, rel=1e-3)
+
+
+def test_decay_time_constant_reads_from_the_peak():
+    """A kick that rises over 2 us before it decays still gives its decay."""
+    time, values = first_order(5e-6, start=12e-6)
+    rising = (time >= 10e-6) & (time < 12e-6)
+    values[rising] = 0.002 + 0.04 * (time[rising] - 10e-6) / 2e-6
+    assert model.decay_time_constant(time, values, 10e-6, 100e-6) == pytest.approx(5e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("flat", "nothing decays"),
+    ("ramp", "two time constants"),
+    ("nan", "not a number"),
+    ("short", "matching time and value"),
+    ("late", "not inside the record"),
+])
+def test_decay_time_constant_of_a_bad_record_fails(change, message):
+    time, values = first_order(5e-6)
+    start, stop = 10e-6, 100e-6
+    if change == "flat":
+        values = np.full_like(time, 0.3)
+    elif change == "ramp":
+        values = time / stop
+    elif change == "nan":
+        values[100] = math.nan
+    elif change == "short":
+        values = values[:-1]
+    elif change == "late":
+        stop = 120e-6
+    with pytest.raises(ValueError, match=message):
+        model.decay_time_constant(time, values, start, stop)
+
+
+def settling_node(settled_at, final, stop=50e-6, points=5001):
+    time = np.linspace(0.0, stop, points)
+    return time, np.where(time < settled_at, 0.0, final)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bias_start_is_the_slowest_node(order):
+    time, fast = settling_node(4e-6, 1.0)
+    _, slow = settling_node(9e-6, 0.5)
+    nodes = dict([("vbp", fast), ("output_cm", slow)][::order])
+    found = model.bias_start(time, nodes, 1e-6, 40e-6)
+    assert found.name == "output_cm"
+    assert found.value == pytest.approx(8e-6, abs=2e-8)
+
+
+def test_bias_start_reads_up_to_its_end_only():
+    time, values = settling_node(4e-6, 1.0)
+    values = np.where(time > 40e-6, 0.0, values)
+    found = model.bias_start(time, {"vocm": values}, 1e-6, 40e-6)
+    assert found.value == pytest.approx(3e-6, abs=2e-8)
+
+
+def test_bias_start_of_a_node_still_moving_fails():
+    time, values = settling_node(35e-6, 1.0)
+    with pytest.raises(SystemExit, match="bias start of vsum_ref"):
+        model.bias_start(time, {"vsum_ref": values}, 1e-6, 40e-6)
+
+
+def test_control_source_edges():
+    lines = model.control_source("bypass", 1.8, [1, 131e-6])
+    assert lines[0] == "vbypass bypass_src 0 pwl(0 1.8 0.000131 1.8 0.000131005 0)"
+    assert lines[1:] == ["rbypass bypass_src bypass 1k", "cbypass bypass 0 50f"]
+    rising = model.control_source("bias_en", 1.62, [0, 1e-6])[0]
+    assert rising == "vbias_en bias_en_src 0 pwl(0 0 1e-06 0 1.005e-06 1.62)"
+
+
+def wake_record(tau=4e-6, kick=-0.035, bypass=0.3e-3, release=-0.8e-3, start=8.5e-6):
+    """A wake block record with known parameters: output common mode settled
+    at start after bias_en, a kick decaying with tau, a step at release."""
+    time = np.linspace(0.0, model.T_WAKE_STOP, 30201)
+    kick_at = model.T_KICK + model.KICK_LENGTH
+    vout = np.full_like(time, bypass)
+    decaying = time >= kick_at
+    vout[decaying] += kick * np.exp(-(time[decaying] - kick_at) / tau)
+    vout[time >= model.T_RELEASE] += release
+    common = np.where(time < model.T_BIAS_EN + start, 1.8, 0.9)
+    table = {"time": time, "v(outp)": common + vout / 2, "v(outn)": common - vout / 2}
+    for net in model.BIAS_NETS:
+        table[f"v(xchan.{net})"] = np.where(time < model.T_BIAS_EN + 2e-6, 0.0, 0.7)
+    return table
+
+
+def test_wake_parameters_of_a_known_record():
+    slowest, found = model.wake_parameters(wake_record())
+    assert slowest.name == "output_cm"
+    assert found["T_BIAS"] == pytest.approx(8.5e-6, abs=1e-8)
+    assert found["V_BYPASS"] == pytest.approx(0.3e-3, abs=1e-6)
+    assert found["TAU_BOOST"] == pytest.approx(4e-6, rel=2e-3)
+    assert found["V_RELEASE"] == pytest.approx(-0.8e-3, abs=1e-6)
+
+
+def test_wake_parameters_with_a_boosted_loop_too_slow_fail():
+    with pytest.raises(SystemExit, match="does not settle before release"):
+        model.wake_parameters(wake_record(tau=18e-6))
+
+
+@pytest.mark.parametrize("model_us, transistor_us, error", [
+    (None, None, 0.0), (64.0, None, 100.0), (None, 64.0, 100.0),
+    (190.0, 210.0, 100.0), (210.0, 190.0, 100.0),
+    (68.0, 64.0, 6.25), (64.0, 68.0, 5.88235), (230.0, 240.0, 4.16667)])
+def test_wake_agreement(model_us, transistor_us, error):
+    def seconds(value):
+        return None if value is None else value * 1e-6
+    found = model.wake_agreement_pct(seconds(model_us), seconds(transistor_us))
+    assert found == pytest.approx(error, abs=1e-4)
+
+
+def test_clock_cycles_reach_past_release():
+    assert model.clock_cycles(1e-6) == 180
+    assert model.clock_cycles(2e-6) == 180
+    assert model.clock_cycles(0.25e-6) == 720
+
+
+def test_wake_or_none_passes_other_errors_on():
+    def unsettled():
+        raise ValueError("output is not within tolerance at the end of the record (9 windows)")
+
+    def garbled():
+        raise ValueError("record holds no full period")
+    assert model.wake_or_none(unsettled) is None
+    with pytest.raises(ValueError, match="no full period"):
+        model.wake_or_none(garbled)
+
+
+# ---------------------------------------------------------------------------
+# The model's wake against its analog timing
+# ---------------------------------------------------------------------------
+def test_model_wake_at_4_mhz_on_the_clock(tmp_path):
+    """Release falls 20.625 us after en at 4 MHz, so wake reads 24 + 40 us."""
+    settled, _ = model.response(tmp_path, TYPICAL, 25e3)
+    assert model.wake(tmp_path, TYPICAL, settled, clock=0.25e-6) == pytest.approx(64e-6, abs=1e-9)
+
+
+def test_a_bias_start_longer_than_bias_moves_the_4_mhz_wake_only(tmp_path):
+    """bias_en rises 0.625 us after en at 4 MHz and the bias 30 us later, past
+    release, so the first settled window starts at 32 us. At 1 MHz release
+    still follows the bias."""
+    late = dataclasses.replace(TYPICAL, T_BIAS=30e-6)
+    settled, _ = model.response(tmp_path, late, 25e3)
+    assert model.wake(tmp_path, late, settled, clock=0.25e-6,
+                      name="wake_fast") == pytest.approx(72e-6, abs=1e-9)
+    assert model.wake(tmp_path, late, settled) == pytest.approx(124e-6, abs=1e-9)
+
+
+def test_an_unsettled_bypass_leaves_the_outputs_on_a_rail(tmp_path):
+    """3 V of differential output that the boosted loop cannot remove in
+    BYPASS holds both outputs on a rail through the record, so no wake."""
+    stuck = dataclasses.replace(TYPICAL, V_BYPASS=3.0, TAU_BOOST=1.0)
+    settled, _ = model.response(tmp_path, TYPICAL, 25e3)
+    assert model.wake_or_none(lambda: model.wake(tmp_path, stuck, settled)) is None
+    settling = dataclasses.replace(stuck, TAU_BOOST=4e-6)
+    assert model.wake(tmp_path, settling, settled, name="wake_settling") == pytest.approx(124e-6,
+                                                                                           abs=1e-9)
