@@ -20,11 +20,14 @@ module petacap_model #(
   parameter real F_STAB  = 4.0e3,
   parameter real RD      = 2.0e9,
 
-  // wake, fitted at tt by the model bench's model_wake block run
-  parameter real T_BIAS    = 5.0e-6,   // bias start after bias_en rises
-  parameter real V_BYPASS  = 0.0,      // outp - outn as BYPASS begins
-  parameter real TAU_BOOST = 7.0e-6,   // boosted stabilizer loop in BYPASS
-  parameter real V_RELEASE = 0.0,      // outp - outn step at release
+  // Wake, refitted at each corner by the model_wake block run of
+  // benches/model.py. The defaults are the tt fit. Fits on nominal devices,
+  // signoff sim signoff/petacap.toml model --corner CORNER -j 1:
+  //                                      tt       slow_cold  fast_hot
+  parameter real T_BIAS    = 8.6e-6,   // 8.62     10.10      7.11     us
+  parameter real V_BYPASS  = 0.0,      // 0.011    0.073      0.025    mV
+  parameter real TAU_BOOST = 4.3e-6,   // 4.34     5.85       3.23     us
+  parameter real V_RELEASE = 0.0,      // 0.0021   0.0012     0.0032   mV
 
   // levels, volts; time step, ns
   parameter real VOCM    = 0.9,

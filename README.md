@@ -343,32 +343,69 @@ output of seq and of the model's ready.
 The real-number model of the channel, rtl/model.sv, balances the charge on
 the summing nodes with the OTA's finite gain, closes the main loop as a
 first-order lag and feeds the stabilizer back through Rd and Cd. It is woken
-by the same rtl/seq.sv. The model bench fits it at each corner from short
-block runs of the leaves: the OTA in its feedback network, the
-pseudo-resistors at the bench leakage, both stab_ota in RUN, and the
-capacitor units counted from spice/channel.spice at the corner's cap
-corner. It then runs the model in Icarus (benches/model_tb.sv) and the
-transistor channel on the channel bench's wake tone, and model_wake holds
-the two wake times within 15 %. Records too long for CI use the model and
-are listed in doc/model.md, which `make model-records` writes.
+by the same rtl/seq.sv. Nothing amplifies until a bias-start time after
+bias_en rises. The output then holds its BIAS value while precharge is high,
+decays with the boosted stabilizer's time constant in BYPASS and takes the
+release step as bypass falls, and whatever is left becomes charge on the
+summing nodes for the stabilizer to remove in RUN. Both outputs stay within
+the supply, so an offset that BYPASS does not remove holds them on a rail.
+
+The model bench fits the model at each corner from short block runs: the
+OTA in its feedback network, the pseudo-resistors at the bench leakage, both
+stab_ota in RUN, the capacitor units counted from spice/channel.spice at the
+corner's cap corner, and the channel driven on its own control pins for the
+wake (model_wake). The wake parameters are given in the following table.
+
+| Parameter | Block run reading |
+|---|---|
+| T_BIAS | bias_en edge until every bias_gen output and the output common mode stay within 1 % |
+| V_BYPASS | outp - outn 0.5 us after precharge falls |
+| TAU_BOOST | decay of an 8 nA, 1 us differential kick on the shunt nodes in BYPASS, from 60 % to 20 % of its peak |
+| V_RELEASE | step of outp - outn as bypass falls |
+
+T_BIAS reads 7 to 10 us, longer than the startup row's bias start, because it
+includes the output common mode. The bench then runs the model in Icarus
+(benches/model_tb.sv) and the transistor channel on the channel bench's wake
+tone, with a 1 MHz and a 4 MHz clock. model_wake holds the two wake times
+within 15 % at 1 MHz and the project's row model_wake_4mhz does the same at
+4 MHz, where BIAS and BYPASS last 8 and 12 us. A wake that does not settle
+within the record counts as none. Two that do not wake agree, and if only
+one of the two wakes, or wakes within 200 us, the error reads 100 %. Records
+too long for CI use the model and are listed in doc/model.md, which `make
+model-records` writes.
 
 The model bench's figures are given in the following table as model /
-transistors, from `signoff sim signoff/petacap.toml model --corner CORNER -j
-1` at each corner (schematic leaves, extracted OTA). The transistor gain and
-phases come from the settled .ac, and each wake from one release phase of
-the channel bench's tone. The model's 25 kHz phase lies 0.02 to 0.04 deg
-above the transistors', because one pole stands for the stab_ota's lag
-(doc/notes/55-model-stabilizer-lead.md).
+transistors, from `signoff sim signoff/petacap.toml model --corner CORNER
+--samples 0 -j 1` at each corner (schematic leaves, extracted OTA, nominal
+devices). The transistor gain and phases come from the settled .ac, and each
+wake from one release phase of the channel bench's tone. The model's 25 kHz
+phase lies 0.02 to 0.04 deg above the transistors', because one pole stands
+for the stab_ota's lag (doc/notes/55-model-stabilizer-lead.md).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | wake_us | 124 / 124 | 124 / 124 | 124 / 124 |
 | wake_error_pct | 0 | 0 | 0 |
+| wake_4mhz_us | 64 / 64 | 64 / 64 | 64 / 64 |
+| wake_4mhz_error_pct | 0 | 0 | 0 |
 | gain_25k | 9.929 / 9.922 | 9.937 / 9.930 | 9.917 / 9.911 |
 | phase_8k_deg | -0.104 / -0.103 | -0.155 / -0.161 | -0.038 / -0.036 |
 | phase_25k_deg | -0.583 / -0.601 | -0.613 / -0.657 | -0.536 / -0.555 |
 | highpass_hz | 40.86 / 40.24 | 34.02 / 33.26 | 53.06 / 52.94 |
-| bench run time | 103 s | 96 s | 90 s |
+| T_BIAS | 8.62 us | 10.10 us | 7.11 us |
+| V_BYPASS | 0.011 mV | 0.073 mV | 0.025 mV |
+| TAU_BOOST | 4.34 us | 5.85 us | 3.23 us |
+| V_RELEASE | 0.0021 mV | 0.0012 mV | 0.0032 mV |
+| bench run time | 171 s | 168 s | 192 s |
+
+Both wakes are still set by the clock at these corners. At 4 MHz release
+falls 20.6 us after en, while the bias is up 0.6 us plus T_BIAS after it and
+the boosted loop has settled well before release, so both read the release,
+the next 4 us step of the wake grid and one 40 us period. The model's wake
+leaves the clock when T_BIAS exceeds 80 clock periods, above about 8 MHz at
+slow_cold. On nominal devices the differential output at the start of
+BYPASS and the release step are both below 0.1 mV, because the channel is
+symmetric and the block run holds the pins at their common mode.
 
 The planted fault stab_first_division_doubled gives the stab_ota's first
 division four fingers where it has two, which doubles its Gm. On a copy with
