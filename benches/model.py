@@ -363,7 +363,7 @@ def wake_block(corner):
     kick_end = T_KICK + KICK_LENGTH
     kick = (f"0 0 {T_KICK:g} 0 {T_KICK + 10e-9:g} {KICK_CURRENT:g} {kick_end:g} "
             f"{KICK_CURRENT:g} {kick_end + 10e-9:g} 0")
-    body = ["vsup vdd 0 {:g}".format(vdd),
+    body = [f"vsup vdd 0 {vdd:g}",
             "xchan vdd 0 inp inn outp outn bias_en precharge bypass channel",
             *control_source("bias_en", vdd, [0, T_BIAS_EN]),
             *control_source("precharge", vdd, [1, T_PRECHARGE]),
@@ -451,7 +451,6 @@ def wake_parameters(table):
     time = table["time"]
     vout = table["v(outp)"] - table["v(outn)"]
     nodes = {net: table[f"v(xchan.{net})"] for net in BIAS_NETS}
-    nodes["output_cm"] = (table["v(outp)"] + table["v(outn)"]) / 2
     slowest = bias_start(time, nodes, T_BIAS_EN, T_PRECHARGE)
 
     def at(when):
@@ -620,9 +619,8 @@ def fit(corner, report=common.figure):
     for index, value in enumerate(cp_ota):
         report(f"cp_ota_{'pn'[index]}_pf", value * 1e12)
 
-    _, wake_fit = wake_parameters(wake_block(corner))
-    for name, value in wake_fit.items():
-        report(f"wake_{name.lower()}", value)
+    slowest, wake_fit = wake_parameters(wake_block(corner))
+    print(f"bias_start_node = {slowest.name}")
 
     gm_dc = (stabilizer["gm_stab_p_ns"] + stabilizer["gm_stab_n_ns"]) / 2
     gm_8k = (stabilizer["gm_stab_p_8k_ns"] + stabilizer["gm_stab_n_8k_ns"]) / 2

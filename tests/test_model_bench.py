@@ -402,24 +402,26 @@ def test_control_source_edges():
 
 
 def wake_record(tau=4e-6, kick=-0.035, bypass=0.3e-3, release=-0.8e-3, start=8.5e-6):
-    """A wake block record with known parameters: output common mode settled
-    at start after bias_en, a kick decaying with tau, a step at release."""
+    """A wake block record with known parameters: vsum_ref settled at start
+    after bias_en and the output common mode later, a kick decaying with tau,
+    a step at release."""
     time = np.linspace(0.0, model.T_WAKE_STOP, 30201)
     kick_at = model.T_KICK + model.KICK_LENGTH
     vout = np.full_like(time, bypass)
     decaying = time >= kick_at
     vout[decaying] += kick * np.exp(-(time[decaying] - kick_at) / tau)
     vout[time >= model.T_RELEASE] += release
-    common = np.where(time < model.T_BIAS_EN + start, 1.8, 0.9)
+    common = np.where(time < model.T_BIAS_EN + 2 * start, 1.8, 0.9)
     table = {"time": time, "v(outp)": common + vout / 2, "v(outn)": common - vout / 2}
     for net in model.BIAS_NETS:
         table[f"v(xchan.{net})"] = np.where(time < model.T_BIAS_EN + 2e-6, 0.0, 0.7)
+    table["v(xchan.vsum_ref)"] = np.where(time < model.T_BIAS_EN + start, 0.0, 0.5)
     return table
 
 
 def test_wake_parameters_of_a_known_record():
     slowest, found = model.wake_parameters(wake_record())
-    assert slowest.name == "output_cm"
+    assert slowest.name == "vsum_ref"
     assert found["T_BIAS"] == pytest.approx(8.5e-6, abs=1e-8)
     assert found["V_BYPASS"] == pytest.approx(0.3e-3, abs=1e-6)
     assert found["TAU_BOOST"] == pytest.approx(4e-6, rel=2e-3)
