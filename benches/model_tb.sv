@@ -15,7 +15,7 @@ module model_tb #(
   parameter real GM_STAB = 1.2e-9,
   parameter real F_STAB  = 4.0e3,
   parameter real RD      = 2.0e9,
-  parameter real T_BIAS    = 8.6e-6,
+  parameter real T_BIAS    = 4.7e-6,
   parameter real V_BYPASS  = 0.0,
   parameter real TAU_BOOST = 4.3e-6,
   parameter real V_RELEASE = 0.0,

@@ -24,7 +24,7 @@ module petacap_model #(
   // benches/model.py. The defaults are the tt fit. Fits on nominal devices,
   // signoff sim signoff/petacap.toml model --corner CORNER -j 1:
   //                                      tt       slow_cold  fast_hot
-  parameter real T_BIAS    = 8.6e-6,   // 8.62     10.10      7.11     us
+  parameter real T_BIAS    = 4.7e-6,   // 4.72     5.40       4.11     us
   parameter real V_BYPASS  = 0.0,      // 0.011    0.073      0.025    mV
   parameter real TAU_BOOST = 4.3e-6,   // 4.34     5.85       3.23     us
   parameter real V_RELEASE = 0.0,      // 0.0021   0.0012     0.0032   mV

@@ -194,8 +194,8 @@ PARAMETER_ROWS = [
     ("F_STAB", "model_f_stab_khz", "kHz", "one pole with the stab_ota's in-phase Gm at 8 kHz"),
     ("RD", "model_rd_gohm", "Gohm", "pseudo_res, 1 pA either side of the bench leakage"),
     ("VOCM", "model_vocm_v", "V", "bias_gen's vocm"),
-    ("T_BIAS", "model_t_bias_us", "us", "channel on its control pins, bias_en edge to every bias "
-     "output and the output common mode within 1 %"),
+    ("T_BIAS", "model_t_bias_us", "us", "channel on its control pins, bias_en edge to every "
+     "bias_gen output within 1 %"),
     ("V_BYPASS", "model_v_bypass_mv", "mV", "same run, outp - outn 0.5 us after precharge falls"),
     ("TAU_BOOST", "model_tau_boost_us", "us", "same run, decay of an 8 nA, 1 us kick on the shunt "
      "nodes in BYPASS, 60 % to 20 %"),

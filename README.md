@@ -358,13 +358,14 @@ wake (model_wake). The wake parameters are given in the following table.
 
 | Parameter | Block run reading |
 |---|---|
-| T_BIAS | bias_en edge until every bias_gen output and the output common mode stay within 1 % |
+| T_BIAS | bias_en edge until every bias_gen output stays within 1 % of its value at the end of BIAS |
 | V_BYPASS | outp - outn 0.5 us after precharge falls |
 | TAU_BOOST | decay of an 8 nA, 1 us differential kick on the shunt nodes in BYPASS, from 60 % to 20 % of its peak |
 | V_RELEASE | step of outp - outn as bypass falls |
 
-T_BIAS reads 7 to 10 us, longer than the startup row's bias start, because it
-includes the output common mode. The bench then runs the model in Icarus
+The output common mode is left out of T_BIAS, because the channel amplifies
+within 1 % before its CMFB has settled (doc/notes/69-model-wake-by-construction.md).
+The bench then runs the model in Icarus
 (benches/model_tb.sv) and the transistor channel on the channel bench's wake
 tone, with a 1 MHz and a 4 MHz clock. model_wake holds the two wake times
 within 15 % at 1 MHz and the project's row model_wake_4mhz does the same at
@@ -392,11 +393,11 @@ for the stab_ota's lag (doc/notes/55-model-stabilizer-lead.md).
 | phase_8k_deg | -0.104 / -0.103 | -0.155 / -0.161 | -0.038 / -0.036 |
 | phase_25k_deg | -0.583 / -0.601 | -0.613 / -0.657 | -0.536 / -0.555 |
 | highpass_hz | 40.86 / 40.24 | 34.02 / 33.26 | 53.06 / 52.94 |
-| T_BIAS | 8.62 us | 10.10 us | 7.11 us |
+| T_BIAS | 4.72 us | 5.40 us | 4.11 us |
 | V_BYPASS | 0.011 mV | 0.073 mV | 0.025 mV |
 | TAU_BOOST | 4.34 us | 5.85 us | 3.23 us |
 | V_RELEASE | 0.0021 mV | 0.0012 mV | 0.0032 mV |
-| bench run time | 171 s | 168 s | 192 s |
+| bench run time | 187 s | 185 s | 187 s |
 
 Both wakes are still set by the clock at these corners. At 4 MHz release
 falls 20.6 us after en, while the bias is up 0.6 us plus T_BIAS after it and
