@@ -400,13 +400,13 @@ for the stab_ota's lag (doc/notes/55-model-stabilizer-lead.md).
 | bench run time | 187 s | 185 s | 187 s |
 
 Both wakes are still set by the clock at these corners. At 4 MHz release
-falls 20.6 us after en, while the bias is up 0.6 us plus T_BIAS after it and
-the boosted loop has settled well before release, so both read the release,
-the next 4 us step of the wake grid and one 40 us period. The model's wake
-leaves the clock when T_BIAS exceeds 80 clock periods, above about 8 MHz at
-slow_cold. On nominal devices the differential output at the start of
-BYPASS and the release step are both below 0.1 mV, because the channel is
-symmetric and the block run holds the pins at their common mode.
+falls 20.6 us after en and the bias is up 0.6 us plus T_BIAS after en, so
+both read the release, the next 4 us step of the wake grid and one 40 us
+period. On nominal devices the differential output at the start of BYPASS
+and the release step are both below 0.1 mV, because the channel is
+symmetric and the block run holds the pins at their common mode, so BYPASS
+has next to nothing to remove. The model's wake leaves the clock once
+T_BIAS exceeds 80 clock periods, above about 15 MHz at slow_cold.
 
 The planted fault stab_first_division_doubled gives the stab_ota's first
 division four fingers where it has two, which doubles its Gm. On a copy with

@@ -9,3 +9,5 @@ wake_error_pct read exactly 0 at every corner, and the model's wake against the 
 The kick's decay is not first order. At tt the output peaks 3 us after the kick ends and overshoots by about 7 % near 80 us, because the boosted loop has a second pole (its phase margin is the bypass_loop_margin row). The 60 % to 20 % reading gives a time constant for the decay as a whole.
 
 T_BIAS first also waited for the output common mode, which gave 8.6, 10.1 and 7.1 us at tt, slow_cold and fast_hot against 4.7, 5.4 and 4.1 us for the bias outputs alone. A wake run of the channel bench's first stage with a 16 MHz clock at slow_cold, made outside signoff on the header and cells of the slow_cold model run, read 48 us on transistors, where release falls 5.2 us after en. The model with the longer T_BIAS read 52 us, because it held the output until the common mode had settled. In the transistors the differential output already follows the input within about 15 mV of offset 1 us after release, while the output common mode is still 150 mV below vocm and the CMFB settles it over the next 4 us. T_BIAS therefore reads the bias outputs only, and the model then reads 48 us there too.
+
+The same kind of run with a 24 MHz clock at slow_cold read 44 us on transistors and 48 us on the model. Release then falls 3.4 us after en, and the transistor output already follows the input about 4.4 us after bias_en, with vbnc, vocm and vsum_ref still settling into their 1 % bands (4.9, 5.1 and 5.4 us). The window that starts 4 us after en passes on transistors, while the model holds its output until 5.5 us after en. Above about 15 MHz the model's wake can therefore read one 4 us step of the wake grid late. Neither clock is bound by a row.
