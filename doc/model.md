@@ -9,8 +9,12 @@ balances the charge on the summing nodes with the OTA's finite gain, closes
 the main loop as a first-order lag at GBW / A0 times (1 + A0 beta) by the
 trapezoidal rule, and feeds the stabilizer's current, lagged by one pole,
 into the shunt capacitance and through Rd and Cd back into the summing
-nodes. The same rtl/seq.sv wakes it, with the output held in BIAS and
-BYPASS. It runs in Icarus on a fixed step, set for each run below.
+nodes. The same rtl/seq.sv wakes it. Nothing amplifies until T_BIAS after
+bias_en rises. The output then holds V_BYPASS while precharge is high,
+decays with TAU_BOOST in BYPASS, and steps by V_RELEASE at release, where
+what is left becomes charge on the summing nodes for the stabilizer to
+remove. Both outputs are held within the supply. It runs in Icarus on a
+fixed step, set for each run below.
 
 Every figure in this document comes from the model, not from transistors.
 The parameters were fitted at tt by `signoff sim signoff/petacap.toml model
@@ -35,22 +39,29 @@ The parameters fitted at tt are given in the following table.
 | F_STAB | 4.219 | kHz | one pole with the stab_ota's in-phase Gm at 8 kHz |
 | RD | 1.384 | Gohm | pseudo_res, 1 pA either side of the bench leakage |
 | VOCM | 1.004 | V | bias_gen's vocm |
+| T_BIAS | 4.725 | us | channel on its control pins, bias_en edge to every bias_gen output within 1 % |
+| V_BYPASS | 0.01119 | mV | same run, outp - outn 0.5 us after precharge falls |
+| TAU_BOOST | 4.338 | us | same run, decay of an 8 nA, 1 us kick on the shunt nodes in BYPASS, 60 % to 20 % |
+| V_RELEASE | 0.002143 | mV | same run, step of outp - outn as bypass falls |
 
 ## 3. Model against transistors
 
 The same run compares the model with the transistor channel at tt, on the
 transistor wake's tone and timing (25 kHz, 0.06 V peak, en at 30 us, 1 MHz
-clock) and against the settled .ac response, as given in the following
-table. model_wake binds wake_error_pct at 15 % at every corner.
+clock, and again with a 4 MHz clock) and against the settled .ac response,
+as given in the following table. model_wake binds wake_error_pct and
+model_wake_4mhz binds wake_4mhz_error_pct, each at 15 % at every corner.
 
 | Figure | Model | Transistors |
 |---|---|---|
 | wake_us | 124 | 124 |
+| wake_4mhz_us | 64 | 64 |
 | gain_25k | 9.929 | 9.922 |
 | phase_8k_deg | -0.104 | -0.103 |
 | phase_25k_deg | -0.5832 | -0.601 |
 | highpass_hz | 40.86 | 40.24 |
 | wake_error_pct | 0 |  |
+| wake_4mhz_error_pct | 0 |  |
 
 ## 4. Records
 
