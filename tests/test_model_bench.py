@@ -5,6 +5,7 @@ import dataclasses
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -490,3 +491,34 @@ def test_an_unsettled_bypass_leaves_the_outputs_on_a_rail(tmp_path):
     settling = dataclasses.replace(stuck, TAU_BOOST=4e-6)
     assert model.wake(tmp_path, settling, settled, name="wake_settling") == pytest.approx(124e-6,
                                                                                            abs=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Host clock of the transistor fixture
+# ---------------------------------------------------------------------------
+def fixture_corner():
+    return SimpleNamespace(vdd=1.62, ileakp=20e-12, ileakn=20e-12)
+
+
+@pytest.mark.parametrize("clock, period, cycles", [(1e-6, "1e-06", 180), (0.25e-6, "2.5e-07", 720),
+                                                   (2e-6, "2e-06", 180)])
+def test_fixture_host_clock(clock, period, cycles):
+    text = model.common.fixture(fixture_corner(), clock=clock)
+    host = next(line for line in text.splitlines() if line.startswith("xhost"))
+    assert f"clocks={cycles} " in host
+    assert host.endswith(f"period={period}")
+
+
+def ready_record(rise):
+    time = np.linspace(0.0, 200e-6, 2001)
+    return {"time": time, "v(ready)": np.where(time >= rise, 1.62, 0.0)}
+
+
+def test_woken_at_4_mhz_before_the_1_mhz_release():
+    """RUN is due 55 us after the start at 4 MHz, 130 us at 1 MHz."""
+    model.common.check_woke(1.62, ready_record(51e-6), "fast", clock=0.25e-6)
+    with pytest.raises(SystemExit, match="never reached RUN"):
+        model.common.check_woke(1.62, ready_record(51e-6 + 10e-6), "fast", clock=0.25e-6)
+    with pytest.raises(SystemExit, match="ready is 0 V at 130 us"):
+        model.common.check_woke(1.62, ready_record(140e-6), "slow")
+    model.common.check_woke(1.62, ready_record(113e-6), "slow")
