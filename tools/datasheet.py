@@ -717,9 +717,10 @@ def write_datasheet(args, config, values):
     # model
     put("## 11. Model\n")
     put("rtl/model.sv is a real-number SystemVerilog model of the channel, woken by the same "
-        "rtl/seq.sv. Its parameters are fitted at each corner from short block runs of the "
+        "rtl/seq.sv. Its parameters, the bias start, the boosted stabilizer's settling and the "
+        "release step among them, are fitted at each corner from short block runs of the "
         "leaves by the model bench, which then runs the model and the transistor channel on "
-        "the same wake tone. The model's figures beside the transistors', from the model bench "
+        "the same wake tone, with a 1 MHz and with a 4 MHz clock. The model's figures beside the transistors', from the model bench "
         f"of {source}, are given in the following table as model / transistors.\n")
     pairs = [("wake", "us", "wake_us"), ("gain at 25 kHz", "V/V", "gain_25k"),
              ("phase at 8 kHz", "deg", "phase_8k_deg"), ("phase at 25 kHz", "deg", "phase_25k_deg"),
@@ -730,6 +731,14 @@ def write_datasheet(args, config, values):
                                   for corner in CORNERS] for text, unit, name in pairs]
     model_rows.append(["wake error (model_wake, at most 15)", "%"]
                       + [number(runs.figure(model_runs[corner], "wake_error_pct")) for corner in CORNERS])
+    model_rows.append(["wake with a 4 MHz clock", "us"]
+                      + [" / ".join(number(model_runs[corner].figures[name])
+                                    if name in model_runs[corner].figures else "not reached"
+                                    for name in ("model_wake_4mhz_us", "transistor_wake_4mhz_us"))
+                         for corner in CORNERS])
+    model_rows.append(["wake error with a 4 MHz clock (model_wake_4mhz, at most 15)", "%"]
+                      + [number(runs.figure(model_runs[corner], "wake_4mhz_error_pct"))
+                         for corner in CORNERS])
     put(table(["Figure", "Unit"] + CORNERS, model_rows) + "\n")
 
     records = Path(args.model)
