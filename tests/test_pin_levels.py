@@ -69,3 +69,11 @@ def test_long_settle_reads_drift_over_its_own_span(capsys):
     common.pin_levels(table)
     values = printed(capsys.readouterr().out)
     assert values["pin_drift_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_pin_bias_has_its_own_noise_group():
+    import noise
+    assert noise.group_of("xchan.xin.xm23") == "input bias"
+    assert noise.group_of("xchan.xin.xm30") == "input bias"
+    assert noise.group_of("xchan.xin.xm1") == "input switches"
+    assert noise.group_of("xchan.xres_p.xm23") == "pseudo_res"
