@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_pin_levels.py  Tests of the pin levels read from a settle record
+# test_pin_levels.py  Tests of the pin levels and pin bias noise group
 # ---------------------------------------------------------------------------
 import re
 import sys
