@@ -10,6 +10,7 @@ levels, takes the end of that settle as .nodeset and runs .op, .ac or .noise
 there. The analog devices are instantiated in the same order in both stages,
 so a mismatch sample draws the same values twice; the match is printed.
 """
+import argparse
 import math
 import os
 import re
@@ -44,11 +45,16 @@ OP_MATCH_MAX = 5.0              # mV between the settle and the .op built on it
 FREQ       = 25e3
 VCM_IN     = 0.9        # sensor drive common mode
 
+# sensor models of benches/fixture.spice
+SENSORS    = {"resistive": "sensor", "series": "sensor_series"}
+SENSOR     = SENSORS["resistive"]
+
 # channel nets handed from stage one to stage two
 CHANNEL_NETS = ["sump", "sumn", "vsp", "vsn", "outp", "outn", "vocm", "vsum_ref",
                 "cmc", "vbp", "vbpc", "vbnc", "vbn", "ibstab_p", "ibstab_n",
                 "ibcm", "ibcmfb"]
 SETTLE_NETS  = ["sump", "sumn", "vsp", "vsn"]
+PIN_NETS     = ["inp", "inn"]
 PINS         = {"outp", "outn"}
 
 
@@ -159,6 +165,39 @@ def values_at(table, time):
             for net in CHANNEL_NETS}
 
 
+def pin_levels(table):
+    """Pins at the end of a settle record; prints their level and drift.
+
+    Returns the .nodeset line that hands them to stage two, where a
+    capacitive sensor leaves their DC to the channel alone.
+    """
+    missing = [key for key in ["time"] + [f"v({net})" for net in PIN_NETS] if key not in table]
+    if missing:
+        raise SystemExit(f"bench: the settle record has no {' '.join(missing)}")
+    time = table["time"]
+    pins = {net: table[f"v({net})"] for net in PIN_NETS}
+    span = SPAN_LONG if time[-1] > T_QUIET + T_SETTLE + SPAN_LONG else DRIFT_SPAN
+    try:
+        drift = measure.settle_drift(time, pins, span)
+    except ValueError as error:
+        raise SystemExit(f"bench: pin drift: {error}")
+    ends = {net: float(values[-1]) for net, values in pins.items()}
+    figure("pin_cm_v", (ends["inp"] + ends["inn"]) / 2)
+    figure("pin_diff_mv", (ends["inp"] - ends["inn"]) * 1e3)
+    figure("pin_drift_mv", drift.change * 1e3)
+    return ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in ends.items())
+
+
+def choose_sensor(argv=None):
+    """Sets the sensor model from --sensor (resistive or series) and returns its name."""
+    global SENSOR
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--sensor", choices=sorted(SENSORS), default="resistive")
+    name = parser.parse_args(argv).sensor
+    SENSOR = SENSORS[name]
+    return name
+
+
 def wrap(degrees):
     return (degrees + 180.0) % 360.0 - 180.0
 
@@ -208,7 +247,7 @@ def fixture(corner, *, amplitude=0.0, windows=(), freq=FREQ, ileakp=None,
     else:
         lines += ["vdrivep drivep drive_cm 0", "vdriven driven drive_cm 0"]
     lines += [
-        "xsensor drivep driven inp inn 0 sensor",
+        f"xsensor drivep driven inp inn 0 {SENSOR}",
         "xloadp outp 0 sampler",
         "xloadn outn 0 sampler",
         f"ileakp 0 xdut.xchan.sump dc {ileakp:g}",
@@ -260,12 +299,13 @@ def check_woke(vdd, table, name, clock=CLOCK):
 
 
 def settle_drift(table, stop, span=DRIFT_SPAN, strict=True):
-    """Largest change of a summing or shunt node over the last span seconds.
+    """Largest change of a summing node, shunt node or input pin over the last span seconds.
 
     Nothing may be measured from a point that still moves, so a drift above
     DRIFT_MAX stops the bench unless strict is off.
     """
     nodes = {net: table[f"v(xdut.xchan.{net})"] for net in SETTLE_NETS}
+    nodes.update({net: table[f"v({net})"] for net in PIN_NETS})
     time = table["time"]
     if time[-1] < stop * 0.999:
         raise SystemExit(f"bench: transient ended at {time[-1]:g} s, before {stop:g} s")
@@ -303,7 +343,7 @@ vprecharge precharge 0 0
 vbypass bypass 0 {vdd if bypass else 0:g}
 vcm drive_cm 0 {VCM_IN:g}
 {drive}
-xsensor drivep driven inp inn 0 sensor
+xsensor drivep driven inp inn 0 {SENSOR}
 {loads}
 ileakp 0 xchan.sump dc {ileakp:g}
 ileakn 0 xchan.sumn dc {ileakn:g}

@@ -31,6 +31,8 @@ OTA_ROLES = {
     "xm9":  "ota top sources",    "xm10": "ota top sources",
     "xm11": "ota cmfb sources",   "xm12": "ota cmfb sources",
 }
+# pin bias diodes and precharge switches of in_switch
+INPUT_BIAS = {"xm23", "xm24", "xm25", "xm26", "xm27", "xm28", "xm29", "xm30"}
 
 
 def group_of(device):
@@ -47,6 +49,8 @@ def group_of(device):
         if device.startswith("xdummy"):
             return "ota dummies"
         return OTA_ROLES.get(device, "ota cmfb amplifier")
+    if group == "input switches" and len(parts) > 2 and parts[2] in INPUT_BIAS:
+        return "input bias"
     return group
 
 
@@ -88,9 +92,12 @@ def shot_sources(corner):
 
 def main():
     corner = common.Corner()
-    finals, drift, node, _ = common.settled_finals(corner)
+    common.choose_sensor()
+    finals, drift, node, table = common.settled_finals(corner)
     common.figure("settle_drift_mv", drift * 1e3)
     print(f"settle_drift_node = {node}")
+
+    pin_nodeset = common.pin_levels(table)
 
     analyses = "\n".join([
         common.op_check(finals),
@@ -108,7 +115,7 @@ def main():
         "wrdata noise_sweep.txt onoise_spectrum",
     ])
     log = common.stage_two(corner, "settled", finals, analyses, drive=common.SINGLE,
-                           extra=shot_sources(corner))
+                           extra=pin_nodeset + "\n" + shot_sources(corner))
     values = common.printed(log, ["op_match_mv", "gain_8k", "onoise_spectrum"])
     common.figure("op_match_mv", values["op_match_mv"])
 
