@@ -147,15 +147,15 @@ C {lab_pin.sym} 20 390 0 0 {name=l12_S lab=vdd}
 N 20 400 40 400 {lab=vdd}
 C {lab_pin.sym} 40 400 0 0 {name=l12_B lab=vdd}
 T {matches XM11} -30 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 260 400 0 0 {name=R1 mult=1 W=0.35 L=500 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 260 400 0 0 {name=R1 mult=1 W=0.35 L=250 model=res_high_po spiceprefix=X}
 N 260 370 260 350 {lab=outp}
 C {lab_pin.sym} 260 350 0 0 {name=l13_P lab=outp}
 N 260 430 260 450 {lab=cmp1}
 C {lab_pin.sym} 260 450 0 0 {name=l13_M lab=cmp1}
 N 240 400 260 400 {lab=vss}
 C {lab_pin.sym} 260 400 0 0 {name=l13_B lab=vss}
-T {six segments make 3 Mohm} 230 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 520 400 0 0 {name=R2 mult=1 W=0.35 L=500 model=res_high_po spiceprefix=X}
+T {six segments make 1.5 Mohm, gain error near 0.8 %} 230 445 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 520 400 0 0 {name=R2 mult=1 W=0.35 L=250 model=res_high_po spiceprefix=X}
 N 520 370 520 350 {lab=cmp1}
 C {lab_pin.sym} 520 350 0 0 {name=l14_P lab=cmp1}
 N 520 430 520 450 {lab=cmp2}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 520 450 0 0 {name=l14_M lab=cmp2}
 N 500 400 520 400 {lab=vss}
 C {lab_pin.sym} 520 400 0 0 {name=l14_B lab=vss}
 T {divider segment} 490 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 780 400 0 0 {name=R3 mult=1 W=0.35 L=500 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 780 400 0 0 {name=R3 mult=1 W=0.35 L=250 model=res_high_po spiceprefix=X}
 N 780 370 780 350 {lab=cmp2}
 C {lab_pin.sym} 780 350 0 0 {name=l15_P lab=cmp2}
 N 780 430 780 450 {lab=cmp3}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 780 450 0 0 {name=l15_M lab=cmp3}
 N 760 400 780 400 {lab=vss}
 C {lab_pin.sym} 780 400 0 0 {name=l15_B lab=vss}
 T {divider segment} 750 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 400 0 0 {name=R4 mult=1 W=0.35 L=500 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1040 400 0 0 {name=R4 mult=1 W=0.35 L=250 model=res_high_po spiceprefix=X}
 N 1040 370 1040 350 {lab=cmp3}
 C {lab_pin.sym} 1040 350 0 0 {name=l16_P lab=cmp3}
 N 1040 430 1040 450 {lab=cmp4}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1040 450 0 0 {name=l16_M lab=cmp4}
 N 1020 400 1040 400 {lab=vss}
 C {lab_pin.sym} 1040 400 0 0 {name=l16_B lab=vss}
 T {divider segment} 1010 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 400 0 0 {name=R5 mult=1 W=0.35 L=500 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1300 400 0 0 {name=R5 mult=1 W=0.35 L=250 model=res_high_po spiceprefix=X}
 N 1300 370 1300 350 {lab=cmp4}
 C {lab_pin.sym} 1300 350 0 0 {name=l17_P lab=cmp4}
 N 1300 430 1300 450 {lab=cmp5}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 1300 450 0 0 {name=l17_M lab=cmp5}
 N 1280 400 1300 400 {lab=vss}
 C {lab_pin.sym} 1300 400 0 0 {name=l17_B lab=vss}
 T {divider segment} 1270 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R6 mult=1 W=0.35 L=500 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R6 mult=1 W=0.35 L=250 model=res_high_po spiceprefix=X}
 N 0 570 0 550 {lab=cmp5}
 C {lab_pin.sym} 0 550 0 0 {name=l18_P lab=cmp5}
 N 0 630 0 650 {lab=cms}
@@ -195,15 +195,15 @@ C {lab_pin.sym} 0 650 0 0 {name=l18_M lab=cms}
 N -20 600 0 600 {lab=vss}
 C {lab_pin.sym} 0 600 0 0 {name=l18_B lab=vss}
 T {divider segment} -30 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 260 600 0 0 {name=R7 mult=1 W=0.35 L=500 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 260 600 0 0 {name=R7 mult=1 W=0.35 L=250 model=res_high_po spiceprefix=X}
 N 260 570 260 550 {lab=outn}
 C {lab_pin.sym} 260 550 0 0 {name=l19_P lab=outn}
 N 260 630 260 650 {lab=cmn1}
 C {lab_pin.sym} 260 650 0 0 {name=l19_M lab=cmn1}
 N 240 600 260 600 {lab=vss}
 C {lab_pin.sym} 260 600 0 0 {name=l19_B lab=vss}
-T {six segments make 3 Mohm} 230 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 520 600 0 0 {name=R8 mult=1 W=0.35 L=500 model=res_high_po spiceprefix=X}
+T {six segments make 1.5 Mohm, gain error near 0.8 %} 230 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 520 600 0 0 {name=R8 mult=1 W=0.35 L=250 model=res_high_po spiceprefix=X}
 N 520 570 520 550 {lab=cmn1}
 C {lab_pin.sym} 520 550 0 0 {name=l20_P lab=cmn1}
 N 520 630 520 650 {lab=cmn2}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 520 650 0 0 {name=l20_M lab=cmn2}
 N 500 600 520 600 {lab=vss}
 C {lab_pin.sym} 520 600 0 0 {name=l20_B lab=vss}
 T {divider segment} 490 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 780 600 0 0 {name=R9 mult=1 W=0.35 L=500 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 780 600 0 0 {name=R9 mult=1 W=0.35 L=250 model=res_high_po spiceprefix=X}
 N 780 570 780 550 {lab=cmn2}
 C {lab_pin.sym} 780 550 0 0 {name=l21_P lab=cmn2}
 N 780 630 780 650 {lab=cmn3}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 780 650 0 0 {name=l21_M lab=cmn3}
 N 760 600 780 600 {lab=vss}
 C {lab_pin.sym} 780 600 0 0 {name=l21_B lab=vss}
 T {divider segment} 750 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 600 0 0 {name=R10 mult=1 W=0.35 L=500 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1040 600 0 0 {name=R10 mult=1 W=0.35 L=250 model=res_high_po spiceprefix=X}
 N 1040 570 1040 550 {lab=cmn3}
 C {lab_pin.sym} 1040 550 0 0 {name=l22_P lab=cmn3}
 N 1040 630 1040 650 {lab=cmn4}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 1040 650 0 0 {name=l22_M lab=cmn4}
 N 1020 600 1040 600 {lab=vss}
 C {lab_pin.sym} 1040 600 0 0 {name=l22_B lab=vss}
 T {divider segment} 1010 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 600 0 0 {name=R11 mult=1 W=0.35 L=500 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1300 600 0 0 {name=R11 mult=1 W=0.35 L=250 model=res_high_po spiceprefix=X}
 N 1300 570 1300 550 {lab=cmn4}
 C {lab_pin.sym} 1300 550 0 0 {name=l23_P lab=cmn4}
 N 1300 630 1300 650 {lab=cmn5}
@@ -235,7 +235,7 @@ C {lab_pin.sym} 1300 650 0 0 {name=l23_M lab=cmn5}
 N 1280 600 1300 600 {lab=vss}
 C {lab_pin.sym} 1300 600 0 0 {name=l23_B lab=vss}
 T {divider segment} 1270 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R12 mult=1 W=0.35 L=500 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R12 mult=1 W=0.35 L=250 model=res_high_po spiceprefix=X}
 N 0 770 0 750 {lab=cmn5}
 C {lab_pin.sym} 0 750 0 0 {name=l24_P lab=cmn5}
 N 0 830 0 850 {lab=cms}
@@ -243,13 +243,13 @@ C {lab_pin.sym} 0 850 0 0 {name=l24_M lab=cms}
 N -20 800 0 800 {lab=vss}
 C {lab_pin.sym} 0 800 0 0 {name=l24_B lab=vss}
 T {divider segment} -30 845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=C1 MF=1 W=14 L=14 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=C1 MF=1 W=8 L=8 model=cap_mim_m3_1 spiceprefix=X}
 N 260 770 260 750 {lab=outp}
 C {lab_pin.sym} 260 750 0 0 {name=l25_c0 lab=outp}
 N 260 830 260 850 {lab=cms}
 C {lab_pin.sym} 260 850 0 0 {name=l25_c1 lab=cms}
-T {400 fF keeps the divider pole out of the CMFB loop} 230 845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 800 0 0 {name=C2 MF=1 W=14 L=14 model=cap_mim_m3_1 spiceprefix=X}
+T {133 fF keeps the divider pole out of the CMFB loop, and R C near 0.2 us bounds the tail after a sampler kick} 230 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 800 0 0 {name=C2 MF=1 W=8 L=8 model=cap_mim_m3_1 spiceprefix=X}
 N 520 770 520 750 {lab=outn}
 C {lab_pin.sym} 520 750 0 0 {name=l26_c0 lab=outn}
 N 520 830 520 850 {lab=cms}

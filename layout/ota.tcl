@@ -26,10 +26,10 @@ set units {
     cm_load     pfet  5     1     2     {XM19 XM20, 2 each}
 }
 
-set divider_length 500
+set divider_length 250
 set divider_pitch  0.83
 set divider_offset 1.5
-set cap_size       14
+set cap_size       8
 set gap            1.0
 set gds_out        build/gds/ota.gds
 
@@ -385,14 +385,15 @@ foreach {xc net} [list -$x_cap outn $x_cap outp] {
     box values [um [expr {$xc + $cap_left}]] [um [expr {$y_cap + $cap_lower}]] \
         [um [expr {$xc + $cap_left}]] [um [expr {$y_cap + $cap_lower}]]
     getcell ota_cap
-    set xt [expr {$xc - 4.75}]
-    rect m4 [expr {$xt - 0.75}] [expr {$y_cap - 6.0}] [expr {$xt + 0.75}] [expr {$y_cap - 9.0}]
-    via 3 $xt [expr {$y_cap - 8.6}]
-    wire m3 $xt [expr {$y_cap - 8.6}] $xt $bus_out
+    set xt [expr {$xc - $cap_size / 2.0 + 2.25}]
+    set y_link [expr {$y_cap - $cap_upper - 1.4}]
+    rect m4 [expr {$xt - 0.75}] [expr {$y_link + 2.6}] [expr {$xt + 0.75}] [expr {$y_link - 0.4}]
+    via 3 $xt $y_link
+    wire m3 $xt $y_link $xt $bus_out
     via 2 $xt $bus_out
     touch divider $net $xt
-    set xb [expr {$xc + 4.0}]
-    wire m3 $xb [expr {$y_cap - 6.0}] $xb $bus_cms
+    set xb [expr {$xc + $cap_size / 2.0 - 3.0}]
+    wire m3 $xb [expr {$y_link + 2.6}] $xb $bus_cms
     via 2 $xb $bus_cms
     touch divider cms $xb
 }
