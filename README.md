@@ -313,7 +313,7 @@ The benches are listed in the following table.
 | channel | benches/channel.py | gain_25k, wake_us, idd_ma, and wake from summing and shunt nodes started at vdd |
 | ac | benches/ac.py | phase_8k_deg, phase_25k_deg, highpass_hz, headroom at the settled point |
 | noise | benches/noise.py | noise_8k_nv, each device group's share, and the share of the leakage's shot noise |
-| thd | benches/thd.sp, benches/thd_post.py | thd_dbc over 16 of 20 periods after the settle |
+| thd | benches/thd.py | thd_dbc over 16 of 20 periods after the settle, with the drive set from the channel's own 25 kHz gain so that the output is just above 1.2 Vpp (output_vpp) |
 | idle | benches/idle.sp | ipd_ua, clock stopped before en falls, sequencer as kit cells (spice/top_cells.spice) |
 | loop | benches/loop.py | pm_main_deg, pm_cmfb_deg (sampler connected and switch open), pm_stabilizer_deg, pm_bypass_deg, rd_gohm |
 | sampler | benches/sampler.py | track_{diff,se}_{cm,rail}_us, the shortest track time for 12-bit samples through the ADC's switched 5 pF, with the sampled sine's gain and phase |
