@@ -27,7 +27,7 @@ The signal path and the blocks are shown below.
     [bias_gen] --> every block                    [seq] --> bias_en, precharge, bypass, ready
 
 The OTA is a folded cascode with a PMOS input pair and a continuous-time
-resistive-divider CMFB (3 Mohm res_high_po per side with 400 fF across each
+resistive-divider CMFB (1.5 Mohm res_high_po per side with 133 fF across each
 resistor). The stabilizer on each side is a low-gm OTA (stab_ota, about
 1.2 nS, sensing outp - outn) that charges a 50 pF shunt capacitor, which feeds
 the summing node through one back-to-back diode-connected NMOS pair with
@@ -67,7 +67,7 @@ The IP's pins are given in the following table.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | sensor electrodes, capacitively coupled |
-| outp, outn | output | to the ADC sampler, common mode 0.56 vdd (0.91 V at 1.62 V) |
+| outp, outn | output | to the ADC sampler, common mode 0.565 vdd (0.92 V at 1.62 V) |
 | en | input | 1.8 V CMOS, high wakes the channel, low powers it down without a clock |
 | clk | input | 1 MHz nominal, needed only to wake |
 | rst_n | input | sequencer reset, active low |
@@ -217,7 +217,9 @@ output.
 The picture doc/ota_layout.png is generated from the GDS by
 tools/layout_png.py, which `make datasheet` runs. The drawn core is checked by
 `signoff run signoff/core.toml`, and its results are given in the following
-table.
+table. The area and the ota_loop margins come from the core with the shorter
+CMFB divider (doc/notes/62-cmfb-tail-after-rail-reset.md), and the wiring
+figures from the core before it.
 
 | Check or figure | Result |
 |---|---|
@@ -229,8 +231,8 @@ table.
 | inp to outn, inn to outp | no coupling extracted |
 | foldn, foldp | 574 fF each |
 | outp, outn | 165 fF each |
-| area | 98,625 um^2 (581 x 170 um) |
-| ota_loop.pm_main_deg | 89.39 (tt), 88.27 (slow_cold), 90.44 (fast_hot) deg |
+| area | 83,508 um^2 (501 x 167 um) |
+| ota_loop.pm_main_deg | 86.16 (tt), 84.64 (slow_cold), 87.53 (fast_hot) deg |
 | planted fault pair_unit_drain | caught by LVS |
 
 The ota_loop bench closes the extracted OTA around 4 pF and 400 fF of MIM

@@ -21,7 +21,7 @@ The pins are given in the following table.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | sensor electrodes, capacitively coupled |
-| outp, outn | output | to the ADC sampler, common mode 0.56 vdd |
+| outp, outn | output | to the ADC sampler, common mode 0.565 vdd |
 | en | input | 1.8 V CMOS, high wakes the channel, low powers it down without a clock |
 | clk | input | 1 MHz nominal, needed only to wake |
 | rst_n | input | sequencer reset, active low |
