@@ -34,7 +34,9 @@ T_SETTLE   = 0.6        # settle with clock stopped and signal off
 STEP       = 1e-3       # its largest time step
 DRIFT_SPAN = 20e-3      # drift window at the end of the settle
 T_LONG     = 3000.0     # settle when that one is not yet the DC point
-STEP_LONG  = 0.5
+# With 0.5 s steps the long settle at tt, no leakage, stopped at release with
+# a timestep failure on the pseudo-resistor's bypass driver; 0.4 s runs through.
+STEP_LONG  = 0.4
 SPAN_LONG  = 100.0
 DRIFT_MAX  = 2e-3       # volts
 T_QUIET    = T_ENABLE + CLOCKS * CLOCK

@@ -104,7 +104,10 @@ in a clean clone of revision 85fd29b (22 minutes on 8 cores for the whole of
 .ci/run, which ended SIGNOFF PASS for petacap). Later revisions change the
 datasheet generator, the script of the model's records, their tests and the
 documents, and move two helpers of the channel and model benches into shared
-code with the same deck text. The second figure
+code with the same deck text. Later still, bias_gen's cascode references and
+vocm moved and the CMFB divider was shortened (doc/notes/61-swing-under-mismatch.md
+and doc/notes/62-cmfb-tail-after-rail-reset.md), which moves the gain, the loop
+margins and THD, so those figures in the table predate them. The second figure
 comes from the same benches with every cell as schematic, on nominal devices
 (`signoff sim signoff/petacap.toml channel ac noise loop drift thd idle
 startup --corner tt,slow_cold,fast_hot --samples 0 --schematic`, with idle
