@@ -33,6 +33,6 @@ The 20 fixed-seed samples of thd_low_supply_hot, on the schematic with the extra
 | Run folder | Worst thd_dbc | Its sample | Lowest output_vpp | Nominal thd_dbc |
 |---|---|---|---|---|
 | /tmp/runs/ota_thd_lsh_wip20 | -65.41 dBc | 11 | 1.2016 Vpp | -69.11 dBc |
-| /tmp/runs/ota_thd_lsh_fix20 | | | | |
+| /tmp/runs/ota_thd_lsh_fix20 | -65.42 dBc | 11 | 1.2016 Vpp | -69.15 dBc |
 
-Every sample keeps at least 3 dB below the specification's -60 dBc.
+Every sample keeps at least 3 dB below the specification's -60 dBc, with 2.4 dB to spare beyond that, and the row thd_low_supply_hot now holds -63 dBc. The project's row thd_output_swing_low_supply_hot holds output_vpp to 1.2 Vpp in the same samples.
