@@ -309,3 +309,45 @@ the case is now the project's row thd_low_supply_hot, -62.7 dBc on the drawn
 core in doc/corners.md. With 20 samples at ss, -40 C, 1.98 V on the
 schematic, before the core was drawn, the output common mode stays within
 -5.3 to +20.2 mV of vocm (V6).
+
+6. Signed-off channel
+---------------------
+
+The channel was reviewed again once it was signed off. The findings on the
+OTA's output stack and its common-mode loop are listed below with the runs
+that cover them. Each was run on the schematic with the extracted OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ff, 1.62 V, 85 C, mismatch samples of the thd bench read down to
+       -57.9 dBc against the specification's -60 dBc, and the deck drove
+       1.185 Vpp instead of 1.2 Vpp.
+     - Serious
+     - bias_gen's cascode references give the cascodes more of the supply
+       and vocm sits at 0.565 vdd. The thd bench sets its drive from the
+       channel's gain. Over 20 samples THD reads -70.9 to -65.4 dBc with
+       output_vpp of at least 1.2016 Vpp. The output common mode at
+       fast_hot rises, up to 44.6 mV above vocm over 20 samples (the
+       project's note on output swing under mismatch).
+     - thd bench, 20 samples at ff, 1.62 V, 85 C: the project's rows
+       thd_low_supply_hot (-63 dBc) and thd_output_swing_low_supply_hot.
+       output_cm at every corner.
+   * - W6
+     - After a rail reset of the ADC's hold capacitor the outputs kept a
+       common-mode error that decayed with the CMFB divider's R Ct of
+       1.2 us, so a single-ended 12-bit sample needed 6.24 us of track at
+       tt.
+     - Serious
+     - The divider is 1.5 Mohm with 133 fF across each side (R Ct
+       0.2 us). The gain falls by 0.36 %, and the CMFB margin reads about
+       62 deg (the project's note on the common-mode tail).
+     - sampler bench at every corner: track_se_rail_us, held to 2 us by the
+       project's row sampler_rail_track.
