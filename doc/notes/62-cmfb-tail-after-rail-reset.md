@@ -23,3 +23,20 @@ A divider whose capacitive ratio matches its resistive ratio does not help here,
 | pm_main_open_deg | 67.3 | 53.5 |
 | pm_cmfb_deg | 74.4 | 62.0 |
 | pm_cmfb_open_deg | 76.8 | 78.3 |
+
+The sampler bench after the change reads as given in the following table, on the schematic with the extracted OTA, one run folder for each corner (/tmp/runs/ota_samp_tt_m, ota_samp_slow_cold_m and ota_samp_fast_hot_m).
+
+| Corner | track_se_rail_us | track_diff_rail_us | track_se_cm_us | gain_se_rail |
+|---|---|---|---|---|
+| tt | 1.38 | 0.74 | 0.79 | 9.873 |
+| slow_cold | 1.59 | 1.08 | 0.97 | 9.886 |
+| fast_hot | 1.19 | 0.66 | 0.68 | 9.855 |
+
+The loop bench reads as given in the following table (/tmp/runs/ota_loop_tt_m, ota_loop_slow_cold_m and ota_loop_fast_hot_m). Every margin keeps at least 8 deg over its 45 deg row.
+
+| Corner | pm_main_deg | pm_main_open_deg | pm_cmfb_deg | pm_cmfb_open_deg | pm_stabilizer_deg | pm_bypass_deg |
+|---|---|---|---|---|---|---|
+| tt | 87.3 | 53.5 | 62.0 | 78.3 | 58.6 | 59.3 |
+| slow_cold | 85.3 | 57.9 | 63.9 | 81.7 | 50.9 | 61.0 |
+| fast_hot | 88.3 | 53.4 | 60.2 | 77.4 | 69.9 | 57.6 |
+
