@@ -32,7 +32,7 @@ The sampler bench after the change reads as given in the following table, on the
 | slow_cold | 1.59 | 1.08 | 0.97 | 9.886 |
 | fast_hot | 1.19 | 0.66 | 0.68 | 9.855 |
 
-The loop bench reads as given in the following table (/tmp/runs/ota_loop_tt_m, ota_loop_slow_cold_m and ota_loop_fast_hot_m). Every margin keeps at least 8 deg over its 45 deg row.
+The loop bench reads as given in the following table (/tmp/runs/ota_loop_tt_m, ota_loop_slow_cold_m and ota_loop_fast_hot_m). Every margin holds its 45 deg row, and the smallest is the stabilizer's 50.9 deg at slow_cold, a loop that the divider does not enter.
 
 | Corner | pm_main_deg | pm_main_open_deg | pm_cmfb_deg | pm_cmfb_open_deg | pm_stabilizer_deg | pm_bypass_deg |
 |---|---|---|---|---|---|---|
