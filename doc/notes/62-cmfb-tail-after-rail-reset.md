@@ -40,3 +40,5 @@ The loop bench reads as given in the following table (/tmp/runs/ota_loop_tt_m, o
 | slow_cold | 85.3 | 57.9 | 63.9 | 81.7 | 50.9 | 61.0 |
 | fast_hot | 88.3 | 53.4 | 60.2 | 77.4 | 69.9 | 57.6 |
 
+With this divider and the bias of doc/notes/61-swing-under-mismatch.md together, the channel bench reads gain_25k of 9.873 at tt, 9.886 at slow_cold and 9.855 at fast_hot (/tmp/runs/ota_channel_tt_m, ota_channel_slow_cold_m and ota_channel_fast_hot_m), against 9.920 at tt on main (/tmp/runs/main_g_channel_tt). The gain row's lower limit of 9.8 keeps 0.055 at fast_hot.
+
