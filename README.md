@@ -27,7 +27,7 @@ The signal path and the blocks are shown below.
     [bias_gen] --> every block                    [seq] --> bias_en, precharge, bypass, ready
 
 The OTA is a folded cascode with a PMOS input pair and a continuous-time
-resistive-divider CMFB (3 Mohm res_high_po per side with 400 fF across each
+resistive-divider CMFB (1.5 Mohm res_high_po per side with 133 fF across each
 resistor). The stabilizer on each side is a low-gm OTA (stab_ota, about
 1.2 nS, sensing outp - outn) that charges a 50 pF shunt capacitor, which feeds
 the summing node through one back-to-back diode-connected NMOS pair with
@@ -71,7 +71,7 @@ The IP's pins are given in the following table.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | sensor electrodes, capacitively coupled |
-| outp, outn | output | to the ADC sampler, common mode 0.56 vdd (0.91 V at 1.62 V) |
+| outp, outn | output | to the ADC sampler, common mode 0.565 vdd (0.92 V at 1.62 V) |
 | en | input | 1.8 V CMOS, high wakes the channel, low powers it down without a clock |
 | clk | input | 1 MHz nominal, needed only to wake |
 | rst_n | input | sequencer reset, active low |
@@ -108,7 +108,10 @@ in a clean clone of revision 85fd29b (22 minutes on 8 cores for the whole of
 .ci/run, which ended SIGNOFF PASS for petacap). Later revisions change the
 datasheet generator, the script of the model's records, their tests and the
 documents, and move two helpers of the channel and model benches into shared
-code with the same deck text. The second figure
+code with the same deck text. Later still, bias_gen's cascode references and
+vocm moved and the CMFB divider was shortened (doc/notes/61-swing-under-mismatch.md
+and doc/notes/62-cmfb-tail-after-rail-reset.md), which moves the gain, the loop
+margins and THD, so those figures in the table predate them. The second figure
 comes from the same benches with every cell as schematic, on nominal devices
 (`signoff sim signoff/petacap.toml channel ac noise loop drift thd idle
 startup --corner tt,slow_cold,fast_hot --samples 0 --schematic`, with idle
@@ -221,7 +224,9 @@ output.
 The picture doc/ota_layout.png is generated from the GDS by
 tools/layout_png.py, which `make datasheet` runs. The drawn core is checked by
 `signoff run signoff/core.toml`, and its results are given in the following
-table.
+table. The area and the ota_loop margins come from the core with the shorter
+CMFB divider (doc/notes/62-cmfb-tail-after-rail-reset.md), and the wiring
+figures from the core before it.
 
 | Check or figure | Result |
 |---|---|
@@ -233,8 +238,8 @@ table.
 | inp to outn, inn to outp | no coupling extracted |
 | foldn, foldp | 574 fF each |
 | outp, outn | 165 fF each |
-| area | 98,625 um^2 (581 x 170 um) |
-| ota_loop.pm_main_deg | 89.39 (tt), 88.27 (slow_cold), 90.44 (fast_hot) deg |
+| area | 83,508 um^2 (501 x 167 um) |
+| ota_loop.pm_main_deg | 86.16 (tt), 84.64 (slow_cold), 87.53 (fast_hot) deg |
 | planted fault pair_unit_drain | caught by LVS |
 
 The ota_loop bench closes the extracted OTA around 4 pF and 400 fF of MIM
@@ -319,7 +324,7 @@ The benches are listed in the following table.
 | ac_sensor | benches/ac.py --sensor series | the ac figures with the sensor as 2 pF in series with each pin, pin_cm_v, pin_drift_mv and pin_highpass_hz |
 | noise | benches/noise.py | noise_8k_nv, each device group's share, and the share of the leakage's shot noise |
 | noise_sensor | benches/noise.py --sensor series | the noise figures with the sensor as 2 pF in series with each pin |
-| thd | benches/thd.sp, benches/thd_post.py | thd_dbc over 16 of 20 periods after the settle |
+| thd | benches/thd.py | thd_dbc over 16 of 20 periods after the settle, with the drive set from the channel's own 25 kHz gain so that the output is just above 1.2 Vpp (output_vpp) |
 | idle | benches/idle.sp | ipd_ua, clock stopped before en falls, sequencer as kit cells (spice/top_cells.spice) |
 | loop | benches/loop.py | pm_main_deg, pm_cmfb_deg (sampler connected and switch open), pm_stabilizer_deg, pm_bypass_deg, rd_gohm |
 | sampler | benches/sampler.py | track_{diff,se}_{cm,rail}_us, the shortest track time for 12-bit samples through the ADC's switched 5 pF, with the sampled sine's gain and phase |
