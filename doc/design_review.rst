@@ -313,9 +313,11 @@ schematic, before the core was drawn, the output common mode stays within
 6. Signed-off channel
 ---------------------
 
-The channel was reviewed again once it was signed off. The findings on the
-OTA's output stack and its common-mode loop are listed below with the runs
-that cover them. Each was run on the schematic with the extracted OTA.
+The channel was reviewed again once it was signed off, and six serious
+findings were run and repaired. Each fix below was run on the schematic with
+the extracted OTA, with ngspice's gmin at 1 fS, and the row or run that
+covers it now is named. The figures for the whole channel are in
+doc/corners.md, from the runs of ``make corners`` after all six repairs.
 
 .. list-table::
    :header-rows: 1
@@ -332,14 +334,69 @@ that cover them. Each was run on the schematic with the extracted OTA.
        1.185 Vpp instead of 1.2 Vpp.
      - Serious
      - bias_gen's cascode references give the cascodes more of the supply
-       and vocm sits at 0.565 vdd. The thd bench sets its drive from the
-       channel's gain. Over 20 samples THD reads -70.9 to -65.4 dBc with
-       output_vpp of at least 1.2016 Vpp. The output common mode at
-       fast_hot rises, up to 44.6 mV above vocm over 20 samples (the
-       project's note on output swing under mismatch).
+       and vocm sits at 0.565 vdd. The thd bench (benches/thd.py) sets its
+       drive from the channel's gain. Over 20 samples THD reads -70.9 to
+       -65.4 dBc with output_vpp of at least 1.2016 Vpp, and at ss, 1.62 V,
+       85 C, run once outside CI with the same 20 samples, -75.7 to
+       -70.7 dBc. The output common mode at fast_hot rises, up to 44.6 mV
+       above vocm over 20 samples (the project's notes on output swing
+       under mismatch and on THD at ss, 1.62 V, 85 C).
      - thd bench, 20 samples at ff, 1.62 V, 85 C: the project's rows
-       thd_low_supply_hot (-63 dBc) and thd_output_swing_low_supply_hot.
-       output_cm at every corner.
+       thd_low_supply_hot (-63 dBc) and thd_output_swing_low_supply_hot,
+       and thd_output_swing at every corner. output_cm at every corner.
+   * - W2
+     - The CMFB margin was inferred from vocm to cms, whose low-frequency
+       ideal is not 1 and which reads feed-forward above the crossing
+       (101.2 deg read where a probe gives 75.0 deg).
+     - Serious
+     - The loop bench breaks the CMFB loop at the gates of XM11 and XM12
+       with a Middlebrook double injection, sampler connected and switch
+       open. At tt it read 74.4 and 76.8 deg before the W6 divider change,
+       and the ota_loop bench read 74.9 deg on the extracted OTA, 0.56 deg
+       apart.
+     - loop bench at every corner: the rows cmfb_margin and
+       cmfb_margin_switch_open. tests/test_loop_probe.py holds the known
+       answers of the reading.
+   * - W3
+     - With the sensor as a series capacitor nothing set the DC of the pins
+       in RUN, which drifted 0.37 V/s at fast_hot, and the drift check
+       did not watch them.
+     - Serious
+     - in_switch holds each pin-side Cin plate near vsum_ref with a
+       back-to-back pair of diode-connected NMOS and precharges the pins
+       to vsum_ref in BIAS. The pin band edge is at most 0.13 Hz, and the
+       pairs add at most 0.12 nV/rtHz at 8 kHz (the project's note on the
+       input pins).
+     - ac_sensor bench at every corner: the project's rows
+       phase_25k_series_sensor, pin_level_series_sensor and
+       pin_band_edge_series_sensor. The pins are settle-drift nets of every
+       bench.
+   * - W4
+     - The model held every state while bypass was high, so its wake was
+       clock arithmetic and agreed with the transistors by construction.
+     - Serious
+     - rtl/model.sv takes a bias-start time, the boosted stabilizer's
+       settling and the release step, each fitted at the corner from a
+       block run (model_wake in benches/model.py). At 1 and 4 MHz model and
+       transistors both read 124 and 64 us at every corner. At 24 MHz, run
+       once outside CI at slow_cold, the model reads 48 us against 44 us
+       (the project's notes on the model's wake).
+     - model bench at every corner: the rows model_wake and
+       model_wake_4mhz.
+   * - W5
+     - At slow_cold with no leakage the ac bench refused to measure,
+       because the shunt nodes ramped 0.44 V/s for about a second.
+     - Serious
+     - The ramp was ngspice's gmin, 1 pS across every junction, not the
+       circuit's: with gmin at 1 fS the junctions' own leakage walks the
+       shunt nodes 155 mV over about 8 minutes while the outputs move
+       0.02 mV. A settle whose .op lands more than 5 mV from its end runs
+       again for 3000 s with coarse steps, and every bench prints the DC
+       settling time from enable (the project's note on no leakage when
+       cold).
+     - ac bench with 0 pA a side at every corner: the project's row
+       phase_25k_no_leakage. The datasheet gives the DC settling time at
+       each corner with 0 and 20 pA.
    * - W6
      - After a rail reset of the ADC's hold capacitor the outputs kept a
        common-mode error that decayed with the CMFB divider's R Ct of
@@ -347,7 +404,18 @@ that cover them. Each was run on the schematic with the extracted OTA.
        tt.
      - Serious
      - The divider is 1.5 Mohm with 133 fF across each side (R Ct
-       0.2 us). The gain falls by 0.36 %, and the CMFB margin reads about
-       62 deg (the project's note on the common-mode tail).
+       0.2 us), drawn in layout/ota.tcl. The gain falls by 0.36 %, and the
+       CMFB margin reads about 62 deg (the project's note on the
+       common-mode tail).
      - sampler bench at every corner: track_se_rail_us, held to 2 us by the
-       project's row sampler_rail_track.
+       project's row sampler_rail_track. The datasheet gives every track
+       time with the sampled gain and phase.
+
+The minor findings were taken as follows. The noise bench adds each
+summing node's shot noise, 2qI, and prints its share, which at fast_hot
+lifts noise_8k to about 38.5 nV/rtHz. The binding 45 nV/rtHz holds, but the
+stretch row noise_8k_stretch of 35 nV/rtHz is now missed at tt and
+fast_hot, and it is printed as missed. The datasheet gives the leakage at
+which the high-pass corner reaches 70 Hz, from the leakage runs of
+``make corners``. The core configuration's pending row for the OTA's loop
+gives bias_gen's missing layout as its reason.
