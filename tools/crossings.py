@@ -162,7 +162,9 @@ def main():
     for base, job in base_jobs.items():
         for bench in CHANNEL_BENCHES:
             try:
-                [run] = runs.read_runs(ROOT / job.command[-1], bench, known)
+                # rows with --at settings add runs of their own beside the nominal one
+                [run] = [found for found in runs.read_runs(ROOT / job.command[-1], bench, known)
+                         if not found.params and found.seed is None]
             except ValueError as error:
                 raise SystemExit(f"crossings: {base} {bench} gave no run to start from: {error}")
             base_runs[(base, bench)] = run
