@@ -32,17 +32,17 @@ The parameters fitted at tt are given in the following table.
 | CF | 0.4004 | pF | Cf units, likewise |
 | CD | 2.803 | pF | Cd units, likewise |
 | CS | 50.34 | pF | Cs units and the shunt node's wire load |
-| CP | 1.634 | pF | OTA in its network at 1 MHz, with pseudo_res and stab_cm at 25 kHz |
-| A0 | 2981 |  | 1 / Re(1 / A) of the OTA in its network at 25 kHz |
-| GBW | 53.53 | MHz | f / Im(1 / A) at 25 kHz |
-| GM_STAB | 1.304 | nS | stab_ota in RUN at 1 Hz, biased by bias_gen |
-| F_STAB | 4.219 | kHz | one pole with the stab_ota's in-phase Gm at 8 kHz |
+| CP | 1.616 | pF | OTA in its network at 1 MHz, with pseudo_res and stab_cm at 25 kHz |
+| A0 | 1769 |  | 1 / Re(1 / A) of the OTA in its network at 25 kHz |
+| GBW | 53.61 | MHz | f / Im(1 / A) at 25 kHz |
+| GM_STAB | 1.303 | nS | stab_ota in RUN at 1 Hz, biased by bias_gen |
+| F_STAB | 4.212 | kHz | one pole with the stab_ota's in-phase Gm at 8 kHz |
 | RD | 1.384 | Gohm | pseudo_res, 1 pA either side of the bench leakage |
-| VOCM | 1.004 | V | bias_gen's vocm |
-| T_BIAS | 4.725 | us | channel on its control pins, bias_en edge to every bias_gen output within 1 % |
-| V_BYPASS | 0.01119 | mV | same run, outp - outn 0.5 us after precharge falls |
-| TAU_BOOST | 4.338 | us | same run, decay of an 8 nA, 1 us kick on the shunt nodes in BYPASS, 60 % to 20 % |
-| V_RELEASE | 0.002143 | mV | same run, step of outp - outn as bypass falls |
+| VOCM | 1.013 | V | bias_gen's vocm |
+| T_BIAS | 4.864 | us | channel on its control pins, bias_en edge to every bias_gen output within 1 % |
+| V_BYPASS | 0.001663 | mV | same run, outp - outn 0.5 us after precharge falls |
+| TAU_BOOST | 4.515 | us | same run, decay of an 8 nA, 1 us kick on the shunt nodes in BYPASS, 60 % to 20 % |
+| V_RELEASE | 0.00228 | mV | same run, step of outp - outn as bypass falls |
 
 ## 3. Model against transistors
 
@@ -56,10 +56,10 @@ model_wake_4mhz binds wake_4mhz_error_pct, each at 15 % at every corner.
 |---|---|---|
 | wake_us | 124 | 124 |
 | wake_4mhz_us | 64 | 64 |
-| gain_25k | 9.929 | 9.922 |
-| phase_8k_deg | -0.104 | -0.103 |
-| phase_25k_deg | -0.5832 | -0.601 |
-| highpass_hz | 40.86 | 40.24 |
+| gain_25k | 9.88 | 9.874 |
+| phase_8k_deg | -0.1026 | -0.101 |
+| phase_25k_deg | -0.5779 | -0.597 |
+| highpass_hz | 40.7 | 40.67 |
 | wake_error_pct | 0 |  |
 | wake_4mhz_error_pct | 0 |  |
 
@@ -77,36 +77,36 @@ table.
 
 | Frequency (Hz) | Gain | Phase (deg) | Step (ns) |
 |---|---|---|---|
-| 1 | 0.01063 | 113.4 | 10000 |
-| 10 | 0.4616 | 153.1 | 10000 |
-| 100 | 10.5 | 34.94 | 10000 |
-| 1000 | 10.06 | 2.935 | 1000 |
-| 8000 | 9.954 | -0.104 | 100 |
-| 25000 | 9.929 | -0.5832 | 20 |
-| 100000 | 9.918 | -2.345 | 10 |
-| 1000000 | 9.186 | -22.27 | 1 |
+| 1 | 0.01064 | 113.4 | 10000 |
+| 10 | 0.4619 | 153.1 | 10000 |
+| 100 | 10.46 | 34.78 | 10000 |
+| 1000 | 10.01 | 2.922 | 1000 |
+| 8000 | 9.905 | -0.1026 | 100 |
+| 25000 | 9.88 | -0.5779 | 20 |
+| 100000 | 9.869 | -2.324 | 10 |
+| 1000000 | 9.152 | -22.09 | 1 |
 
 ### 4.2 Phase across temperature
 
 The 25 kHz and 8 kHz phases from -40 to 85 C at tt's process and supply are
 in build/model/temperature.csv. Every temperature has its own fit, with the
 block runs repeated at that temperature, and its tones use steps of 20 ns
-(25 kHz) and 100 ns (8 kHz). The 25 kHz phase spans 0.0326 deg over the
+(25 kHz) and 100 ns (8 kHz). The 25 kHz phase spans 0.0441 deg over the
 range. The results are given in the following table.
 
 | Temperature (C) | Phase 25 kHz (deg) | Phase 8 kHz (deg) | Gain 25 kHz |
 |---|---|---|---|
-| -40 | -0.557 | -0.0973 | 9.935 |
-| -27.5 | -0.5634 | -0.0988 | 9.9339 |
-| -15 | -0.5692 | -0.1003 | 9.9328 |
-| -2.5 | -0.5742 | -0.1016 | 9.9318 |
-| 10 | -0.5785 | -0.1027 | 9.9308 |
-| 22.5 | -0.5821 | -0.1037 | 9.9298 |
-| 35 | -0.5849 | -0.1045 | 9.9289 |
-| 47.5 | -0.587 | -0.1051 | 9.928 |
-| 60 | -0.5885 | -0.1057 | 9.9271 |
-| 72.5 | -0.5893 | -0.1061 | 9.9262 |
-| 85 | -0.5896 | -0.1062 | 9.9252 |
+| -40 | -0.546 | -0.09752 | 9.8892 |
+| -27.5 | -0.5534 | -0.09865 | 9.8872 |
+| -15 | -0.5601 | -0.09923 | 9.8854 |
+| -2.5 | -0.5662 | -0.09976 | 9.8836 |
+| 10 | -0.5716 | -0.1008 | 9.882 |
+| 22.5 | -0.5764 | -0.1021 | 9.8805 |
+| 35 | -0.5805 | -0.1033 | 9.8791 |
+| 47.5 | -0.5839 | -0.1045 | 9.8778 |
+| 60 | -0.5866 | -0.1055 | 9.8766 |
+| 72.5 | -0.5887 | -0.1063 | 9.8755 |
+| 85 | -0.5901 | -0.1068 | 9.8745 |
 
 ### 4.3 Wake against the clock
 
