@@ -340,7 +340,10 @@ doc/corners.md, from the runs of ``make corners`` after all six repairs.
        85 C, run once outside CI with the same 20 samples, -75.7 to
        -70.7 dBc. The output common mode at fast_hot rises, up to 44.6 mV
        above vocm over 20 samples (the project's notes on output swing
-       under mismatch and on THD at ss, 1.62 V, 85 C).
+       under mismatch and on THD at ss, 1.62 V, 85 C). In the 100-sample
+       corner run one tt sample of 100 reads 50.55 mV, outside the
+       project's 50 mV (the project's note on the output common mode of one
+       sample in 100).
      - thd bench, 20 samples at ff, 1.62 V, 85 C: the project's rows
        thd_low_supply_hot (-63 dBc) and thd_output_swing_low_supply_hot,
        and thd_output_swing at every corner. output_cm at every corner.

@@ -73,9 +73,12 @@ def test_parse_folder():
     assert runs.parse_folder("slow_cold_sample_10002_ileakn_5e-11_ileakp_-2e-11", CORNERS) == \
         ("slow_cold", 10002, {"ileakn": "5e-11", "ileakp": "-2e-11"})
     assert runs.parse_folder("fast_hot_ileakp_0", CORNERS) == ("fast_hot", None, {"ileakp": "0"})
+    assert runs.parse_folder("fast_hot_vdd_1.62_sample_250001", CORNERS) == \
+        ("fast_hot", 250001, {"vdd": "1.62"})
 
 
-@pytest.mark.parametrize("name", ["typical", "tt_sample_x", "slow_cold_ileakp", "fast_hot_ileakp_1e-10x"])
+@pytest.mark.parametrize("name", ["typical", "tt_sample_x", "slow_cold_ileakp", "fast_hot_ileakp_1e-10x",
+                                  "tt_sample_1_sample_2", "tt_vdd_1.62_sample_"])
 def test_parse_folder_garbled_fails(name):
     with pytest.raises(ValueError):
         runs.parse_folder(name, CORNERS)
@@ -219,6 +222,20 @@ def test_chosen_samples_map_to_their_pair():
     chosen = corners.chosen_samples(samples)
     assert [item.seed for item in chosen] == [10002, 20002]
     assert [item.seed // corners.SEED_STRIDE for item in chosen] == [1, 2]
+
+
+def test_sample_run_prefers_the_plain_run():
+    def run(corner, seed, params):
+        return runs.Run("thd", corner, seed, params, Path("."), {})
+    found = [run("tt", None, {}), run("tt", 250001, {"vdd": "1.62"}), run("tt", 250002, {"vdd": "1.62"}),
+             run("fast_hot", 250001, {}), run("fast_hot", 250001, {"vdd": "1.62"})]
+    assert corners.sample_run(found, 250001, "tt").params == {"vdd": "1.62"}
+    assert corners.sample_run(found, 250002, "tt").seed == 250002
+    assert corners.sample_run(found, 250001, "fast_hot").params == {}
+    with pytest.raises(ValueError):
+        corners.sample_run(found, 250003, "tt")
+    with pytest.raises(ValueError):
+        corners.sample_run(found, 250001, "slow_cold")
 
 
 def test_limits_from_rows():

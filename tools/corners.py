@@ -390,6 +390,21 @@ def plan_wake(plan, chosen, corners):
     return jobs
 
 
+def sample_run(found, seed, corner):
+    """The run of one sample at one corner: the one without settings where there is one.
+
+    signoff sim --samples runs a sample only under the rows that take samples, so the
+    thd bench's samples run at its sampled row's vdd=1.62 at every corner.
+    """
+    matching = [run for run in found if run.seed == seed and run.corner == corner]
+    plain = [run for run in matching if not run.params]
+    if len(plain) == 1:
+        return plain[0]
+    if len(matching) != 1:
+        raise ValueError(f"{len(matching)} runs of sample {seed} at {corner}")
+    return matching[0]
+
+
 def report_wake(jobs, chosen, corners, reference, rows):
     if not chosen:
         return ["No tt sample was found, so the wake offset variants were not run."]
@@ -400,7 +415,10 @@ def report_wake(jobs, chosen, corners, reference, rows):
              "left out here. Each bench and corner is a command of its own. The header of every run was checked for the sample's seed. The "
              "ac figures of the same sample at tt (its out_offset_mv and phase_25k_deg) are "
              "repeated beside thd's out_offset_mv and channel's ac_phase_25k_deg at tt, which "
-             "must agree for the draw to be the same. The first command was the following.", "",
+             "must agree for the draw to be the same. signoff runs a sample only under the rows "
+             "that take samples, so the thd figures of a sample come from the setting of the "
+             "row thd_low_supply_hot, vdd=1.62, at every corner, as their cells say. "
+             "The first command was the following.", "",
              f"    {' '.join(first.command)}", "",
              "The figures are given in the following table, where a figure outside a row "
              "binding it at that corner is marked missed.", "",
@@ -415,8 +433,7 @@ def report_wake(jobs, chosen, corners, reference, rows):
                 job = jobs[(pair, bench, corner)]
                 folder = ROOT / job.command[-1]
                 try:
-                    [run] = [run for run in runs.read_runs(folder, bench, corners)
-                             if run.seed == extreme.seed and run.corner == corner]
+                    run = sample_run(runs.read_runs(folder, bench, corners), extreme.seed, corner)
                     value = runs.figure(run, name)
                 except ValueError as error:
                     failed.append((job, f"{bench} sample {extreme.seed} at {corner}: {error}"))
@@ -425,7 +442,8 @@ def report_wake(jobs, chosen, corners, reference, rows):
                 missed = [row for row in binding_rows(rows, f"{bench}.{name}", corner)
                           if not within(value, row)]
                 mark = " missed (" + ", ".join(limit_text(row) for row in missed) + ")" if missed else ""
-                cells.append(f"{value:.4g}{mark}")
+                setting = "".join(f" at {key}={text}" for key, text in sorted(run.params.items()))
+                cells.append(f"{value:.4g}{setting}{mark}")
             lines.append(f"| {extreme.seed} | {corner} | " + " | ".join(cells) + " |")
         ac = reference.get(extreme.seed)
         if ac:

@@ -69,8 +69,10 @@ def spice_number(text):
 def parse_folder(name, corners):
     """Corner, sample seed and parameters from a run folder's name.
 
-    signoff names a run CORNER, then _sample_SEED for a mismatch sample,
-    then _NAME_VALUE for each parameter set with --at.
+    signoff names a run CORNER, then _sample_SEED for a mismatch sample and
+    _NAME_VALUE for each parameter set with --at. The sample may stand after
+    a parameter: the thd bench's samples of a row set at vdd=1.62 are named
+    fast_hot_vdd_1.62_sample_10001.
     """
     corner = next((known for known in sorted(corners, key=len, reverse=True)
                    if name == known or name.startswith(known + "_")), None)
@@ -78,14 +80,17 @@ def parse_folder(name, corners):
         raise ValueError(f"run folder {name!r} names no known corner")
     rest = name[len(corner):]
     seed = None
-    match = re.match(r"_sample_(\d+)", rest)
-    if match:
-        seed = int(match.group(1))
-        rest = rest[match.end():]
     params = {}
     while rest:
+        match = re.match(r"_sample_(\d+)(?=_[A-Za-z]|$)", rest)
+        if match:
+            if seed is not None:
+                raise ValueError(f"run folder {name!r} names two samples")
+            seed = int(match.group(1))
+            rest = rest[match.end():]
+            continue
         match = re.match(rf"_([A-Za-z]\w*?)_({NUMBER})(?=_[A-Za-z]|$)", rest)
-        if not match:
+        if not match or match.group(1) == "sample":
             raise ValueError(f"run folder {name!r} has an unreadable part {rest!r}")
         params[match.group(1)] = match.group(2)
         rest = rest[match.end():]

@@ -164,29 +164,38 @@ are the project's own rows.
 
 The untrimmed differential output offset, v(outp) - v(outn) at the settled
 point, is given in the following table from the 100 fixed-seed samples of the
-ac bench in doc/corners.md (`make corners`, extracted core).
+ac bench at each corner in doc/corners.md (`make corners`, schematic leaves
+with the extracted OTA, run after the repairs of doc/design_review.rst,
+section 6).
 
 | Corner | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|
-| tt | 0.7 mV | 8.4 mV | -18.1 mV | +24.7 mV |
-| slow_cold | 0.7 mV | 8.4 mV | -18.5 mV | +24.0 mV |
+| tt | 0.7 mV | 8.4 mV | -18.2 mV | +24.7 mV |
+| slow_cold | 0.7 mV | 8.4 mV | -18.4 mV | +24.0 mV |
 
-The same run gives phase_25k down to -0.747 deg at slow_cold, the tail's Vsd
-down to 0.218 V during the settle at slow_cold, and the output common mode
-within -22.8 to +28.0 mV of vocm. The two tt samples of largest offset each
-way (250001 and 160001) wake in 124 us at every corner, with 7.2 to 21.4 mV
-left at release, and THD reads -80.9 dBc or better with their offset. With
-equal leakage into both summing nodes at fast_hot the high-pass corner reaches
-70 Hz at about 70 pA in, and at 73 pA out of them. The noise at 8 kHz rises
-from 32.8 nV/rtHz at 20 pA to 36.2 nV/rtHz at -20 pA.
+The same run gives phase_25k down to -0.744 deg at slow_cold and the tail's
+Vsd down to 0.219 V during the settle at slow_cold. The output common mode
+sits -12.3 to +50.6 mV from vocm, 23.2 mV above it on average at tt and
+11.5 mV at slow_cold. One tt sample of the 100, 130002, reads 50.55 mV and
+misses the project's row output_cm (-50 to 50 mV), which CI runs on 20
+samples; this is the systematic shift that the shorter sink reference of
+bias_gen brought with the THD repair (doc/notes/61-swing-under-mismatch.md),
+and it is left as it is. The two tt samples of largest offset each way
+(250001 and 160001) wake in 124 us at every corner, with 7.1 to 21.2 mV left
+at release, and their THD at 1.62 V reads -67.1 dBc or better at every
+corner. With equal leakage into both summing nodes at fast_hot the high-pass
+corner reaches 70 Hz at about 70 pA into them, and at 75 pA out of them. The
+noise at 8 kHz at fast_hot, which counts each leakage source's shot noise,
+reads 31.4 nV/rtHz with no leakage, 38.5 nV/rtHz at 20 pA and 40.6 nV/rtHz
+at -20 pA.
 
 The corner run prints figures that no row binds. Wake from summing and shunt
 nodes started at vdd reads 124 us at every corner, with 20/20 and 20/0 pA. On
 a full-scale 8 kHz tone it reads 212.5 us, which is the release plus one
 125 us fit period. The differential offset left by release on nominal devices
-is 1.2 to 1.9 mV on a full-scale 25 kHz tone and 2.2 to 4.0 mV on a
+is 1.2 to 1.8 mV on a full-scale 25 kHz tone and 2.2 to 4.0 mV on a
 full-scale 8 kHz tone. The supply current is 0.42 mA at slow_cold and
-0.75 mA at fast_hot.
+0.74 mA at fast_hot.
 
 The power-down current counts the logic too. The idle bench simulates the
 sequencer as the routed netlist of its flow (section 7) in the transistors of
@@ -517,6 +526,16 @@ run is given in the following table.
 ## 8. Open items
 
 Every row not met and every part of the specification not built yet is listed
-in signoff/pending, which `make test` prints at its end. Only the core's row
-stands there, with a 'tool:' reason, since signoff holds it to the schematic
-while bias_gen has no layout. The datasheet is doc/datasheet.md.
+in signoff/pending, which `make test` prints at its end. The core's seven
+locked rows stand there, one for each leaf, since only the OTA is drawn so
+far: ota_loop_margin because its bench holds bias_gen, which signoff reads on
+its schematic until it is drawn, and the six others because their leaves are
+not drawn yet. None of them has a 'tool:' reason.
+
+Two figures are printed and left as they are. The stretch noise row
+noise_8k_stretch (35 nV/rtHz) is missed at tt and fast_hot since the noise
+bench counts the leakage sources' shot noise; it gates nothing, and the
+binding 45 nV/rtHz is met. In the 100-sample corner run one tt sample reads
+50.55 mV of output common-mode shift against the project's 50 mV row
+output_cm, which CI holds on 20 samples (section 4 and
+doc/notes/72-output-cm-shift-one-sample.md). The datasheet is doc/datasheet.md.
