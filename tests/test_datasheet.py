@@ -38,11 +38,14 @@ def test_where_gives_corner_sample_and_setting():
     assert datasheet.parse_where("tt", datasheet.CORNERS) == ("tt", None, "")
     assert datasheet.parse_where("slow_cold sample 4", datasheet.CORNERS) == ("slow_cold", 4, "")
     assert datasheet.parse_where("fast_hot vdd=1.62", datasheet.CORNERS) == ("fast_hot", None, "vdd=1.62")
+    assert datasheet.parse_where("fast_hot vdd=1.62 sample 11", datasheet.CORNERS) == ("fast_hot", 11, "vdd=1.62")
+    assert datasheet.parse_where("tt sample 3 ileakp=0", datasheet.CORNERS) == ("tt", 3, "ileakp=0")
 
 
-def test_where_of_unknown_corner_fails():
+@pytest.mark.parametrize("text", ["warm", "tt sample 3 vdd=1.62 sample 4", "tt sample", "fast_hot vdd=1.62 sample x"])
+def test_where_garbled_fails(text):
     with pytest.raises(ValueError):
-        datasheet.parse_where("warm", datasheet.CORNERS)
+        datasheet.parse_where(text, datasheet.CORNERS)
 
 
 def test_values_read_with_their_corners():

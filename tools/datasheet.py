@@ -51,7 +51,10 @@ class Value(NamedTuple):
     unit: str
 
 
-WHERE = re.compile(r"^(?P<corner>[a-z_]+)(?: sample (?P<sample>\d+))?(?: (?P<at>\S+=\S+(?: \S+=\S+)*))?$")
+# A sample may stand before or after the settings: a row's setting comes
+# before its sample, as in "fast_hot vdd=1.62 sample 1".
+WHERE = re.compile(r"^(?P<corner>[a-z_]+)(?: sample (?P<sample>\d+))?(?: (?P<at>\S+=\S+(?: \S+=\S+)*))?"
+                   r"(?: sample (?P<late>\d+))?$")
 
 
 def parse_where(text, corners):
@@ -59,7 +62,10 @@ def parse_where(text, corners):
     match = WHERE.match(text.strip())
     if not match or match["corner"] not in corners:
         raise ValueError(f"where {text!r} names no known corner")
-    sample = int(match["sample"]) if match["sample"] else None
+    if match["sample"] and match["late"]:
+        raise ValueError(f"where {text!r} names two samples")
+    found = match["sample"] or match["late"]
+    sample = int(found) if found else None
     return match["corner"], sample, match["at"] or ""
 
 
