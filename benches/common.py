@@ -178,9 +178,8 @@ def pin_levels(table):
         raise SystemExit(f"bench: the settle record has no {' '.join(missing)}")
     time = table["time"]
     pins = {net: table[f"v({net})"] for net in PIN_NETS}
-    span = SPAN_LONG if time[-1] > T_QUIET + T_SETTLE + SPAN_LONG else DRIFT_SPAN
     try:
-        drift = measure.settle_drift(time, pins, span)
+        drift = measure.settle_drift(time, pins, record_span(table))
     except ValueError as error:
         raise SystemExit(f"bench: pin drift: {error}")
     ends = {net: float(values[-1]) for net, values in pins.items()}
@@ -188,6 +187,16 @@ def pin_levels(table):
     figure("pin_diff_mv", (ends["inp"] - ends["inn"]) * 1e3)
     figure("pin_drift_mv", drift.change * 1e3)
     return ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in ends.items())
+
+
+def record_span(table):
+    """Drift window of a settle record: SPAN_LONG for the long settle, DRIFT_SPAN otherwise."""
+    return SPAN_LONG if table["time"][-1] > T_QUIET + T_SETTLE + SPAN_LONG else DRIFT_SPAN
+
+
+def clock_cycles(clock):
+    """Host clock cycles at a clock period: a faster clock still runs to T_QUIET."""
+    return max(CLOCKS, round(CLOCKS * CLOCK / clock))
 
 
 def choose_sensor(argv=None):
@@ -234,7 +243,7 @@ def fixture(corner, *, amplitude=0.0, windows=(), freq=FREQ, ileakp=None,
     vdd = corner.vdd
     ileakp = corner.ileakp if ileakp is None else ileakp
     ileakn = corner.ileakn if ileakn is None else ileakn
-    clocks = max(CLOCKS, round(CLOCKS * CLOCK / clock))   # a faster clock still runs to T_QUIET
+    clocks = clock_cycles(clock)
     lines = [
         f"vsup vdd 0 pwl(0 0 {T_RAMP:g} {vdd:g})",
         "xdut vdd 0 inp inn outp outn en clk rst_n ready petacap",
@@ -399,12 +408,12 @@ def settled_finals(corner, name="settle", **kwargs):
     """
     label = name.removeprefix("settle")
     same = {key: kwargs[key] for key in ("ileakp", "ileakn", "header") if key in kwargs}
-    for length, step, span in ((T_SETTLE, STEP, DRIFT_SPAN), (T_LONG, STEP_LONG, SPAN_LONG)):
+    for length, step in ((T_SETTLE, STEP), (T_LONG, STEP_LONG)):
         stop = T_QUIET + length
         last = length == T_LONG
         _, table = stage_one(corner, f"{name}_long" if last else name, stop=stop,
                              max_step=step, **kwargs)
-        drift = settle_drift(table, stop, span, strict=last)
+        drift = settle_drift(table, stop, record_span(table), strict=last)
         finals = values_at(table, stop)
         if drift.change > DRIFT_MAX:
             continue

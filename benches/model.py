@@ -691,11 +691,6 @@ def read_record(path, stop):
     return table
 
 
-def clock_cycles(clock):
-    """Host clock cycles, as many as the transistor fixture gives at that clock."""
-    return max(common.CLOCKS, round(common.CLOCKS * common.CLOCK / clock))
-
-
 def run_model(folder, name, params, *, step_ns, stop, freq=FREQ, amplitude=channel.AMPLITUDE,
               tone=None, sample_from=0.0, sample_steps=10, clock=common.CLOCK, vdd=1.8):
     """Compile model_tb with the parameters and run it; returns its record."""
@@ -704,7 +699,7 @@ def run_model(folder, name, params, *, step_ns, stop, freq=FREQ, amplitude=chann
     stop = math.ceil(stop * 1e9 / step_ns - 1e-6) * step_ns * 1e-9
     settings = dict(dataclasses.asdict(params), STEP_NS=step_ns, VDD=vdd, VCM=common.VCM_IN,
                     FREQ=freq, AMPLITUDE=amplitude, TONE_NS=1e12 if tone is None else tone * 1e9,
-                    CLOCK_NS=clock * 1e9, CLOCKS=clock_cycles(clock), RESET_NS=common.T_RESET * 1e9,
+                    CLOCK_NS=clock * 1e9, CLOCKS=common.clock_cycles(clock), RESET_NS=common.T_RESET * 1e9,
                     ENABLE_NS=T_ENABLE * 1e9, STOP_NS=stop * 1e9,
                     SAMPLE_FROM_NS=sample_from * 1e9, SAMPLE_STEPS=sample_steps)
     defines = []

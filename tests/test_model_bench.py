@@ -446,9 +446,9 @@ def test_wake_agreement(model_us, transistor_us, error):
 
 
 def test_clock_cycles_reach_past_release():
-    assert model.clock_cycles(1e-6) == 180
-    assert model.clock_cycles(2e-6) == 180
-    assert model.clock_cycles(0.25e-6) == 720
+    assert model.common.clock_cycles(1e-6) == 180
+    assert model.common.clock_cycles(2e-6) == 180
+    assert model.common.clock_cycles(0.25e-6) == 720
 
 
 def test_wake_or_none_passes_other_errors_on():
