@@ -49,25 +49,32 @@ netlists: $(NETLISTS)
 # ---------------------------------------------------------------------------
 # Drawn core
 # ---------------------------------------------------------------------------
-layout: build/gds/ota.gds
+LAYOUTS   = $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
+GDS       = $(LAYOUTS:%=build/gds/%.gds)
+MERGED    = $(LAYOUTS:%=build/extracted/%_merged.spice)
+
+layout: $(GDS)
+
+# kept for the core run and for reading
+.SECONDARY: $(GDS) $(LAYOUTS:%=build/extracted/%.spice)
 
 # Magic waits on its console after a script error, so stdin is closed.
-build/gds/ota.gds: layout/ota.tcl | tools
+build/gds/%.gds: layout/%.tcl | tools
 	@mkdir -p build/gds
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/gds/ota.log 2>&1
-	@test -s $@ || { tail -20 build/gds/ota.log; echo "magic wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
+	@test -s $@ || { tail -20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 
-# Magic gives one transistor for every finger, 2,094 in all, which makes a
-# channel bench about 16 times slower. The benches take the fingers merged
-# into the schematic's devices, with every wiring capacitor kept.
-build/extracted/ota.spice: build/gds/ota.gds build/netlist/ota.spice signoff/core.toml | tools
-	signoff extract signoff/core.toml ota
+# Magic gives one transistor for every finger, 2,094 in the OTA alone, which
+# makes a channel bench about 16 times slower. The benches take the fingers
+# merged into the schematic's devices, with every wiring capacitor kept.
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/core.toml | tools
+	signoff extract signoff/core.toml $*
 
-build/extracted/ota_merged.spice: build/extracted/ota.spice build/netlist/ota.spice tools/merge_fingers.py
-	$(PYTHON) tools/merge_fingers.py $< build/netlist/ota.spice $@
+build/extracted/%_merged.spice: build/extracted/%.spice build/netlist/%.spice tools/merge_fingers.py
+	$(PYTHON) tools/merge_fingers.py $< build/netlist/$*.spice $@
 
-extracted: build/extracted/ota_merged.spice
+extracted: $(MERGED)
 
 
 core: netlists rtl extracted
