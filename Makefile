@@ -5,7 +5,7 @@
 SHELL    := /bin/bash
 PYTHON   ?= python3
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES    = bias_gen ota stab_ota stab_cm pseudo_res in_switch
+LEAVES    = bias_gen ota stab_ota stab_cm pseudo_res in_switch cap_array
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS     = ngspice xschem iverilog vvp signoff magic openroad yosys klayout $(PYTHON)
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -35,6 +35,9 @@ schematics: $(SCHEMS)
 
 cells/%.sch: cells/%.cell cells/mksch.py
 	$(PYTHON) cells/mksch.py $< $@
+
+cells/cap_array.cell: cells/mkcaps.sh
+	sh $< > $@
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/netlist/%.spice: cells/%.sch | tools

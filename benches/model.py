@@ -42,13 +42,14 @@ BYPASS_READ    = 0.5e-6       # after precharge falls
 RELEASE_READ   = (0.1e-6, 5e-6)   # before and after bypass falls
 BIAS_NETS      = ["vbp", "vbpc", "vbnc", "vbn", "vocm", "vsum_ref"]
 
-# capacitor arrays of spice/channel.spice, by the nets of each side
+# each array of cap_array by side: the plate driven and the plate read
 ARRAYS = {
-    "cin": ({"sump", "cinp"}, {"sumn", "cinn"}),
-    "cf":  ({"sump", "outp"}, {"sumn", "outn"}),
-    "cd":  ({"sump", "vsp"}, {"sumn", "vsn"}),
-    "cs":  ({"vsp", "vss"}, {"vsn", "vss"}),
+    "cin": (("cinp", "sump"), ("cinn", "sumn")),
+    "cf":  (("outp", "sump"), ("outn", "sumn")),
+    "cd":  (("vsp", "sump"), ("vsn", "sumn")),
+    "cs":  (("vsp", "vss"), ("vsn", "vss")),
 }
+CAP_PORTS = ["sump", "sumn", "cinp", "cinn", "outp", "outn", "vsp", "vsn", "vss"]
 # nets of the OTA block run: the Cin plates become the drive, the shunt nodes ground
 OTA_NETS = {"cinp": "drivep", "cinn": "driven", "vsp": "0", "vsn": "0", "vss": "0"}
 WIRED    = {"sump", "sumn", "outp", "outn"}
@@ -78,16 +79,11 @@ class BenchError(SystemExit):
 @dataclasses.dataclass(frozen=True)
 class Capacitor:
     name: str
-    nets: tuple
-    width: float | None = None      # um, MIM units
-    length: float | None = None
-    value: float | None = None      # farads, plain capacitors
+    net: str
+    value: float                    # farads, to vss
 
     def line(self, nets):
-        a, b = (nets.get(net, net) for net in self.nets)
-        if self.value is None:
-            return f"{self.name} {a} {b} {MIM} w={self.width:g} l={self.length:g}"
-        return f"{self.name} {a} {b} {self.value:.6g}"
+        return f"{self.name} {nets.get(self.net, self.net)} {nets.get('vss', 'vss')} {self.value:.6g}"
 
 
 def subckt_lines(text, name):
@@ -111,54 +107,27 @@ def subckt_lines(text, name):
     raise BenchError(f"no complete .subckt {name}")
 
 
-def channel_capacitors(text):
-    """MIM units and plain capacitors of the channel subcircuit."""
-    found = []
+def channel_loads(text):
+    """Plain capacitors of the channel subcircuit by the net each loads to vss.
+    The MIM units are all in cap_array, so one in the channel is refused."""
+    loads = {}
     for line in subckt_lines(text, "channel"):
         fields = line.split()
         if fields[0][0].lower() == "x" and MIM in fields:
-            if fields.index(MIM) != 3:
-                raise BenchError(f"{fields[0]}: a MIM instance takes two nets")
-            params = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
-            if set(params) - {"w", "l"} or "w" not in params or "l" not in params:
-                raise BenchError(f"{fields[0]}: a MIM unit needs exactly w and l, got {fields[4:]}")
-            try:
-                width, length = float(params["w"]), float(params["l"])
-            except ValueError:
-                raise BenchError(f"{fields[0]}: unreadable w or l in {line!r}") from None
-            found.append(Capacitor(fields[0], (fields[1], fields[2]), width, length))
-        elif fields[0][0].lower() == "c":
-            if len(fields) != 4:
-                raise BenchError(f"{fields[0]}: a capacitor takes two nets and a value")
-            try:
-                value = runs.spice_number(fields[3])
-            except ValueError:
-                raise BenchError(f"{fields[0]}: unreadable value {fields[3]!r}") from None
-            found.append(Capacitor(fields[0], (fields[1], fields[2]), value=value))
-    return found
-
-
-def arrays(capacitors):
-    """The MIM units of each array and side, and the plain loads on each net."""
-    units = {(name, side): [] for name in ARRAYS for side in (0, 1)}
-    loads = {}
-    for capacitor in capacitors:
-        if capacitor.value is not None:
-            grounded = [net for net in capacitor.nets if net != "vss"]
-            if len(grounded) != 1:
-                raise BenchError(f"{capacitor.name}: a plain capacitor must load one net to vss")
-            loads.setdefault(grounded[0], []).append(capacitor)
+            raise BenchError(f"{fields[0]}: a MIM unit in the channel, where cap_array holds them all")
+        if fields[0][0].lower() != "c":
             continue
-        key = next(((name, side) for name, sides in ARRAYS.items()
-                    for side, nets in enumerate(sides) if set(capacitor.nets) == nets), None)
-        if key is None:
-            raise BenchError(f"{capacitor.name} on {' '.join(capacitor.nets)} is in no array "
-                             "that the model knows")
-        units[key].append(capacitor)
-    empty = [f"{name} side {side}" for (name, side), found in units.items() if not found]
-    if empty:
-        raise BenchError(f"no MIM units in {', '.join(empty)}")
-    return units, loads
+        if len(fields) != 4:
+            raise BenchError(f"{fields[0]}: a capacitor takes two nets and a value")
+        try:
+            value = runs.spice_number(fields[3])
+        except ValueError:
+            raise BenchError(f"{fields[0]}: unreadable value {fields[3]!r}") from None
+        grounded = [net for net in fields[1:3] if net != "vss"]
+        if len(grounded) != 1:
+            raise BenchError(f"{fields[0]}: a plain capacitor must load one net to vss")
+        loads.setdefault(grounded[0], []).append(Capacitor(fields[0], grounded[0], value))
+    return loads
 
 
 # ---------------------------------------------------------------------------
@@ -195,20 +164,28 @@ def table_of(corner, name, vectors):
         raise BenchError(str(error)) from None
 
 
-def unit_capacitances(corner, units):
-    """Each MIM geometry at the corner's cap corner, from its current at 1 MHz."""
-    shapes = sorted({(unit.width, unit.length) for found in units.values() for unit in found})
-    body, control = [], ["ac lin 1 1meg 1meg"]
-    for index, (width, length) in enumerate(shapes):
-        body += [f"vunit{index} unit{index} 0 dc 0 ac 1",
-                 f"xunit{index} unit{index} 0 {MIM} w={width:g} l={length:g}"]
-        control += [f"let unit{index}_ff = -imag(i(vunit{index})) / (2 * pi * 1e6) * 1e15",
-                    f'echo "unit{index}_ff = $&unit{index}_ff"']
-    log = common.ngspice(corner, "model_units", block_deck(corner, "model_units: MIM units",
-                                                            "\n".join(body), "\n".join(control)))
-    values = numbers(log, [f"unit{index}_ff" for index in range(len(shapes))],
-                     positive=[f"unit{index}_ff" for index in range(len(shapes))])
-    return {shape: values[f"unit{index}_ff"] * 1e-15 for index, shape in enumerate(shapes)}
+def array_capacitances(corner):
+    """Each array of cap_array by side, as the netlist gives it (schematic or
+    extracted): the current into the read plate at 1 MHz with the driven
+    plate at 1 V and every other port at ground."""
+    body = [f"v_{port} a_{port} 0 dc 0 ac 0" for port in CAP_PORTS]
+    body.append(f"xcaps {' '.join('a_' + port for port in CAP_PORTS)} cap_array")
+    control = []
+    drives = sorted({drive for sides in ARRAYS.values() for drive, _ in sides})
+    for drive in drives:
+        control += [f"alter @v_{drive}[acmag] = 1", "ac lin 1 1meg 1meg"]
+        for name, sides in ARRAYS.items():
+            for side, (driven, read) in enumerate(sides):
+                if driven == drive:
+                    label = f"{name}_{'pn'[side]}"
+                    control += [f"let {label} = imag(i(v_{read})) / (2 * pi * 1e6) * 1e15",
+                                f'echo "{label}_ff = $&{label}"']
+        control.append(f"alter @v_{drive}[acmag] = 0")
+    log = common.ngspice(corner, "model_arrays", block_deck(corner, "model_arrays: cap_array",
+                                                             "\n".join(body), "\n".join(control)))
+    names = [f"{name}_{side}_ff" for name in ARRAYS for side in "pn"]
+    values = numbers(log, names, positive=names)
+    return {name: [values[f"{name}_p_ff"] * 1e-15, values[f"{name}_n_ff"] * 1e-15] for name in ARRAYS}
 
 
 def pseudo_resistors(corner):
@@ -305,15 +282,14 @@ def stabilizer_pole(gm_dc, gm_real, freq):
     return freq / math.sqrt(1 / ratio - 1)
 
 
-def ota_network(corner, capacitors):
-    """The OTA with the channel's own Cin, Cf and Cd units and wire loads, the
-    sampler, bias_gen, and each summing node held at vsum_ref through 100 Gohm.
+def ota_network(corner, loads):
+    """The OTA with the channel's cap_array and wire loads, the sampler,
+    bias_gen, and each summing node held at vsum_ref through 100 Gohm.
     Writes one .ac point a file at 8 kHz, 25 kHz and CP_FREQ."""
-    lines = [capacitor.line(OTA_NETS) for capacitor in capacitors
-             if set(capacitor.nets) & WIRED and set(capacitor.nets) != {"vsp", "vss"}
-             and set(capacitor.nets) != {"vsn", "vss"}]
+    lines = [load.line(OTA_NETS) for net in sorted(WIRED) for load in loads.get(net, [])]
     body = [BIAS, *BIAS_LOADS.values(),
             "xota vdd 0 sumn sump outp outn vbp vbpc vbnc vbn vocm ibcmfb ota",
+            f"xcaps {' '.join(OTA_NETS.get(port, port) for port in CAP_PORTS)} cap_array",
             *lines,
             "xloadp outp 0 sampler",
             "xloadn outn 0 sampler",
@@ -582,12 +558,8 @@ class Parameters:
 def fit(corner, report=common.figure):
     """Model parameters from the block runs at the corner; report takes each
     block figure as it is read."""
-    capacitors = channel_capacitors(common.project_file("spice/channel.spice"))
-    units, loads = arrays(capacitors)
-    unit_values = unit_capacitances(corner, units)
-    totals = {key: sum(unit_values[(unit.width, unit.length)] for unit in found)
-              for key, found in units.items()}
-    side = {name: [totals[(name, 0)], totals[(name, 1)]] for name in ARRAYS}
+    loads = channel_loads(common.project_file("spice/channel.spice"))
+    side = array_capacitances(corner)
     wire = {net: sum(load.value for load in loads.get(net, [])) for net in ("vsp", "vsn")}
     side["cs"] = [side["cs"][0] + wire["vsp"], side["cs"][1] + wire["vsn"]]
     for name, values in side.items():
@@ -602,7 +574,7 @@ def fit(corner, report=common.figure):
     for name, value in stabilizer.items():
         report(name, value)
 
-    levels, tables = ota_network(corner, capacitors)
+    levels, tables = ota_network(corner, loads)
     for name, value in levels.items():
         report(f"ota_{name}", value)
     for label in ("8k", "25k"):

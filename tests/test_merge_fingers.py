@@ -66,6 +66,41 @@ def test_dummy_passives_and_wiring_kept():
     assert text.splitlines()[0].startswith(".subckt pair ") and text.rstrip().endswith(".ends")
 
 
+# two units of one side and a dummy with both plates on vss
+ARRAY_SCHEMATIC = """.subckt caps sump cinp vss
+XC1 sump cinp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+XC2 sump cinp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
+.ends
+"""
+ARRAY_EXTRACTED = """.subckt caps sump cinp vss
+X0 sump cinp sky130_fd_pr__cap_mim_m3_1 l=14 w=14
+X1 vss vss sky130_fd_pr__cap_mim_m3_1 l=14 w=14
+X2 cinp sump sky130_fd_pr__cap_mim_m3_1 l=14 w=14
+Cw0 cinp vss 1e-13
+.ends
+"""
+
+
+def test_array_of_passives_keeps_units_and_shorted_dummy():
+    text = merge_fingers.merge(ARRAY_EXTRACTED, ARRAY_SCHEMATIC)
+    lines = text.splitlines()
+    assert "XC1 sump cinp sky130_fd_pr__cap_mim_m3_1 l=14 w=14" in lines
+    assert "XC2 cinp sump sky130_fd_pr__cap_mim_m3_1 l=14 w=14" in lines
+    assert "xdummy_vss_cap1 vss vss sky130_fd_pr__cap_mim_m3_1 l=14 w=14" in lines
+    assert "Cw0 cinp vss 1e-13" in lines
+
+
+def test_array_unit_on_a_wrong_net_fails():
+    with pytest.raises(ValueError, match="no schematic cap on vss cinp"):
+        merge_fingers.merge(ARRAY_EXTRACTED.replace("X2 cinp sump", "X2 vss cinp"), ARRAY_SCHEMATIC)
+
+
+def test_more_units_than_the_schematic_fails():
+    extra = ARRAY_EXTRACTED.replace("Cw0", "X3 sump cinp sky130_fd_pr__cap_mim_m3_1 l=14 w=14\nCw0")
+    with pytest.raises(ValueError, match="no schematic cap on sump cinp"):
+        merge_fingers.merge(extra, ARRAY_SCHEMATIC)
+
+
 def test_stray_finger_fails():
     stray = EXTRACTED.replace("X2 foldn inp tail", "X2 foldp inp tail")
     with pytest.raises(ValueError, match="X2"):

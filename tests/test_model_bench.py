@@ -23,64 +23,89 @@ TYPICAL = model.Parameters(CIN=4.0e-12, CF=0.4e-12, CD=2.8e-12, CP=1.6e-12, CS=5
 
 
 # ---------------------------------------------------------------------------
-# Channel capacitors
+# Channel loads and capacitor arrays
 # ---------------------------------------------------------------------------
-def unit_counts(units):
-    return {key: len(found) for key, found in units.items()}
+def values(loads, net):
+    return [load.value for load in loads[net]]
 
 
-def test_channel_netlist_arrays():
-    units, loads = model.arrays(model.channel_capacitors((ROOT / "spice" / "channel.spice").read_text()))
-    assert unit_counts(units) == {("cin", 0): 10, ("cin", 1): 10, ("cf", 0): 1, ("cf", 1): 1,
-                                  ("cd", 0): 7, ("cd", 1): 7, ("cs", 0): 10, ("cs", 1): 10}
-    assert {(unit.width, unit.length) for unit in units[("cs", 0)]} == {(50.0, 50.0)}
-    assert {(unit.width, unit.length) for unit in units[("cin", 1)]} == {(14.0, 14.0)}
-    assert [load.value for load in loads["sump"]] == pytest.approx([30e-15])
-    assert [load.value for load in loads["vsn"]] == pytest.approx([40e-15])
+def test_channel_netlist_loads():
+    loads = model.channel_loads((ROOT / "spice" / "channel.spice").read_text())
+    assert values(loads, "sump") == pytest.approx([10e-15])
+    assert values(loads, "cinn") == pytest.approx([20e-15])
 
 
-def test_cut_down_netlist_counts_each_side():
-    units, loads = model.arrays(model.channel_capacitors((CASES / "model_channel.spice").read_text()))
-    counts = unit_counts(units)
-    assert counts[("cin", 0)] == 3 and counts[("cin", 1)] == 2
-    assert counts[("cf", 0)] == counts[("cd", 1)] == counts[("cs", 0)] == 1
-    assert [unit.name for unit in units[("cin", 1)]] == ["xcin_n1", "xcin_n2"]
-    assert loads["vsn"][0].value == pytest.approx(40e-15)
-    assert "xc_other" not in {unit.name for found in units.values() for unit in found}
+def test_cut_down_netlist_loads_each_net():
+    loads = model.channel_loads((CASES / "model_channel.spice").read_text())
+    assert values(loads, "sump") == pytest.approx([30e-15, 5e-15])
+    assert values(loads, "vsn") == pytest.approx([40e-15])
+    assert set(loads) == {"sump", "outn", "vsp", "vsn"}
 
 
-def test_network_lines_keep_the_units_and_rename_the_plates():
-    capacitors = model.channel_capacitors((CASES / "model_channel.spice").read_text())
-    lines = [capacitor.line(model.OTA_NETS) for capacitor in capacitors]
-    assert "xcin_p3 drivep sump sky130_fd_pr__cap_mim_m3_1 w=14 l=14" in lines
-    assert "xcd_n1 sumn 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14" in lines
+def test_network_lines_rename_the_plates():
+    loads = model.channel_loads((CASES / "model_channel.spice").read_text())
+    lines = [load.line(model.OTA_NETS) for found in loads.values() for load in found]
     assert "cw_sump sump 0 3e-14" in lines
+    assert "cw_vsn 0 0 4e-14" in lines
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("xcf_p sump outp sky130_fd_pr__cap_mim_m3_1 w=14 l=14",
-     "xcf_p sump outp sky130_fd_pr__cap_mim_m3_1 w=14", "exactly w and l"),
-    ("xcf_p sump outp sky130_fd_pr__cap_mim_m3_1 w=14 l=14",
-     "xcf_p sump outp sky130_fd_pr__cap_mim_m3_1 w=14 l=1x4", "unreadable w or l"),
-    ("xcf_p sump outp sky130_fd_pr__cap_mim_m3_1 w=14 l=14",
-     "xcf_p sump vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14", "in no array"),
-    ("cw_sump sump vss 30f", "cw_sump sump vss 30 fF", "two nets and a value"),
-    ("cw_sump sump vss 30f", "cw_sump sump vss 3x0f", "unreadable value"),
-    ("cw_sump sump vss 30f", "cw_sump sump outp 30f", "one net to vss"),
+    ("cw_outn outn vss 60f", "xcf_n sumn outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14", "cap_array holds"),
+    ("cw_outn outn vss 60f", "cw_outn outn vss 60 fF", "two nets and a value"),
+    ("cw_outn outn vss 60f", "cw_outn outn vss 6x0f", "unreadable value"),
+    ("cw_outn outn vss 60f", "cw_outn outn outp 60f", "one net to vss"),
     (".ends channel", "* end of the channel", "no complete .subckt channel"),
 ])
 def test_garbled_netlist_fails(old, new, message):
     text = (CASES / "model_channel.spice").read_text()
     assert text.count(old) == 1
     with pytest.raises(SystemExit, match=message):
-        model.arrays(model.channel_capacitors(text.replace(old, new)))
+        model.channel_loads(text.replace(old, new))
 
 
-def test_missing_array_fails():
-    text = (CASES / "model_channel.spice").read_text()
-    text = text.replace("xcf_n sumn outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14\n", "")
-    with pytest.raises(SystemExit, match="cf side 1"):
-        model.arrays(model.channel_capacitors(text))
+# plate pairs of a stand-in cap_array, every value its own
+ARRAY_VALUES = {("cinp", "sump"): 4.0, ("cinn", "sumn"): 3.9, ("outp", "sump"): 0.40,
+                ("outn", "sumn"): 0.43, ("vsp", "sump"): 2.8, ("vsn", "sumn"): 2.6,
+                ("vsp", "vss"): 50.0, ("vsn", "vss"): 47.0}
+
+
+def array_corner(tmp_path, cells):
+    (tmp_path / "header.spice").write_text("* no models\n")
+    (tmp_path / "netlist.spice").write_text(cells)
+    return SimpleNamespace(name="tt", folder=tmp_path, header=tmp_path / "header.spice",
+                           netlist=tmp_path / "netlist.spice")
+
+
+def stand_in(values, extra=""):
+    lines = [f"c{index} {a} {b} {value}p" for index, ((a, b), value) in enumerate(values.items())]
+    return ("\n".join([".subckt cap_array " + " ".join(model.CAP_PORTS), *lines, extra, ".ends"])
+            + "\n")
+
+
+def test_array_capacitances_of_a_known_array(tmp_path):
+    side = model.array_capacitances(array_corner(tmp_path, stand_in(ARRAY_VALUES)))
+    assert side["cin"] == pytest.approx([4.0e-12, 3.9e-12], rel=1e-6)
+    assert side["cf"] == pytest.approx([0.40e-12, 0.43e-12], rel=1e-6)
+    assert side["cd"] == pytest.approx([2.8e-12, 2.6e-12], rel=1e-6)
+    assert side["cs"] == pytest.approx([50e-12, 47e-12], rel=1e-6)
+
+
+def test_array_capacitances_ignore_loads_of_other_plates(tmp_path):
+    extra = "cload_out outp vss 1p\ncload_in cinp vss 3p\ncross sump sumn 0.2p"
+    side = model.array_capacitances(array_corner(tmp_path, stand_in(ARRAY_VALUES, extra)))
+    assert side["cf"] == pytest.approx([0.40e-12, 0.43e-12], rel=1e-6)
+    assert side["cin"] == pytest.approx([4.0e-12, 3.9e-12], rel=1e-6)
+
+
+def test_array_with_a_side_missing_fails(tmp_path):
+    values = {pair: value for pair, value in ARRAY_VALUES.items() if pair != ("outn", "sumn")}
+    with pytest.raises(SystemExit, match="cf_n_ff"):
+        model.array_capacitances(array_corner(tmp_path, stand_in(values)))
+
+
+def test_array_without_its_cell_fails(tmp_path):
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        model.array_capacitances(array_corner(tmp_path, "* no cells\n"))
 
 
 # ---------------------------------------------------------------------------

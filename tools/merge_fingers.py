@@ -7,7 +7,9 @@
 Magic writes one transistor for every finger. Each finger is folded into the
 schematic device with the same model, gate, body, length and channel nets,
 oriented as that device, so widths, junction areas and perimeters add and nf
-counts the fingers. Shorted dummies are kept, one device for each net.
+counts the fingers. Shorted dummies are kept, one device for each net, and
+a shorted dummy capacitor or resistor each under a name of its own.
+A subcircuit of passives alone (a capacitor array) is read too.
 Every other line (wiring capacitors, resistors, MIM capacitors) is copied,
 and resistors and capacitors take their schematic names from their nets.
 """
@@ -76,10 +78,13 @@ def merge(extracted, schematic):
     devices = schematic_devices(schematic)
     fets = {fet_key(nets, kind, number(params["l"])): (name, nets)
             for name, nets, kind, params in devices if kind in ("pfet", "nfet")}
-    passives = {(kind, frozenset(nets[:2])): name
-                for name, nets, kind, params in devices if kind in ("res", "cap")}
+    passives = {}
+    for name, nets, device, params in devices:
+        if device in ("res", "cap"):
+            passives.setdefault((device, frozenset(nets[:2])), []).append(name)
 
     header, body, merged = None, [], OrderedDict()
+    dummies = 0
     for card in cards(extracted):
         word = card.split()[0].lower()
         if word == ".subckt":
@@ -92,10 +97,14 @@ def merge(extracted, schematic):
             name, nets, model, params = split(card)
             device = kind(model)
             if device in ("res", "cap"):
-                match = passives.get((device, frozenset(nets[:2])))
-                if match is None:
+                if nets[0] == nets[1]:
+                    dummies += 1
+                    body.append(" ".join([f"xdummy_{nets[0]}_{device}{dummies}"] + card.split()[1:]))
+                    continue
+                names = passives.get((device, frozenset(nets[:2])))
+                if not names:
                     raise ValueError(f"no schematic {device} on {' '.join(nets[:2])}")
-                body.append(" ".join([match] + card.split()[1:]))
+                body.append(" ".join([names.pop(0)] + card.split()[1:]))
                 continue
             length = number(params["l"])
             match = fets.get(fet_key(nets, device, length))
@@ -115,8 +124,8 @@ def merge(extracted, schematic):
                 entry[key] += values[key]
         else:
             body.append(card)
-    if header is None or not merged:
-        raise ValueError("the extracted netlist holds no subcircuit with transistors")
+    if header is None or not (merged or body):
+        raise ValueError("the extracted netlist holds no subcircuit with devices")
 
     lines = [header]
     for name, entry in merged.items():

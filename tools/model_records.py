@@ -183,10 +183,10 @@ def clock_record(params):
 # Document
 # ---------------------------------------------------------------------------
 PARAMETER_ROWS = [
-    ("CIN", "model_cin_pf", "pF", "Cin units of spice/channel.spice, each unit from a .ac of one unit"),
-    ("CF", "model_cf_pf", "pF", "Cf units, likewise"),
-    ("CD", "model_cd_pf", "pF", "Cd units, likewise"),
-    ("CS", "model_cs_pf", "pF", "Cs units and the shunt node's wire load"),
+    ("CIN", "model_cin_pf", "pF", "cap_array at 1 MHz, Cin plates driven, current into the summing node"),
+    ("CF", "model_cf_pf", "pF", "cap_array, output plates driven, likewise"),
+    ("CD", "model_cd_pf", "pF", "cap_array, shunt nodes driven, likewise"),
+    ("CS", "model_cs_pf", "pF", "cap_array, shunt nodes driven, current into vss, and the shunt nodes' wire load"),
     ("CP", "model_cp_pf", "pF", "OTA in its network at 1 MHz, with pseudo_res and stab_cm at 25 kHz"),
     ("A0", "model_a0", "", "1 / Re(1 / A) of the OTA in its network at 25 kHz"),
     ("GBW", "model_gbw_mhz", "MHz", "f / Im(1 / A) at 25 kHz"),
