@@ -83,7 +83,8 @@ extracted: $(MERGED)
 core: netlists rtl extracted
 	signoff run signoff/core.toml $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS))
 	tools/core_figures.sh tt ac noise loop
-	@$(PYTHON) -c 'import json; print("ota.area_um2 =", json.load(open("build/signoff/core/report.json"))["figures"]["ota.area_um2"])'
+	@$(PYTHON) -c 'import json; figures = json.load(open("build/signoff/core/report.json"))["figures"]; \
+	  [print(name, "=", value) for name, value in sorted(figures.items()) if name.endswith(("area_um2", "wiring_fF"))]'
 
 # ---------------------------------------------------------------------------
 # Sequencer

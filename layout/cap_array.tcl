@@ -203,6 +203,10 @@ foreach member $members {
     rect m4 $xg [expr {$y - 2.0}] $xe [expr {$y + 2.0}]
     dict lappend links $k $y
 }
+
+# sumn reaches one gap fewer among the units, so an open strap in the last
+# gap gives it the same wiring load as sump
+dict set links $columns [dict get $links 2]
 dict for {k ys} $links {
     set xg [gap_x $k]
     if {[gap_net $k] eq "sump"} {
