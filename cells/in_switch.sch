@@ -330,39 +330,3 @@ C {lab_pin.sym} 280 990 0 0 {name=l31_S lab=vdd}
 N 280 1000 300 1000 {lab=vdd}
 C {lab_pin.sym} 300 1000 0 0 {name=l31_B lab=vdd}
 T {closes the series NMOS, off in power-down} 230 1045 0 0 0.15 0.15 {}
-C {capa.sym} 520 1000 0 0 {name=C1 value=3f m=1}
-N 520 970 520 950 {lab=byp}
-C {lab_pin.sym} 520 950 0 0 {name=l32_p lab=byp}
-N 520 1030 520 1050 {lab=vss}
-C {lab_pin.sym} 520 1050 0 0 {name=l32_m lab=vss}
-T {estimated wire load} 490 1045 0 0 0.15 0.15 {}
-C {capa.sym} 780 1000 0 0 {name=C2 value=3f m=1}
-N 780 970 780 950 {lab=bypb}
-C {lab_pin.sym} 780 950 0 0 {name=l33_p lab=bypb}
-N 780 1030 780 1050 {lab=vss}
-C {lab_pin.sym} 780 1050 0 0 {name=l33_m lab=vss}
-T {estimated wire load} 750 1045 0 0 0.15 0.15 {}
-C {capa.sym} 1040 1000 0 0 {name=C3 value=2f m=1}
-N 1040 970 1040 950 {lab=late}
-C {lab_pin.sym} 1040 950 0 0 {name=l34_p lab=late}
-N 1040 1030 1040 1050 {lab=vss}
-C {lab_pin.sym} 1040 1050 0 0 {name=l34_m lab=vss}
-T {estimated wire load} 1010 1045 0 0 0.15 0.15 {}
-C {capa.sym} 1300 1000 0 0 {name=C4 value=5f m=1}
-N 1300 970 1300 950 {lab=son}
-C {lab_pin.sym} 1300 950 0 0 {name=l35_p lab=son}
-N 1300 1030 1300 1050 {lab=vss}
-C {lab_pin.sym} 1300 1050 0 0 {name=l35_m lab=vss}
-T {estimated wire load} 1270 1045 0 0 0.15 0.15 {}
-C {capa.sym} 0 1200 0 0 {name=C5 value=5f m=1}
-N 0 1170 0 1150 {lab=sonb}
-C {lab_pin.sym} 0 1150 0 0 {name=l36_p lab=sonb}
-N 0 1230 0 1250 {lab=vss}
-C {lab_pin.sym} 0 1250 0 0 {name=l36_m lab=vss}
-T {estimated wire load} -30 1245 0 0 0.15 0.15 {}
-C {capa.sym} 260 1200 0 0 {name=C6 value=5f m=1}
-N 260 1170 260 1150 {lab=mid}
-C {lab_pin.sym} 260 1150 0 0 {name=l37_p lab=mid}
-N 260 1230 260 1250 {lab=vss}
-C {lab_pin.sym} 260 1250 0 0 {name=l37_m lab=vss}
-T {estimated wire load} 230 1245 0 0 0.15 0.15 {}

@@ -132,21 +132,3 @@ C {lab_pin.sym} 1320 190 0 0 {name=l11_S lab=vdd}
 N 1320 200 1340 200 {lab=vdd}
 C {lab_pin.sym} 1340 200 0 0 {name=l11_B lab=vdd}
 T {precharge buffer} 1270 245 0 0 0.15 0.15 {}
-C {capa.sym} 0 400 0 0 {name=C1 value=2f m=1}
-N 0 370 0 350 {lab=sum}
-C {lab_pin.sym} 0 350 0 0 {name=l12_p lab=sum}
-N 0 430 0 450 {lab=vss}
-C {lab_pin.sym} 0 450 0 0 {name=l12_m lab=vss}
-T {estimated wire load} -30 445 0 0 0.15 0.15 {}
-C {capa.sym} 260 400 0 0 {name=C2 value=2f m=1}
-N 260 370 260 350 {lab=byp}
-C {lab_pin.sym} 260 350 0 0 {name=l13_p lab=byp}
-N 260 430 260 450 {lab=vss}
-C {lab_pin.sym} 260 450 0 0 {name=l13_m lab=vss}
-T {estimated wire load} 230 445 0 0 0.15 0.15 {}
-C {capa.sym} 520 400 0 0 {name=C3 value=2f m=1}
-N 520 370 520 350 {lab=pre}
-C {lab_pin.sym} 520 350 0 0 {name=l14_p lab=pre}
-N 520 430 520 450 {lab=vss}
-C {lab_pin.sym} 520 450 0 0 {name=l14_m lab=vss}
-T {estimated wire load} 490 445 0 0 0.15 0.15 {}

@@ -112,15 +112,3 @@ C {lab_pin.sym} 800 250 0 0 {name=l9_S lab=vss}
 N 800 200 820 200 {lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l9_B lab=vss}
 T {cmc diode, 10 fingers of the stab_ota sink unit} 750 245 0 0 0.15 0.15 {}
-C {capa.sym} 1040 200 0 0 {name=C1 value=3f m=1}
-N 1040 170 1040 150 {lab=tail}
-C {lab_pin.sym} 1040 150 0 0 {name=l10_p lab=tail}
-N 1040 230 1040 250 {lab=vss}
-C {lab_pin.sym} 1040 250 0 0 {name=l10_m lab=vss}
-T {estimated wire load} 1010 245 0 0 0.15 0.15 {}
-C {capa.sym} 1300 200 0 0 {name=C2 value=10f m=1}
-N 1300 170 1300 150 {lab=cmc}
-C {lab_pin.sym} 1300 150 0 0 {name=l11_p lab=cmc}
-N 1300 230 1300 250 {lab=vss}
-C {lab_pin.sym} 1300 250 0 0 {name=l11_m lab=vss}
-T {estimated wire load, runs to both stab_ota} 1270 245 0 0 0.15 0.15 {}

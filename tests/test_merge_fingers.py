@@ -79,3 +79,20 @@ def test_garbled_input_fails():
         merge_fingers.merge("* nothing here\n", SCHEMATIC)
     with pytest.raises(ValueError):
         merge_fingers.merge(EXTRACTED, "* no devices\n")
+
+
+def test_parallel_twins_share_fingers():
+    schematic = """.subckt half cmc ref tail
+XM5 cmc ref tail tail sky130_fd_pr__pfet_01v8 L=6 W=2 nf=1
+XM6 cmc ref tail tail sky130_fd_pr__pfet_01v8 L=6 W=2 nf=1
+.ends
+"""
+    extracted = """.subckt half cmc ref tail
+X0 cmc ref tail tail sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=6
+X1 tail ref cmc tail sky130_fd_pr__pfet_01v8 ad=0.6 pd=4.6 as=0.58 ps=4.58 w=2 l=6
+.ends
+"""
+    found = devices(merge_fingers.merge(extracted, schematic))
+    assert sorted(found) == ["XM5", "XM6"]
+    assert found["XM5"][1]["nf"] == 1 and found["XM5"][1]["w"] == pytest.approx(2.0)
+    assert found["XM6"][1]["nf"] == 1 and found["XM6"][1]["as"] == pytest.approx(0.6)

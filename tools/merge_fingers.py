@@ -7,7 +7,9 @@
 Magic writes one transistor for every finger. Each finger is folded into the
 schematic device with the same model, gate, body, length and channel nets,
 oriented as that device, so widths, junction areas and perimeters add and nf
-counts the fingers. Shorted dummies are kept, one device for each net.
+counts the fingers. Schematic devices in parallel with the same length share
+the fingers in their order, each up to its own nf. Shorted dummies are kept,
+one device for each net.
 Every other line (wiring capacitors, resistors, MIM capacitors) is copied,
 and resistors and capacitors take their schematic names from their nets.
 """
@@ -74,8 +76,11 @@ def fet_key(nets, model, length):
 
 def merge(extracted, schematic):
     devices = schematic_devices(schematic)
-    fets = {fet_key(nets, kind, number(params["l"])): (name, nets)
-            for name, nets, kind, params in devices if kind in ("pfet", "nfet")}
+    fets = {}
+    for name, nets, device, params in devices:
+        if device in ("pfet", "nfet"):
+            fets.setdefault(fet_key(nets, device, number(params["l"])), []).append(
+                (name, nets, number(params.get("nf", "1"))))
     passives = {(kind, frozenset(nets[:2])): name
                 for name, nets, kind, params in devices if kind in ("res", "cap")}
 
@@ -98,11 +103,16 @@ def merge(extracted, schematic):
                 body.append(" ".join([match] + card.split()[1:]))
                 continue
             length = number(params["l"])
-            match = fets.get(fet_key(nets, device, length))
-            if match is None:
+            candidates = fets.get(fet_key(nets, device, length))
+            if candidates is None:
                 if len(set(nets[:3])) != 1:
                     raise ValueError(f"finger {name} on {' '.join(nets)} is in no schematic device")
                 match = (f"xdummy_{nets[0]}_{device}", nets)
+            else:
+                # parallel twins take their fingers in turn, each up to its own nf
+                match = next((candidate for candidate in candidates
+                              if candidate[0] not in merged or merged[candidate[0]]["nf"] < candidate[2]),
+                             candidates[-1])[:2]
             drain = nets[0] == match[1][0]
             values = {key: number(params.get(key, "0")) for key in SUMMED}
             if not drain:
