@@ -386,7 +386,7 @@ foreach k {0 1} {
     getcell ${top}_divider 90
 }
 set y [channel low [expr {$divider_pitch + 2.5}] \
-    {rp rn mid inp inn cinp cinn vsum_ref prep pren precharge bypass bypb byp late sonb son vss}]
+    {rp rn mid vss cinp inp inn cinn vsum_ref prep pren precharge bypass bypb byp late sonb son}]
 via 1 $x_left 0
 link low rp $x_left 0
 wire m1 $x_left $divider_pitch [expr {$x_left - 1.0}] $divider_pitch 0.3
@@ -406,14 +406,14 @@ set p_top [expr {[lindex $nmos_box 3] + 2.0}]
 # pmos switches and drivers in the vdd well
 set y_well [expr {$p_top + 3.0}]
 set y [channel high [expr {$y_well + 1.5}] \
-    {vdd rp rn mid inp inn cinp cinn bypass bypb byp late sonb son}]
+    {vdd cinp inp inn cinn mid rp rn bypass bypb byp late sonb son}]
 set row [list $xm6 $xm8 $xm10 $xm12 $xm14 $xm16 $xm18 $xm20 $xm22]
 set pmos_box [place_row pmos [expr {$y + 1.2}] $row]
 link_row pmos high
 set well_top [expr {[lindex $pmos_box 3] + 2.0}]
 
 # series switches in their own wells above their channel
-set y [channel series [expr {$well_top + 2.5}] {vdd inp cinp son sonb cinn inn}]
+set y [channel series [expr {$well_top + 2.5}] {vdd son cinp inp inn cinn sonb}]
 set y_series [expr {$y + 5.1 + 3.5}]
 set members [list $xm1 $xm3 $xm2 $xm4]
 foreach name {s1 s3 s2 s4} member $members {
@@ -437,17 +437,13 @@ foreach {channel net x} [list low vss -$inner high vdd -$well_inner] {
     touch $channel $net $x
 }
 
-set x [expr {$inner + 2.5}]
-foreach {left right} {
-    inp     inn
-    cinp    cinn
-    rp      rn
-    son     sonb
-    byp     bypb
-    late    bypass
-    mid     vdd
-} {
-    foreach net [list $left $right] side {-1 1} {
+# Trunks stand just beyond the rows and wells, which keeps the buses short.
+# The pins and plates run on the left in the order cinp inp inn cinn, so
+# each p net faces its n twin's neighbour, with vdd beyond them.
+set x_rows [expr {max([lindex $nmos_box 2], [lindex [unit_box s4] 2] + 4.0) + 3.0}]
+foreach side {-1 1} nets {{cinp inp inn cinn vdd rp rn} {mid byp bypb late bypass son sonb}} {
+    set x $x_rows
+    foreach net $nets {
         set channels {}
         foreach channel {low high series} {
             if {[dict exists $buses $channel $net]} {
@@ -456,8 +452,8 @@ foreach {left right} {
         }
         dict set trunk_x $net [expr {$side * $x}]
         trunk $net [expr {$side * $x}] $channels
+        set x [expr {$x + 1.5}]
     }
-    set x [expr {$x + 1.5}]
 }
 
 draw_buses
