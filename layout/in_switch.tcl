@@ -386,7 +386,7 @@ foreach k {0 1} {
     getcell ${top}_divider 90
 }
 set y [channel low [expr {$divider_pitch + 2.5}] \
-    {rp rn mid vss cinp inp inn cinn vsum_ref prep pren precharge bypass bypb byp late sonb son}]
+    {rp rn mid cinp inp vss inn cinn vsum_ref prep pren precharge bypass bypb byp late sonb son}]
 via 1 $x_left 0
 link low rp $x_left 0
 wire m1 $x_left $divider_pitch [expr {$x_left - 1.0}] $divider_pitch 0.3
@@ -406,14 +406,14 @@ set p_top [expr {[lindex $nmos_box 3] + 2.0}]
 # pmos switches and drivers in the vdd well
 set y_well [expr {$p_top + 3.0}]
 set y [channel high [expr {$y_well + 1.5}] \
-    {vdd cinp inp inn cinn mid rp rn bypass bypb byp late sonb son}]
+    {mid cinp inp vdd inn cinn rp rn bypass bypb byp late sonb son}]
 set row [list $xm6 $xm8 $xm10 $xm12 $xm14 $xm16 $xm18 $xm20 $xm22]
 set pmos_box [place_row pmos [expr {$y + 1.2}] $row]
 link_row pmos high
 set well_top [expr {[lindex $pmos_box 3] + 2.0}]
 
 # series switches in their own wells above their channel
-set y [channel series [expr {$well_top + 2.5}] {vdd son cinp inp inn cinn sonb}]
+set y [channel series [expr {$well_top + 2.5}] {son cinp inp vdd inn cinn sonb}]
 set y_series [expr {$y + 5.1 + 3.5}]
 set members [list $xm1 $xm3 $xm2 $xm4]
 foreach name {s1 s3 s2 s4} member $members {
@@ -438,10 +438,11 @@ foreach {channel net x} [list low vss -$inner high vdd -$well_inner] {
 }
 
 # Trunks stand just beyond the rows and wells, which keeps the buses short.
-# The pins and plates run on the left in the order cinp inp inn cinn, so
-# each p net faces its n twin's neighbour, with vdd beyond them.
+# The pins and plates run on the left in the order cinp inp vdd inn cinn, as
+# they do in every channel, so that a supply shields the pins from each other
+# and each p net has its n twin's neighbours.
 set x_rows [expr {max([lindex $nmos_box 2], [lindex [unit_box s4] 2] + 4.0) + 3.0}]
-foreach side {-1 1} nets {{cinp inp inn cinn vdd rp rn} {mid byp bypb late bypass son sonb}} {
+foreach side {-1 1} nets {{cinp inp vdd inn cinn rp rn} {mid byp bypb late bypass son sonb}} {
     set x $x_rows
     foreach net $nets {
         set channels {}
