@@ -72,7 +72,7 @@ build/gds/%.gds: layout/%.tcl | tools
 # makes a channel bench about 16 times slower. The benches take the fingers
 # merged into the schematic's devices, with every wiring capacitor kept.
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/core.toml | tools
-	signoff extract signoff/core.toml $*
+	signoff extract -D merged= signoff/core.toml $*
 
 build/extracted/%_merged.spice: build/extracted/%.spice build/netlist/%.spice tools/merge_fingers.py
 	$(PYTHON) tools/merge_fingers.py $< build/netlist/$*.spice $@
