@@ -537,45 +537,3 @@ C {lab_pin.sym} 1320 1650 0 0 {name=l53_S lab=vss}
 N 1320 1600 1340 1600 {lab=vss}
 C {lab_pin.sym} 1340 1600 0 0 {name=l53_B lab=vss}
 T {series unit} 1270 1645 0 0 0.15 0.15 {}
-C {capa.sym} 0 1800 0 0 {name=C1 value=5f m=1}
-N 0 1770 0 1750 {lab=s1}
-C {lab_pin.sym} 0 1750 0 0 {name=l54_p lab=s1}
-N 0 1830 0 1850 {lab=vss}
-C {lab_pin.sym} 0 1850 0 0 {name=l54_m lab=vss}
-T {estimated wire load} -30 1845 0 0 0.15 0.15 {}
-C {capa.sym} 260 1800 0 0 {name=C2 value=5f m=1}
-N 260 1770 260 1750 {lab=s2}
-C {lab_pin.sym} 260 1750 0 0 {name=l55_p lab=s2}
-N 260 1830 260 1850 {lab=vss}
-C {lab_pin.sym} 260 1850 0 0 {name=l55_m lab=vss}
-T {estimated wire load} 230 1845 0 0 0.15 0.15 {}
-C {capa.sym} 520 1800 0 0 {name=C3 value=3f m=1}
-N 520 1770 520 1750 {lab=e1}
-C {lab_pin.sym} 520 1750 0 0 {name=l56_p lab=e1}
-N 520 1830 520 1850 {lab=vss}
-C {lab_pin.sym} 520 1850 0 0 {name=l56_m lab=vss}
-T {estimated wire load} 490 1845 0 0 0.15 0.15 {}
-C {capa.sym} 780 1800 0 0 {name=C4 value=3f m=1}
-N 780 1770 780 1750 {lab=e2}
-C {lab_pin.sym} 780 1750 0 0 {name=l57_p lab=e2}
-N 780 1830 780 1850 {lab=vss}
-C {lab_pin.sym} 780 1850 0 0 {name=l57_m lab=vss}
-T {estimated wire load} 750 1845 0 0 0.15 0.15 {}
-C {capa.sym} 1040 1800 0 0 {name=C5 value=3f m=1}
-N 1040 1770 1040 1750 {lab=f1}
-C {lab_pin.sym} 1040 1750 0 0 {name=l58_p lab=f1}
-N 1040 1830 1040 1850 {lab=vss}
-C {lab_pin.sym} 1040 1850 0 0 {name=l58_m lab=vss}
-T {estimated wire load} 1010 1845 0 0 0.15 0.15 {}
-C {capa.sym} 1300 1800 0 0 {name=C7 value=2f m=1}
-N 1300 1770 1300 1750 {lab=f1b}
-C {lab_pin.sym} 1300 1750 0 0 {name=l59_p lab=f1b}
-N 1300 1830 1300 1850 {lab=vss}
-C {lab_pin.sym} 1300 1850 0 0 {name=l59_m lab=vss}
-T {estimated wire load} 1270 1845 0 0 0.15 0.15 {}
-C {capa.sym} 0 2000 0 0 {name=C6 value=5f m=1}
-N 0 1970 0 1950 {lab=out}
-C {lab_pin.sym} 0 1950 0 0 {name=l60_p lab=out}
-N 0 2030 0 2050 {lab=vss}
-C {lab_pin.sym} 0 2050 0 0 {name=l60_m lab=vss}
-T {estimated wire load} -30 2045 0 0 0.15 0.15 {}
