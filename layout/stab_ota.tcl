@@ -34,8 +34,12 @@ set strip_length 251
 set strip_pitch  0.83
 set strip_offset 1.5
 set gap          1.0
-set shift        2.145
 set gds_out      build/gds/stab_ota.gds
+
+# The upper row of a cross-coupled pair stands half a finger pitch right of
+# the lower one. Equal columns would put both rows' odd-stripe links of a
+# two-finger unit on one line.
+set shift        2.145
 
 # ---------------------------------------------------------------------------
 # Geometry helpers
@@ -319,8 +323,9 @@ proc draw_buses {ports} {
     }
 }
 
-# vertical metal3 at x through every named bus of its net
-proc trunk {net x channels} {
+# vertical metal3 at x through every named bus of its net, claimed so that
+# links keep clear of it
+proc trunk {net x channels {width 0.6}} {
     global buses
     set ys {}
     foreach channel $channels {
@@ -329,7 +334,21 @@ proc trunk {net x channels} {
         via 2 $x $y
         lappend ys $y
     }
-    wire m3 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys] 0.6
+    set y0 [tcl::mathfunc::min {*}$ys]
+    set y1 [tcl::mathfunc::max {*}$ys]
+    claim m3 $x $y0 $y1
+    wire m3 $x $y0 $x $y1 $width
+}
+
+proc unit_left {row cell} {
+    global geometry placed
+    foreach unit $placed {
+        lassign $unit name kind xc
+        if {$name eq $row && $kind eq $cell} {
+            return [expr {$xc + [dict get $geometry $cell left]}]
+        }
+    }
+    error "no $cell in row $row"
 }
 
 proc tap {kind x0 y0 x1 y1} {
@@ -349,59 +368,36 @@ proc ring {kind x0 y0 x1 y1} {
 # ---------------------------------------------------------------------------
 # Units of each device
 # ---------------------------------------------------------------------------
-set xm3    {tail_diode vss tref tref}
-set xm4    {tail vss s1 tref}
-set xm5    {tail vss s2 tref}
-set xm6    {pair s1 d1 inp}
-set xm7    {pair s2 d2 inn}
-set dummy  {pair vss vss vss}
-
-set xm12   {second vss e1 e1}
-set xm13   {second vss e2 e2}
-set xm14a  {second_copy m14_1 f1 e1}
-set xm14b  {second_copy vss m14_1 e1}
-set xm15a  {second_copy m15_1 out e2}
-set xm15b  {second_copy vss m15_1 e2}
-set xm16   {boost_copy b1 f1b e1}
-set xm17   {boost_copy b2 out e2}
-set xm18   {switch_n vss b1 bon}
-set xm19   {switch_n vss b2 bon}
-set xm20   {buffer_n vss boff boost}
-set xm22   {buffer_n vss bon boff}
-set xm27a  {cm_sink m27_1 out cmc}
-set xm27b  {cm_sink m27_2 m27_1 cmc}
-set xm27c  {cm_sink vss m27_2 cmc}
-
-set xm24a  {stack m24_1 f1 f1}
-set xm24b  {stack m24_2 m24_1 f1}
-set xm24c  {stack vdd m24_2 f1}
-set xm25a  {stack m25_1 out f1}
-set xm25b  {stack m25_2 m25_1 f1}
-set xm25c  {stack vdd m25_2 f1}
-set xm10b7 {bypass7 p10 e1 d1}
-set xm10b6 {bypass6 p10 e1 d1}
-set xm11b7 {bypass7 p11 e2 d2}
-set xm11b6 {bypass6 p11 e2 d2}
-set xm28   {switch_p vdd p10 boff}
-set xm29   {switch_p vdd p11 boff}
-set xm30   {boost_p vdd f1b f1b}
-set xm31   {boost_p vdd out f1b}
-set xm21   {buffer_p vdd boff boost}
-set xm23   {buffer_p vdd bon boff}
-
-set xm8    {p5 vdd d1 d1}
-set xm9    {p5 vdd d2 d2}
-set xm10   {first_copy vdd e1 d1}
-set xm11   {first_copy vdd e2 d2}
-
-set xm1    {p5 vdd ib ib}
-set xm2    {p5 vdd tref ib}
-set xm26a  {stack m26_1 out ib}
-set xm26b  {stack m26_2 m26_1 ib}
-set xm26c  {stack m26_3 m26_2 ib}
-set xm26d  {stack m26_4 m26_3 ib}
-set xm26e  {stack m26_5 m26_4 ib}
-set xm26f  {stack vdd m26_5 ib}
+#   name   cell        a     b     gate    name   cell        a     b     gate
+foreach {name cell a b gate} {
+    xm3    tail_diode  vss   tref  tref    xm4    tail        vss   s1    tref
+    xm5    tail        vss   s2    tref    xm6    pair        s1    d1    inp
+    xm7    pair        s2    d2    inn     dummy  pair        vss   vss   vss
+    xm12   second      vss   e1    e1      xm13   second      vss   e2    e2
+    xm14a  second_copy m14_1 f1    e1      xm14b  second_copy vss   m14_1 e1
+    xm15a  second_copy m15_1 out   e2      xm15b  second_copy vss   m15_1 e2
+    xm16   boost_copy  b1    f1b   e1      xm17   boost_copy  b2    out   e2
+    xm18   switch_n    vss   b1    bon     xm19   switch_n    vss   b2    bon
+    xm20   buffer_n    vss   boff  boost   xm22   buffer_n    vss   bon   boff
+    xm27a  cm_sink     m27_1 out   cmc     xm27b  cm_sink     m27_2 m27_1 cmc
+    xm27c  cm_sink     vss   m27_2 cmc     xm24a  stack       m24_1 f1    f1
+    xm24b  stack       m24_2 m24_1 f1      xm24c  stack       vdd   m24_2 f1
+    xm25a  stack       m25_1 out   f1      xm25b  stack       m25_2 m25_1 f1
+    xm25c  stack       vdd   m25_2 f1      xm10b7 bypass7     p10   e1    d1
+    xm10b6 bypass6     p10   e1    d1      xm11b7 bypass7     p11   e2    d2
+    xm11b6 bypass6     p11   e2    d2      xm28   switch_p    vdd   p10   boff
+    xm29   switch_p    vdd   p11   boff    xm30   boost_p     vdd   f1b   f1b
+    xm31   boost_p     vdd   out   f1b     xm21   buffer_p    vdd   boff  boost
+    xm23   buffer_p    vdd   bon   boff    xm8    p5          vdd   d1    d1
+    xm9    p5          vdd   d2    d2      xm10   first_copy  vdd   e1    d1
+    xm11   first_copy  vdd   e2    d2      xm1    p5          vdd   ib    ib
+    xm2    p5          vdd   tref  ib      xm26a  stack       m26_1 out   ib
+    xm26b  stack       m26_2 m26_1 ib      xm26c  stack       m26_3 m26_2 ib
+    xm26d  stack       m26_4 m26_3 ib      xm26e  stack       m26_5 m26_4 ib
+    xm26f  stack       vdd   m26_5 ib
+} {
+    set $name [list $cell $a $b $gate]
+}
 
 # ---------------------------------------------------------------------------
 # NMOS floorplan
@@ -412,8 +408,6 @@ set y 3.0
 set tail_box [place_row tail $y [list $xm4 $xm5 $xm5 $xm4 $xm3 $xm4 $xm5 $xm5 $xm4]]
 set y [channel in [expr {[lindex $tail_box 3] + 1.0}] {inp d1 s1 tref vss s2 d2 inn}]
 set pair_box [place_row pair [expr {$y + 1.0}] [list $dummy $xm6 $xm7 $xm7 $xm6 $dummy]]
-link_row tail in
-link_row pair in
 
 set y_tap_pair [expr {[lindex $pair_box 3] + 1.5}]
 set y [channel res [expr {$y_tap_pair + 1.5}] {s1 s2}]
@@ -469,8 +463,8 @@ foreach {k net} {0 s1 1 s2} {
 
 # Second division: the diodes XM12 and XM13 alternate over two rows, and
 # their copies sit beside them cross-coupled, so each copy and its diode are
-# as far apart on both sides. Both rows start at one left edge so that the
-# columns line up.
+# as far apart on both sides. Both rows start from one left edge, the upper
+# one shifted, so that the columns line up.
 set mirror_n1 [list $xm12 $xm13 $xm12 $xm13 $xm12 $xm14a $xm15a $xm16 $xm17 $xm18 $xm19 $xm20 $xm22]
 set mirror_n2 [list $xm13 $xm12 $xm13 $xm12 $xm13 $xm15b $xm14b $xm17 $xm16 $xm27a $xm27b $xm27c]
 set y_tap_strip [expr {$strip_top + 1.5}]
@@ -482,8 +476,6 @@ set y [channel mirror [expr {[lindex $mirror_box 3] + 1.0}] \
 set box [place_row n2 [expr {$y + 1.0}] $mirror_n2 [expr {$left + $shift}]]
 lset mirror_box 2 [expr {max([lindex $mirror_box 2], [lindex $box 2])}]
 lset mirror_box 3 [lindex $box 3]
-link_row n1 mirror
-link_row n2 mirror
 set nmos_top [lindex $mirror_box 3]
 
 # ---------------------------------------------------------------------------
@@ -501,8 +493,6 @@ set y [channel bypass [expr {[lindex $pmos_box 3] + 1.0}] \
     {vdd f1 out m24_1 m24_2 m25_1 m25_2 p10 p11 e1 e2 d1 d2 boff f1b bon boost}]
 set box [place_row b2 [expr {$y + 1.0}] $bypass_p2 [expr {$left + $shift}]]
 lset pmos_box 2 [expr {max([lindex $pmos_box 2], [lindex $box 2])}]
-link_row b1 bypass
-link_row b2 bypass
 
 # First division: XM8 and XM9 in two mirrored rows of ten units, each row
 # with one finger of XM10 and XM11 in its centre.
@@ -516,8 +506,6 @@ set y [channel divider [expr {[lindex $box 3] + 1.0}] {vdd d1 d2 e1 e2}]
 set box [place_row d2 [expr {$y + 1.0}] $divider_d2 [expr {$left + $shift}]]
 lset pmos_box 0 [expr {min([lindex $pmos_box 0], [lindex $box 0])}]
 lset pmos_box 2 [expr {max([lindex $pmos_box 2], [lindex $box 2])}]
-link_row d1 divider
-link_row d2 divider
 
 # ib diode, tail copy and the fixed source's stack
 set y_tap_bias [expr {[lindex $box 3] + 1.5}]
@@ -530,8 +518,27 @@ set box [place_row i2 [expr {$y + 1.0}] $bias_p2 [expr {$left + $shift}]]
 lset pmos_box 0 [expr {min([lindex $pmos_box 0], [lindex $box 0])}]
 lset pmos_box 2 [expr {max([lindex $pmos_box 2], [lindex $box 2])}]
 lset pmos_box 3 [lindex $box 3]
-link_row i1 bias
-link_row i2 bias
+
+# ---------------------------------------------------------------------------
+# Spines and links
+# ---------------------------------------------------------------------------
+# The nets of the boosted loop rise through the middle instead of running
+# out to side trunks: their wiring sets poles near that loop's crossing. The
+# d and e spines sit clear of the single-stripe links of the pair, the copies
+# and XM10, XM11, and f1b rises in the gap left of XM28.
+set x_f1b [expr {[unit_left b1 switch_p] - $gap / 2.0}]
+foreach {net x channels} [list \
+    d1  -10.9   {in bypass divider} \
+    d2   10.9   {in bypass divider} \
+    e1  -12.6   {mirror bypass divider} \
+    e2   12.6   {mirror bypass divider} \
+    f1b $x_f1b  {mirror bypass}] {
+    trunk $net $x $channels 0.4
+}
+foreach {row channel} {tail in pair in n1 mirror n2 mirror b1 bypass b2 bypass
+                       d1 divider d2 divider i1 bias i2 bias} {
+    link_row $row $channel
+}
 
 # ---------------------------------------------------------------------------
 # Rings and wells
@@ -564,24 +571,18 @@ foreach {channel net side} {in vss -1 mirror vss -1 bypass vdd 1 divider vdd 1 b
 # ---------------------------------------------------------------------------
 # Trunks
 # ---------------------------------------------------------------------------
-# Side-1 nets run on the left and their side-2 twins on the right, at equal
-# distances. The boost legs and buffers sit right of centre, so their nets
-# take the right side too, which keeps f1b light.
+# The nets left to the sides; both sources take the left, where the strips
+# begin.
 set trunks {
-    s1      s2      {in res}                    {in res}
-    d1      d2      {in bypass divider}         {in bypass divider}
-    e1      e2      {mirror bypass divider}     {mirror bypass divider}
-    f1      out     {mirror bypass}             {mirror bypass bias}
-    tref    f1b     {in bias}                   {mirror bypass}
-    vss     bon     {in mirror}                 {mirror bypass}
-    {}      boff    {}                          {mirror bypass}
-    {}      boost   {}                          {mirror bypass}
-    {}      vdd     {}                          {bypass divider bias}
+    s1      out     {in res}                    {mirror bypass bias}
+    s2      bon     {in res}                    {mirror bypass}
+    f1      boff    {mirror bypass}             {mirror bypass}
+    tref    boost   {in bias}                   {mirror bypass}
+    vss     vdd     {in mirror}                 {bypass divider bias}
 }
 set x [expr {$inner + 3.0}]
 foreach {left right left_channels right_channels} $trunks {
     foreach net [list $left $right] channels [list $left_channels $right_channels] side {-1 1} {
-        if {$net eq ""} continue
         dict set trunk_x $net [expr {$side * $x}]
         trunk $net [expr {$side * $x}] $channels
     }
