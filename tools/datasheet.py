@@ -374,9 +374,23 @@ def plot_model(run_dir, records, path):
     save(plt, figure, path)
 
 
-def plot_layout(gds, path):
+LEAF_ORDER = ["ota", "cap_array", "bias_gen", "stab_ota", "stab_cm", "pseudo_res", "in_switch"]
+
+
+def plot_layout(paths, path):
     python = os.environ.get("PYTHON_EXE", "python3")
-    subprocess.run([python, str(ROOT / "tools" / "layout_png.py"), str(gds), str(path), "1200"], check=True)
+    subprocess.run([python, str(ROOT / "tools" / "layout_png.py"), "--width", "1200", str(path),
+                    *[str(gds) for gds in paths]], check=True)
+
+
+def core_row(core, name):
+    """A core row's worst figure and the view signoff judged it on."""
+    found = {key.rsplit(".", 1)[-1]: value for key, value in core["figures"].items()
+             if key.startswith(f"spec.{name}.")}
+    if not found:
+        raise ValueError(f"core run: no figure for the row {name}")
+    view, value = sorted(found.items())[0]
+    return value, view
 
 
 # ---------------------------------------------------------------------------
@@ -625,11 +639,15 @@ def write_datasheet(args, config, values):
               [[name, limit_of(row), row.get("unit", "")] + corner_cells(found, name)
                for name in STABILITY_ROWS for row in config["spec"] if row["name"] == name]) + "\n")
     core = runs_report(args.core)
-    put("The drawn core's own row, the phase margin of its differential loop through 4 pF and "
-        "400 fF with the 5 pF sampler, read by a loop-gain probe on the extracted OTA, is "
-        f"{number(core['figures']['spec.ota_loop_margin.schematic'], 3)} deg at its worst corner "
-        f"(`signoff run signoff/core.toml` in {shown(args.core)}). signoff files it under the schematic, "
-        "as signoff/pending explains.\n")
+    put("Each drawn leaf has one locked row of its own in the core configuration, read on the "
+        f"channel with its drawn leaves (`signoff run signoff/core.toml` in {shown(args.core)}). "
+        "The worst figure of each over the three corners is given in the following table, with "
+        "the view that signoff judged it on.\n")
+    limits = corner_runs.load_config("signoff/core.limits.toml")
+    put(table(["Row", "Leaf", "Limit", "Unit", "Worst", "View"],
+              [[row["name"], row.get("cell", ""), limit_of(row), row.get("unit", ""),
+                number(core_row(core, row["name"])[0], 4), core_row(core, row["name"])[1]]
+               for row in limits["spec"]]) + "\n")
 
     settling = dc_settling(run_dir)
     settle_rows = []
@@ -773,13 +791,24 @@ def write_datasheet(args, config, values):
 
     # area and layout
     put("## 12. Area and layout\n")
-    plot_layout(args.gds, pictures / "ota_layout.png")
-    put(f"The drawn core (ota) covers {number(core['figures']['ota.area_um2'] / 1e6, 3)} mm^2 "
-        f"(`signoff run signoff/core.toml` in {shown(args.core)}), with "
-        f"{number(core['figures']['ota.wiring_fF'] / 1e3, 3)} pF of extracted wiring capacitance. "
-        "The other blocks are not drawn, so no area is given for the whole channel. The core's "
-        f"layout, from {shown(args.gds)}, is shown below.\n")
-    put("![core layout](ota_layout.png)\n")
+    leaves = [leaf for leaf in LEAF_ORDER if f"{leaf}.area_um2" in core["figures"]]
+    if not leaves:
+        raise ValueError(f"{args.core}: no drawn leaf among the figures")
+    plot_layout([Path(args.gds_dir) / f"{leaf}.gds" for leaf in leaves], pictures / "leaves_layout.png")
+    put("The drawn leaves, their area and their extracted wiring capacitance "
+        f"(`signoff run signoff/core.toml` in {shown(args.core)}) are given in the following table.\n")
+    areas = [core["figures"][f"{leaf}.area_um2"] for leaf in leaves]
+    wiring = [core["figures"].get(f"{leaf}.wiring_fF") for leaf in leaves]
+    put(table(["Leaf", "Area (um^2)", "Wiring (fF)"],
+              [[leaf, number(area, 4), number(fF, 4)] for leaf, area, fF in zip(leaves, areas, wiring)]
+              + [["all", number(sum(areas), 4), ""]]) + "\n")
+    undrawn = [leaf for leaf in LEAF_ORDER if leaf not in leaves]
+    put(f"The leaves add up to {number(sum(areas) / 1e6, 3)} mm^2 before the channel is assembled, "
+        "which its placement and wiring will add to."
+        + (f" Not drawn: {', '.join(undrawn)}." if undrawn else "")
+        + f" Their layouts, from {shown(args.gds_dir)}, are shown below left to right in the "
+        f"table's order.\n")
+    put("![leaves](leaves_layout.png)\n")
 
     doc.write_text("\n".join(out))
 
@@ -800,7 +829,7 @@ def main():
     parser.add_argument("--model", default="build/model")
     parser.add_argument("--schematic", action="append", default=[],
                         help="a --schematic signoff sim folder for the README; a later one wins")
-    parser.add_argument("--gds", default="build/gds/ota.gds")
+    parser.add_argument("--gds-dir", default="build/gds")
     parser.add_argument("--doc", default="doc/datasheet.md")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args()
