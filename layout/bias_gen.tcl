@@ -161,7 +161,7 @@ set buses   {}
 set reach   {}
 set chained {}
 
-proc place_row {row bottom members} {
+proc place_row {row bottom members {start {}}} {
     global geometry placed gap
     set width [expr {-$gap}]
     set lower 0
@@ -170,8 +170,11 @@ proc place_row {row bottom members} {
         set width [expr {$width + [dict get $geo right] - [dict get $geo left] + $gap}]
         set lower [expr {min($lower, [dict get $geo lower])}]
     }
+    if {$start eq ""} {
+        set start [expr {-$width / 2.0}]
+    }
     set yc [expr {$bottom - $lower}]
-    set x [expr {-$width / 2.0}]
+    set x $start
     set top $bottom
     foreach member $members {
         lassign $member cell a b g
@@ -184,7 +187,7 @@ proc place_row {row bottom members} {
         set x [expr {$xc + [dict get $geo right] + $gap}]
         set top [expr {max($top, $yc + [dict get $geo upper])}]
     }
-    return [list [expr {-$width / 2.0}] $bottom [expr {$width / 2.0}] $top]
+    return [list $start $bottom [expr {$start + $width}] $top]
 }
 
 proc channel {name bottom nets {pitch 0.8}} {
@@ -381,39 +384,13 @@ foreach {row channel} {m0 mirror_low m1 mirror_low m2 mirror_high m3 mirror_high
     link_row $row $channel
 }
 
-# NMOS cascodes, replicas and buffer load; the 16.4 um replica fingers need
-# a tap on both sides, so a strip without metal1 runs under the gate links
-set y_tap_cascode [expr {[top_of $mirror_box] + 1.2}]
-set row [list {ncascode nd vpg vbnc} {ncascode rn vbnc vbnc} {replica vss vbn vbn} \
-             {load vss bd bd} {load vss vsum_ref bd}]
-set cascode_box [place_row cascodes [expr {$y_tap_cascode + 1.2}] $row]
-set y_tap_cascode_high [expr {[top_of $cascode_box] + 1.0}]
-set y [channel cascodes [expr {$y_tap_cascode_high + 1.2}] {nd vpg vbnc rn vss vbn bd vsum_ref}]
-link_row cascodes cascodes
-
-# NMOS logic and clamps
-set y_tap_logic [expr {$y + 1.2}]
-set row {
-    {nlogic_min vss enb bias_en}    {nlogic vss vocm_b bias_en}     {nlogic vss vref_b bias_en}
-    {npull vss sense ng}            {nlogic_min vss senseb sense}   {nlogic_min vss kick senseb}
-    {nlogic_min vss kick enb}       {npull vss vpg kick}            {npull vss vbpc kick}
-    {nlogic vss ng enb}             {nlogic vss vbn enb}            {nlogic vss vbnc enb}
-    {nlogic vss vocm enb}           {nlogic vss vsum_ref enb}
-}
-set logic_box [place_row nlogic [expr {$y_tap_logic + 1.2}] $row]
-set y [channel nlogic [expr {[top_of $logic_box] + 1.0}] \
-    {vss bias_en enb vocm_b vref_b sense ng senseb kick vpg vbpc vbn vbnc vocm vsum_ref}]
-link_row nlogic nlogic
-
 # ---------------------------------------------------------------------------
-# Resistors and start-up capacitor
+# Resistors, start-up capacitor, cascodes and logic
 # ---------------------------------------------------------------------------
-# Every resistor is a serpentine of equal strips in one column, linked in
-# metal1 at alternate ends. Its two terminals leave sideways and drop in
-# metal3 to the channel below, each at its own distance from the column.
-set y_tap_res [expr {$y + 1.2}]
-set y [channel res [expr {$y_tap_res + 1.2}] {nr vss vdd rp rn vocm_t vocm vocm_b vref_t vref vref_b sense}]
-
+# The resistors, the capacitor and the remaining NMOS share one row and one
+# channel above it. Every resistor is a serpentine of equal strips in one
+# column, linked in metal1 at alternate ends. Its terminals leave sideways
+# and rise in metal3, each at its own distance from the column.
 set strip_lengths {}
 foreach {name length count nets} $resistors {
     if {$length ni $strip_lengths} {
@@ -424,14 +401,13 @@ foreach {name length count nets} $resistors {
 }
 generate bias_cap cap_mim_m3_1 [list w $cap_size l $cap_size]
 lassign [cell_box] cap_left cap_lower cap_right cap_upper
-
 load bias_gen
-set x_core 0.0
-foreach extent [list $sink_box $mirror_box $cascode_box $logic_box] {
-    set x_core [expr {max($x_core, [lindex $extent 2])}]
-}
+
+set x_core [expr {max([lindex $sink_box 2], [lindex $mirror_box 2])}]
 set x_strip [expr {-$x_core + 14.0}]
-set y_strip [expr {$y + 2.5}]
+set y_tap_upper [expr {[top_of $mirror_box] + 1.2}]
+set y_row [expr {$y_tap_upper + 1.2}]
+set y_strip [expr {$y_row + 0.5}]
 set k 0
 set terminals {left {} right {}}
 foreach {name length count nets} $resistors {
@@ -459,73 +435,80 @@ foreach {name length count nets} $resistors {
 }
 set y_strip_top [expr {$y_strip + ($k - 1) * $strip_pitch}]
 
-set bus_y [dict get $buses res]
+# capacitor right of the column, top plate on vdd
+set x_cap [expr {$x_strip + [dict get $strip_span 72.5] + 10.0 - $cap_left}]
+set y_cap [expr {$y_row - $cap_lower}]
+box values [um [expr {$x_cap + $cap_left}]] [um $y_row] [um [expr {$x_cap + $cap_left}]] [um $y_row]
+getcell bias_cap
+set y_link [expr {$y_cap + $cap_upper + 1.4}]
+
+set row {
+    {ncascode nd vpg vbnc}          {ncascode rn vbnc vbnc}         {replica vss vbn vbn}
+    {load vss bd bd}                {load vss vsum_ref bd}
+    {nlogic_min vss enb bias_en}    {nlogic vss vocm_b bias_en}     {nlogic vss vref_b bias_en}
+    {npull vss sense ng}            {nlogic_min vss senseb sense}   {nlogic_min vss kick senseb}
+    {nlogic_min vss kick enb}       {npull vss vpg kick}            {npull vss vbpc kick}
+    {nlogic vss ng enb}             {nlogic vss vbn enb}            {nlogic vss vbnc enb}
+    {nlogic vss vocm enb}           {nlogic vss vsum_ref enb}
+}
+set x_row [expr {$x_cap + $cap_right + 4.0}]
+set upper_box [place_row upper $y_row $row $x_row]
+
+# the 16.4 um replica fingers need a tap on both sides, so a strip without
+# metal1 runs under the gate links
+set y_tap_replica [expr {[top_of $upper_box] + 1.0}]
+set y [expr {max($y_tap_replica + 1.2, $y_strip_top + 1.5, $y_link + 1.6)}]
+set y [channel upper $y {nd vpg vbnc rn vss vbn bd vsum_ref bias_en enb vocm_b vref_b sense ng senseb
+                         kick vbpc vocm nr vdd rp vocm_t vref_t vref}]
+link_row upper upper
+set bus_y [dict get $buses upper]
+
 foreach side {left right} sign {-1 1} {
     set i 0
     foreach terminal [dict get $terminals $side] {
         lassign $terminal net x yk
-        set x_drop [expr {$x + $sign * (1.6 + 1.0 * $i)}]
-        set x_via1 [expr {$x_drop - $sign * 0.6}]
+        set x_rise [expr {$x + $sign * (1.6 + 1.0 * $i)}]
+        set x_via1 [expr {$x_rise - $sign * 0.6}]
         wire m1 $x $yk $x_via1 $yk 0.3
         via 1 $x_via1 $yk
-        wire m2 $x_via1 $yk $x_drop $yk 0.26
-        via 2 $x_drop $yk
-        wire m3 $x_drop $yk $x_drop [dict get $bus_y $net]
-        via 2 $x_drop [dict get $bus_y $net]
-        touch res $net $x_drop
+        wire m2 $x_via1 $yk $x_rise $yk 0.26
+        via 2 $x_rise $yk
+        wire m3 $x_rise $yk $x_rise [dict get $bus_y $net]
+        via 2 $x_rise [dict get $bus_y $net]
+        touch upper $net $x_rise
         incr i
     }
 }
 
-# capacitor right of the column, top plate on vdd
-set x_cap [expr {$x_strip + [dict get $strip_span 72.5] + 10.0 - $cap_left}]
-set y_cap [expr {$y_strip + 2.0 - $cap_lower}]
-box values [um [expr {$x_cap + $cap_left}]] [um [expr {$y_cap + $cap_lower}]] \
-    [um [expr {$x_cap + $cap_left}]] [um [expr {$y_cap + $cap_lower}]]
-getcell bias_cap
 set xt [expr {$x_cap - $cap_size / 2.0 + 2.25}]
-set y_link [expr {$y_cap + $cap_lower - 1.4}]
-rect m4 [expr {$xt - 0.75}] [expr {$y_link + 2.6}] [expr {$xt + 0.75}] [expr {$y_link - 0.4}]
+rect m4 [expr {$xt - 0.75}] [expr {$y_link - 2.6}] [expr {$xt + 0.75}] [expr {$y_link + 0.4}]
 via 3 $xt $y_link
 wire m3 $xt $y_link $xt [dict get $bus_y vdd]
 via 2 $xt [dict get $bus_y vdd]
-touch res vdd $xt
+touch upper vdd $xt
 set xb [expr {$x_cap + $cap_size / 2.0 - 3.0}]
-wire m3 $xb [expr {$y_link + 2.6}] $xb [dict get $bus_y sense]
+wire m3 $xb [expr {$y_link - 2.6}] $xb [dict get $bus_y sense]
 via 2 $xb [dict get $bus_y sense]
-touch res sense $xb
-set nmos_top [expr {max($y_strip_top, $y_cap + $cap_upper) + 2.0}]
+touch upper sense $xb
+set nmos_top [expr {$y + 1.2}]
 
 # ---------------------------------------------------------------------------
 # PMOS floorplan
 # ---------------------------------------------------------------------------
 set y_pmos [expr {$nmos_top + 4.5}]
 
-# PMOS logic and clamps
-set row {
-    {plogic vdd enb bias_en}        {plogic vdd vocm_t enb}         {plogic vdd vref_t enb}
-    {plogic_min vdd sense bias_en}  {plogic vdd senseb sense}       {plogic vdd kickp senseb}
-    {plogic kickp kick enb}         {plogic vdd vpg bias_en}        {plogic vdd vbp bias_en}
-    {plogic vdd vbpc bias_en}
-}
-set plogic_box [place_row plogic [expr {$y_pmos + 2.0}] $row]
-set y [channel plogic [expr {[top_of $plogic_box] + 1.0}] \
-    {vdd bias_en enb vocm_t vref_t sense senseb kick vpg vbp vbpc}]
-link_row plogic plogic
-
-# XM14 against the replica XM18, interdigitated
-set y_tap_source [expr {$y + 1.2}]
-set row [list $sdummy $xm18 $xm14 $xm18 $xm14 $xm18 $xm14 $xm18 $sdummy]
-set source_box [place_row sources [expr {$y_tap_source + 1.2}] $row]
-set y [channel sources [expr {[top_of $source_box] + 1.0}] {vdd np vbpx vbp}]
-link_row sources sources
-
-# PMOS cascodes and the vbpc replica
-set y_tap_pcascode [expr {$y + 1.2}]
-set row [list $xm19 $xm15 $xm19 $xm5 $xm10 $xm6 $xm19 $xm15 $xm19 $xm15]
-set pcascode_box [place_row pcascodes [expr {$y_tap_pcascode + 1.2}] $row]
-set y [channel pcascodes [expr {[top_of $pcascode_box] + 1.0}] {na ng nb vpg vbpc rp np vbn vbpx vbp}]
-link_row pcascodes pcascodes
+# logic and clamps, XM14 against the replica XM18 interdigitated, cascodes
+set row [list \
+    {plogic vdd enb bias_en}        {plogic vdd vocm_t enb}         {plogic vdd vref_t enb} \
+    {plogic_min vdd sense bias_en}  {plogic vdd senseb sense}       {plogic vdd kickp senseb} \
+    {plogic kickp kick enb}         {plogic vdd vpg bias_en}        {plogic vdd vbp bias_en} \
+    {plogic vdd vbpc bias_en} \
+    $sdummy $xm18 $xm14 $xm18 $xm14 $xm18 $xm14 $xm18 $sdummy \
+    $xm19 $xm15 $xm19 $xm5 $xm10 $xm6 $xm19 $xm15 $xm19 $xm15]
+set lower_box [place_row lower [expr {$y_pmos + 2.0}] $row]
+set y [channel lower [expr {[top_of $lower_box] + 1.0}] \
+    {vdd bias_en enb vocm_t vref_t sense senseb kick vpg vbp vbpc np vbpx na ng nb rp vbn}]
+link_row lower lower
 
 # PMOS core pair and the vbnc source, common centroid over two rows
 set y_tap_core [expr {$y + 1.2}]
@@ -555,20 +538,20 @@ set buffer_top [expr {$y + 1.2}]
 # ---------------------------------------------------------------------------
 # Rings, taps and wells
 # ---------------------------------------------------------------------------
-foreach extent [list $plogic_box $source_box $pcascode_box $core_box $tail_box $buffer_box] {
+foreach extent [list $upper_box $lower_box $core_box $tail_box $buffer_box] {
     set x_core [expr {max($x_core, [lindex $extent 2])}]
 }
 set x_core [expr {max($x_core, $x_cap + $cap_right)}]
 set inner [expr {$x_core + 2.0}]
 
 ring p -$inner $y_nmos $inner $nmos_top
-foreach y_tap [list $y_tap_mirror_low $y_tap_mirror $y_tap_cascode $y_tap_logic $y_tap_res] {
+foreach y_tap [list $y_tap_mirror_low $y_tap_mirror $y_tap_upper] {
     tap p -$inner $y_tap $inner $y_tap
 }
-tap p -$inner $y_tap_cascode_high $inner $y_tap_cascode_high li
+tap p [expr {$x_row - 1.0}] $y_tap_replica $inner $y_tap_replica li
 
 well_ring -$inner $y_pmos $inner $pmos_top
-foreach y_tap [list $y_tap_source $y_tap_pcascode $y_tap_core $y_tap_tail] {
+foreach y_tap [list $y_tap_core $y_tap_tail] {
     tap n -$inner $y_tap $inner $y_tap
 }
 well_ring -$inner $y_buffer $inner $buffer_top
@@ -606,8 +589,8 @@ foreach nets [list $left_trunks $right_trunks] side {-1 1} {
 }
 
 # each ring tied where a bus of its own net crosses its trunk side
-foreach {channel net} {sinks vss mirror_low vss mirror_high vss cascodes vss nlogic vss res vss
-                       plogic vdd sources vdd core vdd tail vdd buffer btail} {
+foreach {channel net} {sinks vss mirror_low vss mirror_high vss upper vss
+                       lower vdd core vdd tail vdd buffer btail} {
     via 1 [expr {[dict get $trunk_x $net] < 0 ? -$inner : $inner}] [dict get $buses $channel $net]
 }
 
