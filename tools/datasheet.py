@@ -384,8 +384,12 @@ def plot_layout(paths, path):
 
 
 def core_row(core, name):
-    """A core row's worst figure and the view signoff judged it on."""
-    found = {key.rsplit(".", 1)[-1]: value for key, value in core["figures"].items()
+    """A core row's worst figure and the view signoff judged it on: the drawn
+    leaves, or the schematic where a leaf of its bench is not drawn."""
+    figures = core["figures"]
+    if f"spec.{name}" in figures:
+        return figures[f"spec.{name}"], "drawn"
+    found = {key.rsplit(".", 1)[-1]: value for key, value in figures.items()
              if key.startswith(f"spec.{name}.")}
     if not found:
         raise ValueError(f"core run: no figure for the row {name}")
