@@ -52,16 +52,18 @@ The blocks are listed in the following table.
 | stab_cm | cells/stab_cm.sch | xschem leaf, summing-node common-mode control |
 | pseudo_res | cells/pseudo_res.sch | xschem leaf, diode pair, bypass and precharge switches with drivers |
 | in_switch | cells/in_switch.sch | xschem leaf, input transmission gates, plate shorts and drivers |
-| channel | spice/channel.spice | SPICE above the leaves, with the capacitor arrays as repeated unit instances |
+| cap_array | cells/cap_array.sch | xschem leaf, every MIM unit of Cin, Cf, Cd and Cs of both sides |
+| channel | spice/channel.spice | SPICE above the leaves, with estimated wire loads between them |
 | petacap | spice/top.spice | top level, channel and sequencer |
 | seq | rtl/seq.sv | synthesisable SystemVerilog |
 | petacap, cells | spice/top_cells.spice | top level for the idle bench, with the sequencer as the flow's kit cells in transistors |
 | model | rtl/model.sv | real-number SystemVerilog model of the channel, woken by rtl/seq.sv |
 
 Each leaf schematic is typed out by cells/mksch.py from its device table
-cells/NAME.cell, which holds the reason for every size beside the device. The
-schematics are netlisted by xschem, and the netlists are what every bench
-simulates.
+cells/NAME.cell, which holds the reason for every size beside the device.
+cap_array's table, 116 repeated units, is itself typed out by cells/mkcaps.sh.
+The schematics are netlisted by xschem. Every leaf is drawn (section 5), and
+every bench simulates the leaves as extracted from their layouts.
 
 ## 2. Pins
 
