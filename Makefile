@@ -140,11 +140,23 @@ model-records: model
 test-measure:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side: the channel's run keeps about six of
+# eight cores busy, and the core's fills the rest. Each one's output is
+# printed whole once all have ended.
 signoff: netlists rtl extracted flow
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff
+	@pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -186,7 +186,7 @@ def pin_levels(table):
     figure("pin_cm_v", (ends["inp"] + ends["inn"]) / 2)
     figure("pin_diff_mv", (ends["inp"] - ends["inn"]) * 1e3)
     figure("pin_drift_mv", drift.change * 1e3)
-    return ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in ends.items())
+    return pin_nodeset(table, time[-1])
 
 
 def record_span(table):
@@ -417,7 +417,8 @@ def settled_finals(corner, name="settle", **kwargs):
         finals = values_at(table, stop)
         if drift.change > DRIFT_MAX:
             continue
-        match = op_match(corner, f"{name}_op" if not last else f"{name}_long_op", finals, **same)
+        match = op_match(corner, f"{name}_op" if not last else f"{name}_long_op", finals,
+                         extra=pin_nodeset(table, stop), **same)
         if match <= OP_MATCH_MAX:
             break
         if last:
@@ -426,6 +427,12 @@ def settled_finals(corner, name="settle", **kwargs):
     figure(f"settle{label}_length_s", length)
     figure(f"dc_settle{label}_ms", dc_settling(table) * 1e3)
     return finals, drift.change, drift.node, table
+
+
+def pin_nodeset(table, time):
+    """The pins at one time of a settle record, as a .nodeset line."""
+    return ".nodeset " + " ".join(f"v({net})={float(np.interp(time, table['time'], table[f'v({net})'])):.6g}"
+                                  for net in PIN_NETS)
 
 
 def op_match(corner, name, finals, **kwargs):
