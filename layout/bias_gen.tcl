@@ -16,7 +16,7 @@ set units {
     stack       nfet  1     4     1     {XM21 to XM50}
     kick        nfet  1     4     4     {XM79 XM81 XM83}
     ncascode    nfet  10    8     2     {XM7 XM13}
-    replica     nfet  16.4  16    2     {XM16}
+    replica     nfet  16    16    2     {XM16}
     load        nfet  12    2     1     {XM58 XM59}
     nlogic      nfet  1     0.15  1     {switches and clamps}
     nlogic_min  nfet  0.42  0.15  1     {inverters and NOR}
@@ -454,7 +454,7 @@ set row {
 set x_row [expr {$x_cap + $cap_right + 4.0}]
 set upper_box [place_row upper $y_row $row $x_row]
 
-# the 16.4 um replica fingers need a tap on both sides, so a strip without
+# the 16 um replica fingers need a tap on both sides, so a strip without
 # metal1 runs under the gate links
 set y_tap_replica [expr {[top_of $upper_box] + 1.0}]
 set y [expr {max($y_tap_replica + 1.2, $y_strip_top + 1.5, $y_link + 1.6)}]
