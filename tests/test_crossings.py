@@ -63,3 +63,12 @@ def test_netlist_source_names_drawn_cells_only():
     assert crossings.corners.netlist_source({}) == "the schematic"
     text = crossings.corners.netlist_source(drawn)
     assert "ota extracted" in text and "bias_gen" not in text
+
+
+def test_netlist_source_reads_the_library_patterns():
+    every = {"library": {"cells": ["bias_gen", "ota"], "layout": "build/gds/{cell}.gds"}}
+    assert crossings.corners.netlist_source(every).startswith("every leaf extracted")
+    one_out = {"library": {"cells": ["bias_gen", "ota"], "layout": "build/gds/{cell}.gds"},
+               "cell": [{"name": "bias_gen", "layout": ""}]}
+    text = crossings.corners.netlist_source(one_out)
+    assert "ota extracted" in text and "bias_gen" not in text

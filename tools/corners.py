@@ -66,11 +66,20 @@ def limit_text(row):
 
 
 def netlist_source(config):
-    """Which views the channel benches simulate, in words."""
-    drawn = [cell["name"] for cell in config.get("cell", [])
-             if cell.get("extracted") or cell.get("layout")]
+    """Which views the channel benches simulate, in words. A cell's own entry
+    overrides the library's layout and extracted patterns."""
+    library = config.get("library", {})
+    own = {cell["name"]: cell for cell in config.get("cell", [])}
+    names = list(library.get("cells", [])) + [name for name in own if name not in library.get("cells", [])]
+
+    def view(name, key):
+        return own.get(name, {}).get(key, library.get(key, ""))
+
+    drawn = [name for name in names if view(name, "extracted") or view(name, "layout")]
     if not drawn:
         return "the schematic"
+    if len(drawn) == len(names):
+        return "every leaf extracted from its layout, as the configuration gives it"
     return (f"the schematic with {', '.join(drawn)} extracted from its layout, "
             "as the configuration gives it")
 

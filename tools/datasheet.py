@@ -488,7 +488,8 @@ drives the 5 pF sampler of a microcontroller's ADC from 1.62 to 1.98 V and
 around a folded-cascode OTA, so no resistor lies in the gain path. The DC level
 of each summing node is held by a pseudo-resistor DC stabilizer, and a
 SystemVerilog sequencer wakes the channel from an enable pin in about 124 us
-with a 1 MHz clock. The OTA with its CMFB is the drawn core."""
+with a 1 MHz clock. Every leaf is drawn, and every figure below is from the
+leaves as extracted from their layouts, unless it says otherwise."""
 
 PINS = [["vdd, vss", "supply", "1.62 to 1.98 V"],
         ["inp, inn", "input", "sensor electrodes, capacitively coupled"],
@@ -569,7 +570,7 @@ def write_datasheet(args, config, values):
     put("### 4.1 Frequency response\n")
     plot_response(run_dir, pictures / "datasheet_response.png")
     put("Gain and phase against an ideal inverting gain of 10, from the ac bench's sweep at each "
-        f"corner in the same run, are shown below (transistors, extracted core).\n")
+        f"corner in the same run, are shown below (transistors, extracted leaves).\n")
     put("![gain and phase](datasheet_response.png)\n")
 
     points = leakage_sweep(args.corners)
@@ -578,7 +579,7 @@ def write_datasheet(args, config, values):
     put("### 4.2 Summing-node leakage\n")
     put("The high-pass corner and the 25 kHz phase against the leakage into each summing node at "
         f"fast_hot are shown below, from the ac runs of `make corners` in {shown(args.corners)} "
-        "(doc/corners.md gives its command; extracted core, nominal devices).\n")
+        "(doc/corners.md gives its command; extracted leaves, nominal devices).\n")
     put("![leakage](datasheet_leakage.png)\n")
     put(table(["Leakage (pA)", "High-pass corner (Hz)", "Phase at 25 kHz (deg)"],
               [[number(point[0]), number(point[1]), number(point[2])] for point in points]) + "\n")
@@ -608,7 +609,7 @@ def write_datasheet(args, config, values):
                           number(stats.sigma, 3), number(stats.least, 3), number(stats.greatest, 3)])
     put("The differential output offset, v(outp) - v(outn) at the settled point with 20 pA into "
         "each summing node, is reported before any trim. The spread over fixed-seed mismatch "
-        "samples of the ac bench (extracted core) is given in the following table, in mV.\n")
+        "samples of the ac bench (extracted leaves) is given in the following table, in mV.\n")
     put(table(["Corner", "Run", "Mean", "Sigma", "Least", "Greatest"], rows_) + "\n")
 
     # noise

@@ -248,7 +248,7 @@ def document(run, response, temperature, clocks, slowest):
             below."""),
         paragraph(f"""Every figure in this document comes from the model, not from
             transistors. The parameters were fitted at tt by `{FIT_COMMAND}` (make model),
-            whose block runs simulate the schematic leaves with the extracted OTA. The
+            whose block runs simulate every leaf as extracted from its layout. The
             records were then written by `make model-records` from those parameters."""),
         "## 2. Parameters",
         "The parameters fitted at tt are given in the following table.",

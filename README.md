@@ -213,97 +213,107 @@ the kit's SPICE models. Even that Liberty figure added to the analog cells'
 0.383 uA stays under the 1 uA limit. The other benches keep the sequencer in
 d_cosim (spice/top.spice).
 
-## 5. Drawn core
+## 5. Drawn leaves
 
-The OTA with its CMFB is drawn by layout/ota.tcl, which runs in Magic in batch
-and places the kit's device generators with straight metal links, no router.
-Each schematic device is split into units of the schematic's own finger width,
-length and finger count. The input pair sits at the bottom in two rows of
-eight 100-finger units, XM1 and XM2 alternating and crossed between the rows,
-with a four-finger dummy at each end, inside an n-tap ring tied to tail and a
-p-tap ring. The folding sinks follow in four interdigitated rows around two
-channels, in their own p-tap ring with a tap strip between the middle rows, then the NMOS cascodes with the CMFB tail and amplifier split on
-both sides, the divider and its capacitors, and the PMOS rows. The 12 divider
-strips alternate between the two sides, and each side starts at its own
-output's end, so the two dividers and their MIM capacitors mirror each other.
-Both pair rows link into one channel with the inputs on its outer tracks. Every
-n-side net leaves on a trunk at the left and its p-side twin at the same
-distance on the right, and no input shares a channel or a trunk span with an
-output.
+Every leaf is drawn by its own Magic script, layout/NAME.tcl, which runs in
+batch and places the kit's device generators with straight metal links, no
+router. Each schematic device is split into units of the schematic's own
+finger width, length and finger count, so the layout and the device table
+hold the same devices. The leaves and the matching each one is drawn with are
+the following.
 
-The picture doc/ota_layout.png is generated from the GDS by
-tools/layout_png.py, which `make datasheet` runs. The drawn core is checked by
-`signoff run signoff/core.toml`, and its results are given in the following
-table. The area and the ota_loop margins come from the core with the shorter
-CMFB divider (doc/notes/62-cmfb-tail-after-rail-reset.md), and the wiring
-figures from the core before it.
+- ota: the input pair in two rows of eight 100-finger units, XM1 and XM2
+  alternating and crossed between the rows, with a dummy at each end, inside
+  an n-tap ring tied to tail. The folding sinks in four interdigitated rows
+  around two channels with a tap strip between the middle rows, then the NMOS
+  cascodes with the CMFB pair on both sides, the two mirrored CMFB dividers
+  and their capacitors, and the PMOS rows. Every n-side net leaves on a trunk
+  at the left and its p-side twin at the same distance on the right.
+- cap_array: every MIM unit of the channel. The summing array is six rows of
+  six 14 um units inside a ring of 28 shorted dummies. Each unit is paired
+  with its image half a turn about the centre, so Cin and Cd of both sides
+  share the array's centroid, and the two Cf units sit on one diagonal beside
+  it. Top plates (the summing nodes) rise on metal4 straps in the gaps
+  between columns, sump in the odd gaps and sumn in the even ones, with an
+  open strap that gives sumn the same wiring as sump. Bottom plates drop to
+  metal2 buses in the channels between rows. The shunt array below it holds
+  80 units of 25 um, vsp on the left half and vsn on the right, on one
+  metal3 sheet at vss. The kit's generator draws at most 30 by 30 um, so each
+  5 pF of the shunt is four 25 um units in the schematic too.
+- bias_gen: the NMOS 1:4 core pair and its copies (XM8, XM9, XM11, XM17,
+  XM20) in 44 units over four rows of 11 around two channels, the lower two
+  rows reversed above, so all five share one centroid. The PMOS core pair and
+  vbnc source (XM3, XM4, XM12) in two rows of six units, XM14 interdigitated
+  with its replica XM18, the reference buffer's pair (XM56, XM57) symmetric
+  in its own n-well, and the three nA sink stacks side by side in one
+  orientation. The long divider resistors are equal series strips.
+- stab_ota: the input pair XM6 XM7 XM7 XM6 with dummies, the tails around it,
+  the eight degeneration strips alternating between the two halves, the
+  divider diodes XM8 and XM9 in two mirrored rows with the first division's
+  copies in their centre, and the second division's copies and the boost
+  legs cross-coupled beside XM12 and XM13. The nets of the boosted loop rise
+  on metal3 spines through the middle, which keeps their wiring short
+  (doc/notes/78-stab-bypass-wiring.md).
+- stab_cm: the sense row XM5 XM3 XM4 XM6 in its own n-well on tail, the
+  mirror pair in the middle of its NMOS row between the halves of XM8, and
+  the bias sources interleaved over two rows.
+- pseudo_res: the two diodes of a side as identical units side by side, with
+  the summing node on each unit's middle stripe, the fewest junctions on that
+  node.
+- in_switch: the series NMOS XM1 and XM3 side by side, each in an isolated
+  p-well (deep n-well, n-well ring to vdd, the pin's p-tap ring inside), the
+  series PMOS in n-wells on their pins, every other p and n pair adjacent in
+  one orientation, and the pins and plates in the mirrored track order cinp
+  inp vdd inn cinn in every channel, so the pins are shielded from each other
+  by vdd.
 
-| Check or figure | Result |
-|---|---|
-| DRC, KLayout deck and Magic's full rules | no violation |
-| LVS | 35 devices and 12 ports match |
-| extracted transistors | 2,094 (one for each finger, 16 of them dummies) |
-| wiring capacitance | 7,502 fF in all |
-| inp, inn | 300 fF and 296 fF, 8.5 fF between them |
-| inp to outn, inn to outp | no coupling extracted |
-| foldn, foldp | 574 fF each |
-| outp, outn | 165 fF each |
-| area | 83,508 um^2 (501 x 167 um) |
-| ota_loop.pm_main_deg | 86.16 (tt), 84.64 (slow_cold), 87.53 (fast_hot) deg |
-| planted fault pair_unit_drain | caught by LVS |
+Each leaf's size, device count and extracted wiring are given in the
+following table, from build/gds and build/extracted of the CI run that
+section 4 names. Magic's netlist holds one transistor for every finger, and
+the merged netlist, which every bench simulates, one for every schematic
+device and one for each net's shorted dummies (tools/merge_fingers.py). The
+wiring is the sum of the merged netlist's capacitors.
 
-The ota_loop bench closes the extracted OTA around 4 pF and 400 fF of MIM
-units on each side with the 5 pF sampler, biased by bias_gen, and breaks the
-loop at both outputs with Middlebrook's double injection. On the schematic at
-tt it reads 90.11 deg against 89.83 deg from the loop bench.
+| Leaf | Size (um) | Area (um^2) | Devices (Magic, merged) | Wiring (fF) | Nets that matter |
+|---|---|---|---|---|---|
+| ota | 501.2 x 166.6 | 83,508 | 2,108, 36 | 6,838 | inp, inn 296 and 292 fF (8.5 fF between them), no coupling to an output |
+| cap_array | 242.0 x 461.8 | 111,898 | 144 MIM units, 116 and 28 dummies | 6,109 | sump, sumn 69 and 66 fF to vss; 1.1 fF from each to the other side's output |
+| bias_gen | 340.4 x 143.0 | 48,703 | 894, 113 | 4,864 | ng 849 fF, vbp 278 fF, vpg 276 fF |
+| stab_ota | 282.0 x 160.5 | 45,295 | 345, 55 | 4,525 | d1, d2 319 and 301 fF, f1b 21 fF |
+| stab_cm | 181.3 x 58.8 | 10,684 | 87, 10 | 1,082 | sum_p, sum_n 3.3 fF each, cmc 106 fF |
+| pseudo_res | 36.1 x 34.9 | 1,264 | 14, 12 | 97 | sum 8.4 fF, 2.32 um^2 of junction |
+| in_switch | 258.7 x 75.2 | 19,500 | 92, 32 | 704 | inp, inn 124 and 130 fF, 2.5 fF between them |
 
-Magic's netlist holds one transistor for every finger, which made the ac bench
-at tt take 509 s against 31 s with the fingers merged, for the same figures to
-1e-5 deg. The channel configuration therefore gives the core as that netlist
-with each device's fingers merged (tools/merge_fingers.py), every wiring
-capacitor kept. signoff extracts the GDS again in the same run and matches the
-given netlist against the schematic. At 31 s a run, the 60 mismatch runs of the
-ac bench took part in a spec check of 563 s in the CI run on 8 cores. The
-figures of the channel benches on the extracted core and on the schematic are
-given in the following table. The schematic column has no wire loads inside
-the OTA. The extracted figures come from the nominal runs of `make corners`
-(doc/corners.md, section 1), and the schematic ones from `signoff sim
-signoff/petacap.toml channel ac noise loop drift thd idle startup --corner
-tt,slow_cold,fast_hot --samples 0 --schematic -j 4`, both on nominal devices
-and on the revision whose stabilizer boosts its first division in BYPASS.
+The leaves cover 0.321 mm^2 before the channel is assembled. The summing
+node of each side carries about 0.40 pF of extracted wiring from the leaves
+beside the MIM units themselves, 0.30 pF of it in the OTA's input wiring and
+0.09 pF in the array, and
+spice/channel.spice adds 10 fF for the wiring between the leaves, which stays
+estimated until the channel is drawn. Magic's sky130 rules count metal4 over
+metal3 inside every MIM unit as well, so each extracted unit reads 4.7 %
+above the device (doc/notes/83-mim-extraction-counts-metal4.md): 18.5 fF of
+the coupling between each summing node and its own output is that excess on
+the Cf unit, and Cin/Cf is unchanged by it. The picture doc/leaves_layout.png
+shows the leaves left to right in the table's order (tools/layout_png.py,
+which `make datasheet` runs).
 
-| Bench, corner | Figure | Extracted | Schematic |
-|---|---|---|---|
-| ac, tt | phase_8k_deg | -0.1026 | -0.08882 |
-|  | phase_25k_deg | -0.6015 | -0.5588 |
-|  | gain_8k | 9.944 | 9.953 |
-|  | highpass_hz | 40.24 | 40.27 |
-|  | out_cm_shift_mv | 5.725 | 4.937 |
-| noise, tt | noise_8k_nv | 31.34 | 30.38 |
-|  | noise_8k_ota_input_pair_nv | 21.06 | 20.31 |
-| loop, tt | pm_main_deg | 89.35 | 89.83 |
-|  | pm_main_open_deg | 67.33 | 66.57 |
-|  | pm_cmfb_deg | 101.2 | 104 |
-|  | pm_cmfb_open_deg | 73.85 | 73.26 |
-|  | pm_stabilizer_deg | 60.24 | 60.26 |
-|  | pm_bypass_deg | 58.6 | 58.65 |
-| ac, slow_cold | phase_8k_deg | -0.1607 | -0.1474 |
-|  | phase_25k_deg | -0.6574 | -0.6163 |
-|  | gain_8k | 9.949 | 9.957 |
-|  | tail_vsd_min_v | 0.2274 | 0.2274 |
-| loop, slow_cold | pm_bypass_deg | 60.35 | 60.38 |
-| noise, fast_hot | noise_8k_nv | 32.82 | 31.66 |
-|  | noise_8k_ota_input_pair_nv | 21.98 | 21.1 |
-| channel, fast_hot | gain_25k | 9.908 | 9.919 |
-|  | release_offset_mv | 1.626 | 1.604 |
+`signoff run signoff/core.toml` checks every leaf: both DRC decks (KLayout
+and Magic's full rules), LVS of each leaf against its schematic, the
+extraction, and the seven locked rows, each on the channel with every leaf
+drawn. The core's planted faults are two slips in the layout scripts, an
+input-pair unit's drain on the wrong bus in the OTA (pair_unit_drain) and a
+Cin unit of one side given to the other in the array's pattern
+(cap_unit_side), and LVS refuses both. The results of the CI run are given in
+the following table.
 
-The binding rows hold on the extracted core at these corners, with 0.34 deg
-left to the phase row at 25 kHz at slow_cold and 1.1 % to the gain row at
-fast_hot. The noise stretch row of 35 nV/rtHz holds at fast_hot with
-2.2 nV/rtHz to spare, and the extraction costs 1.2 nV/rtHz there, mostly
-through the input pair's own gate wiring. The whole `signoff run
-signoff/petacap.toml` on the extracted core, with its mismatch samples, is in
-section 4.
+<!-- core table -->
+
+The channel's own planted faults in petacap.toml now patch a drawn leaf and
+its schematic together (bias_start_inverted, stab_boost_on_stack and
+stab_first_division_doubled), so that the slip is in the netlist that the
+benches simulate.
+
+<!-- drawn against schematic -->
 
 ## 6. Benches
 
@@ -471,7 +481,7 @@ PASS is signed off. While items stand in signoff/pending the verdict is
 SIGNOFF OPEN or SIGNOFF FAIL.
 
     make typ     # the whole channel at tt: wake, gain and phase at 8 and 25 kHz
-    make core       # the drawn core: layout, DRC, LVS, extraction, benches beside the schematic
+    make core       # the drawn leaves: layout, DRC, LVS, extraction, their own rows, benches beside the schematic
     make corners    # every bench at every corner, 100 mismatch samples, leakage sweep (doc/corners.md)
     make crossings  # ac and loop at crossed supply, temperature and passives, block benches (doc/crossings.md)
     make seq        # sequencer testbench and reset test in Icarus, with their counts
