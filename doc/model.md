@@ -19,7 +19,7 @@ fixed step, set for each run below.
 Every figure in this document comes from the model, not from transistors.
 The parameters were fitted at tt by `signoff sim signoff/petacap.toml model
 --corner tt -j 1 --out build/model/sim` (make model), whose block runs
-simulate the schematic leaves with the extracted OTA. The records were then
+simulate every leaf as extracted from its layout. The records were then
 written by `make model-records` from those parameters.
 
 ## 2. Parameters
@@ -28,21 +28,21 @@ The parameters fitted at tt are given in the following table.
 
 | Parameter | Value | Unit | Block run |
 |---|---|---|---|
-| CIN | 4.004 | pF | Cin units of spice/channel.spice, each unit from a .ac of one unit |
-| CF | 0.4004 | pF | Cf units, likewise |
-| CD | 2.803 | pF | Cd units, likewise |
-| CS | 50.34 | pF | Cs units and the shunt node's wire load |
-| CP | 1.616 | pF | OTA in its network at 1 MHz, with pseudo_res and stab_cm at 25 kHz |
-| A0 | 1769 |  | 1 / Re(1 / A) of the OTA in its network at 25 kHz |
-| GBW | 53.61 | MHz | f / Im(1 / A) at 25 kHz |
+| CIN | 4.19 | pF | cap_array at 1 MHz, Cin plates driven, current into the summing node |
+| CF | 0.419 | pF | cap_array, output plates driven, likewise |
+| CD | 2.934 | pF | cap_array, shunt nodes driven, likewise |
+| CS | 53.05 | pF | cap_array, shunt nodes driven, current into vss, and the shunt nodes' wire load |
+| CP | 1.686 | pF | OTA in its network at 1 MHz, with pseudo_res and stab_cm at 25 kHz |
+| A0 | 1645 |  | 1 / Re(1 / A) of the OTA in its network at 25 kHz |
+| GBW | 52.96 | MHz | f / Im(1 / A) at 25 kHz |
 | GM_STAB | 1.303 | nS | stab_ota in RUN at 1 Hz, biased by bias_gen |
-| F_STAB | 4.212 | kHz | one pole with the stab_ota's in-phase Gm at 8 kHz |
-| RD | 1.384 | Gohm | pseudo_res, 1 pA either side of the bench leakage |
-| VOCM | 1.013 | V | bias_gen's vocm |
-| T_BIAS | 4.864 | us | channel on its control pins, bias_en edge to every bias_gen output within 1 % |
-| V_BYPASS | 0.001663 | mV | same run, outp - outn 0.5 us after precharge falls |
-| TAU_BOOST | 4.515 | us | same run, decay of an 8 nA, 1 us kick on the shunt nodes in BYPASS, 60 % to 20 % |
-| V_RELEASE | 0.00228 | mV | same run, step of outp - outn as bypass falls |
+| F_STAB | 3.835 | kHz | one pole with the stab_ota's in-phase Gm at 8 kHz |
+| RD | 1.383 | Gohm | pseudo_res, 1 pA either side of the bench leakage |
+| VOCM | 1.016 | V | bias_gen's vocm |
+| T_BIAS | 4.569 | us | channel on its control pins, bias_en edge to every bias_gen output within 1 % |
+| V_BYPASS | -0.167 | mV | same run, outp - outn 0.5 us after precharge falls |
+| TAU_BOOST | 4.912 | us | same run, decay of an 8 nA, 1 us kick on the shunt nodes in BYPASS, 60 % to 20 % |
+| V_RELEASE | 0.006034 | mV | same run, step of outp - outn as bypass falls |
 
 ## 3. Model against transistors
 
@@ -56,10 +56,10 @@ model_wake_4mhz binds wake_4mhz_error_pct, each at 15 % at every corner.
 |---|---|---|
 | wake_us | 124 | 124 |
 | wake_4mhz_us | 64 | 64 |
-| gain_25k | 9.88 | 9.874 |
-| phase_8k_deg | -0.1026 | -0.101 |
-| phase_25k_deg | -0.5779 | -0.597 |
-| highpass_hz | 40.7 | 40.67 |
+| gain_25k | 9.87 | 9.853 |
+| phase_8k_deg | -0.1198 | -0.119 |
+| phase_25k_deg | -0.585 | -0.606 |
+| highpass_hz | 38.67 | 38.5 |
 | wake_error_pct | 0 |  |
 | wake_4mhz_error_pct | 0 |  |
 
@@ -77,36 +77,36 @@ table.
 
 | Frequency (Hz) | Gain | Phase (deg) | Step (ns) |
 |---|---|---|---|
-| 1 | 0.01064 | 113.4 | 10000 |
-| 10 | 0.4619 | 153.1 | 10000 |
-| 100 | 10.46 | 34.78 | 10000 |
-| 1000 | 10.01 | 2.922 | 1000 |
-| 8000 | 9.905 | -0.1026 | 100 |
-| 25000 | 9.88 | -0.5779 | 20 |
-| 100000 | 9.869 | -2.324 | 10 |
-| 1000000 | 9.152 | -22.09 | 1 |
+| 1 | 0.01123 | 114.4 | 10000 |
+| 10 | 0.5085 | 152.9 | 10000 |
+| 100 | 10.44 | 32.72 | 10000 |
+| 1000 | 10 | 2.74 | 1000 |
+| 8000 | 9.892 | -0.1198 | 100 |
+| 25000 | 9.87 | -0.585 | 20 |
+| 100000 | 9.859 | -2.35 | 10 |
+| 1000000 | 9.129 | -22.31 | 1 |
 
 ### 4.2 Phase across temperature
 
 The 25 kHz and 8 kHz phases from -40 to 85 C at tt's process and supply are
 in build/model/temperature.csv. Every temperature has its own fit, with the
 block runs repeated at that temperature, and its tones use steps of 20 ns
-(25 kHz) and 100 ns (8 kHz). The 25 kHz phase spans 0.0441 deg over the
+(25 kHz) and 100 ns (8 kHz). The 25 kHz phase spans 0.0473 deg over the
 range. The results are given in the following table.
 
 | Temperature (C) | Phase 25 kHz (deg) | Phase 8 kHz (deg) | Gain 25 kHz |
 |---|---|---|---|
-| -40 | -0.546 | -0.09752 | 9.8892 |
-| -27.5 | -0.5534 | -0.09865 | 9.8872 |
-| -15 | -0.5601 | -0.09923 | 9.8854 |
-| -2.5 | -0.5662 | -0.09976 | 9.8836 |
-| 10 | -0.5716 | -0.1008 | 9.882 |
-| 22.5 | -0.5764 | -0.1021 | 9.8805 |
-| 35 | -0.5805 | -0.1033 | 9.8791 |
-| 47.5 | -0.5839 | -0.1045 | 9.8778 |
-| 60 | -0.5866 | -0.1055 | 9.8766 |
-| 72.5 | -0.5887 | -0.1063 | 9.8755 |
-| 85 | -0.5901 | -0.1068 | 9.8745 |
+| -40 | -0.5511 | -0.1127 | 9.8815 |
+| -27.5 | -0.5589 | -0.1143 | 9.879 |
+| -15 | -0.566 | -0.1155 | 9.8768 |
+| -2.5 | -0.5725 | -0.1165 | 9.8746 |
+| 10 | -0.5783 | -0.1178 | 9.8726 |
+| 22.5 | -0.5834 | -0.1193 | 9.8707 |
+| 35 | -0.5878 | -0.1207 | 9.8689 |
+| 47.5 | -0.5915 | -0.122 | 9.8672 |
+| 60 | -0.5945 | -0.1231 | 9.8657 |
+| 72.5 | -0.5968 | -0.1241 | 9.8643 |
+| 85 | -0.5985 | -0.1249 | 9.863 |
 
 ### 4.3 Wake against the clock
 
