@@ -343,7 +343,11 @@ doc/corners.md, from the runs of ``make corners`` after all six repairs.
        under mismatch and on THD at ss, 1.62 V, 85 C). In the 100-sample
        corner run one tt sample of 100 reads 50.55 mV, outside the
        project's 50 mV (the project's note on the output common mode of one
-       sample in 100).
+       sample in 100). With every leaf drawn a fresh draw read 63.9 mV, and
+       the sink replica of bias_gen was made 2.4 % narrower: output_cm then
+       reads -7.6 to 29.0 mV and thd_low_supply_hot -70.5 to -66.1 dBc over
+       20 samples at fast_hot (the project's note on the output common mode
+       on the drawn leaves' draw).
      - thd bench, 20 samples at ff, 1.62 V, 85 C: the project's rows
        thd_low_supply_hot (-63 dBc) and thd_output_swing_low_supply_hot,
        and thd_output_swing at every corner. output_cm at every corner.

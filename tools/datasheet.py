@@ -531,7 +531,7 @@ def write_datasheet(args, config, values):
     pictures = doc.parent
     found = by_row(values)
     source = (f"`signoff run signoff/petacap.toml` in {shown(run_dir)} (revision {revision(run_dir)}), "
-              "every block as its schematic and the OTA as extracted from its layout")
+              f"{corner_runs.netlist_source(config)}")
     out = []
     put = out.append
 
@@ -561,8 +561,7 @@ def write_datasheet(args, config, values):
         "following table with its least, typical and greatest value over the corners it binds "
         "and, where it runs them, over its fixed-seed mismatch samples. Typical is tt on nominal "
         "devices. The corners are " + ", ".join(f"{name} ({text})" for name, text in CORNER_TEXT.items())
-        + ". signoff labels every figure of this configuration as met on the schematic, because "
-        "the configuration is of kind models and judges no layout itself.\n")
+        + ".\n")
     put(table(["Row", "Conditions", "Corners", "Min", "Typ", "Max", "Limit", "Unit"], lines) + "\n")
     if missing:
         put("These rows have no figure in the run: " + ", ".join(missing) + ".\n")

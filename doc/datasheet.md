@@ -11,7 +11,8 @@ drives the 5 pF sampler of a microcontroller's ADC from 1.62 to 1.98 V and
 around a folded-cascode OTA, so no resistor lies in the gain path. The DC level
 of each summing node is held by a pseudo-resistor DC stabilizer, and a
 SystemVerilog sequencer wakes the channel from an enable pin in about 124 us
-with a 1 MHz clock. The OTA with its CMFB is the drawn core.
+with a 1 MHz clock. Every leaf is drawn, and every figure below is from the
+leaves as extracted from their layouts, unless it says otherwise.
 
 ## 2. Pins
 
@@ -41,87 +42,87 @@ A rising en is synchronized over two clock cycles. The sequencer then holds BIAS
 
 ## 4. Electrical characteristics
 
-The figures come from `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision f5e6711), every block as its schematic and the OTA as extracted from its layout. Each row of the specification is given in the following table with its least, typical and greatest value over the corners it binds and, where it runs them, over its fixed-seed mismatch samples. Typical is tt on nominal devices. The corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C), fast_hot (ff, 1.98 V, 85 C, low R and C). signoff labels every figure of this configuration as met on the schematic, because the configuration is of kind models and judges no layout itself.
+The figures come from `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it. Each row of the specification is given in the following table with its least, typical and greatest value over the corners it binds and, where it runs them, over its fixed-seed mismatch samples. Typical is tt on nominal devices. The corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C), fast_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Conditions | Corners | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|---|
-| gain_typical | inverting gain at 25 kHz, input pins to output pins, whole channel with the sequencer, settled | tt | 9.873 | 9.873 | 9.873 | 9.8 to 10.2 | V/V |
-| gain | inverting gain at 25 kHz, input pins to output pins, whole channel with the sequencer, settled | tt, slow_cold, fast_hot | 9.855 | 9.873 | 9.886 | 9.8 to 10.2 | V/V |
-| phase_8k | phase of v(outp,outn)/v(inp,inn) against an ideal inverting gain of 10 at 8 kHz, 20 pA into each summing node | tt, slow_cold, fast_hot | -0.1607 | -0.1013 | -0.03953 | -1 to 1 | deg |
-| phase_25k | phase of v(outp,outn)/v(inp,inn) against an ideal inverting gain of 10 at 25 kHz, 20 pA into each summing node | tt, slow_cold, fast_hot | -0.6464 | -0.5972 | -0.5646 | -1 to 1 | deg |
-| phase_8k_mismatch | phase at 8 kHz, every one of 20 fixed-seed mismatch samples, at every corner | tt, slow_cold, fast_hot, 20 samples each | -0.1969 |  | -0.0116 | -1 to 1 | deg |
-| phase_25k_mismatch | phase at 25 kHz, every one of 20 fixed-seed mismatch samples, at every corner | tt, slow_cold, fast_hot, 20 samples each | -0.7275 |  | -0.5121 | -1 to 1 | deg |
-| highpass | -3 dB high-pass corner, 20 pA into each summing node | tt, slow_cold, fast_hot | 33.89 | 40.67 | 52 | at most 70 | Hz |
-| phase_drift_25k | spread of the 25 kHz phase from -40 to 85 C at the corner's process and supply | tt, slow_cold, fast_hot | 0.003 | 0.036 | 0.052 | at most 0.5 (stretch) | deg |
-| noise_8k | input-referred noise density at 8 kHz from .noise, sensor source impedance noiseless | tt, slow_cold, fast_hot | 32.52 | 35.95 | 38.45 | at most 45 | nV/rtHz |
-| noise_8k_stretch | input-referred noise density at 8 kHz, stretch goal | tt, slow_cold, fast_hot | 32.52 | 35.95 | 38.45 | at most 35 (stretch) | nV/rtHz |
-| thd | THD at 1.2 Vpp differential output, 25 kHz, 20 pA into each summing node | tt, slow_cold, fast_hot | -89.1 | -86.11 | -84.62 | at most -60 | dBc |
+| gain_typical | inverting gain at 25 kHz, input pins to output pins, whole channel with the sequencer, settled | tt | 9.851 | 9.851 | 9.851 | 9.8 to 10.2 | V/V |
+| gain | inverting gain at 25 kHz, input pins to output pins, whole channel with the sequencer, settled | tt, slow_cold, fast_hot | 9.829 | 9.851 | 9.868 | 9.8 to 10.2 | V/V |
+| phase_8k | phase of v(outp,outn)/v(inp,inn) against an ideal inverting gain of 10 at 8 kHz, 20 pA into each summing node | tt, slow_cold, fast_hot | -0.1739 | -0.1194 | -0.06331 | -1 to 1 | deg |
+| phase_25k | phase of v(outp,outn)/v(inp,inn) against an ideal inverting gain of 10 at 25 kHz, 20 pA into each summing node | tt, slow_cold, fast_hot | -0.6533 | -0.6061 | -0.5761 | -1 to 1 | deg |
+| phase_8k_mismatch | phase at 8 kHz, every one of 20 fixed-seed mismatch samples, at every corner | tt, slow_cold, fast_hot, 20 samples each | -0.2202 |  | -0.04251 | -1 to 1 | deg |
+| phase_25k_mismatch | phase at 25 kHz, every one of 20 fixed-seed mismatch samples, at every corner | tt, slow_cold, fast_hot, 20 samples each | -0.7542 |  | -0.5411 | -1 to 1 | deg |
+| highpass | -3 dB high-pass corner, 20 pA into each summing node | tt, slow_cold, fast_hot | 32.22 | 38.5 | 48.55 | at most 70 | Hz |
+| phase_drift_25k | spread of the 25 kHz phase from -40 to 85 C at the corner's process and supply | tt, slow_cold, fast_hot | 0.007 | 0.042 | 0.056 | at most 0.5 (stretch) | deg |
+| noise_8k | input-referred noise density at 8 kHz from .noise, sensor source impedance noiseless | tt, slow_cold, fast_hot | 32.26 | 35.58 | 38.35 | at most 45 | nV/rtHz |
+| noise_8k_stretch | input-referred noise density at 8 kHz, stretch goal | tt, slow_cold, fast_hot | 32.26 | 35.58 | 38.35 | at most 35 (stretch) | nV/rtHz |
+| thd | THD at 1.2 Vpp differential output, 25 kHz, 20 pA into each summing node | tt, slow_cold, fast_hot | -86.97 | -84.19 | -82.31 | at most -60 | dBc |
 | wake | enable to output within 1 % and 1 deg of the settled .ac response, one-period sine fit at 25 kHz | tt, slow_cold, fast_hot | 124 | 124 | 124 | at most 200 | us |
-| supply_current | active supply current after wake | tt | 0.5618 | 0.5618 | 0.5618 | at most 1.6 | mA |
-| powerdown_current | supply current with enable low and the clock stopped, logic included, taken from a transient | fast_hot | 0.3919 |  | 0.3919 | at most 1 | uA |
-| loop_margin | phase margin of the differential loop through the feedback capacitors, 5 pF sampler load | tt, slow_cold, fast_hot | 85.32 | 87.25 | 88.28 | at least 45 | deg |
-| cmfb_margin | phase margin of the output common-mode loop | tt, slow_cold, fast_hot | 60.19 | 61.96 | 63.88 | at least 45 | deg |
-| stabilizer_margin | lowest phase margin of the DC stabilizer loops, 20 pA into each summing node | tt, slow_cold, fast_hot | 50.89 | 58.6 | 69.93 | at least 45 | deg |
-| startup | slowest bias start, from a supply ramp with enable high and from an enable edge | tt, slow_cold, fast_hot | 4.543 | 4.867 | 5.641 | at most 30 | us |
+| supply_current | active supply current after wake | tt | 0.5699 | 0.5699 | 0.5699 | at most 1.6 | mA |
+| powerdown_current | supply current with enable low and the clock stopped, logic included, taken from a transient | fast_hot | 0.3926 |  | 0.3926 | at most 1 | uA |
+| loop_margin | phase margin of the differential loop through the feedback capacitors, 5 pF sampler load | tt, slow_cold, fast_hot | 85.4 | 87.35 | 88.32 | at least 45 | deg |
+| cmfb_margin | phase margin of the output common-mode loop | tt, slow_cold, fast_hot | 63 | 64.68 | 66.43 | at least 45 | deg |
+| stabilizer_margin | lowest phase margin of the DC stabilizer loops, 20 pA into each summing node | tt, slow_cold, fast_hot | 50.49 | 58.27 | 67.06 | at least 45 | deg |
+| startup | slowest bias start, from a supply ramp with enable high and from an enable edge | tt, slow_cold, fast_hot | 3.949 | 4.587 | 4.98 | at most 30 | us |
 | model_wake | real-number model against transistors on wake time | tt, slow_cold, fast_hot | 0 | 0 | 0 | at most 15 | % |
 | sequencer_bench | failed checks in the sequencer's self-checking bench around the model | tt | 0 | 0 | 0 | at most 0 |  |
 | sequencer_reset | outputs unknown after reset in Icarus | tt | 0 | 0 | 0 | at most 0 |  |
 | flow_setup | worst setup slack of the routed sequencer, slow and fast corners, 5 % derate | tt | 497.3 | 497.3 | 497.3 | at least 0 | ns |
 | flow_hold | worst hold slack of the routed sequencer, slow and fast corners, 5 % derate | tt | 0.107 | 0.107 | 0.107 | at least 0 | ns |
 | flow_route | violations left by the detailed router | tt | 0 | 0 | 0 | at most 0 |  |
-| loop_margin_switch_open | phase margin of the differential loop with the ADC's sampling switch open | tt, slow_cold, fast_hot | 53.43 | 53.48 | 57.92 | at least 45 | deg |
-| cmfb_margin_switch_open | phase margin of the output common-mode loop with the ADC's sampling switch open | tt, slow_cold, fast_hot | 77.39 | 78.26 | 81.71 | at least 45 | deg |
-| output_cm | settled output common mode against vocm, every one of 20 fixed-seed mismatch samples, at every corner | tt, slow_cold, fast_hot, 20 samples each | -8.421 |  | 44.62 | -50 to 50 | mV |
-| thd_low_supply_hot | THD at 1.2 Vpp differential, 25 kHz, on fast devices at 85 C with the lowest supply, 3 dB inside the specification's -60 dBc in every sample | fast_hot, 20 samples each, vdd = 1.62 | -70.83 |  | -65.37 | at most -63 | dBc |
+| loop_margin_switch_open | phase margin of the differential loop with the ADC's sampling switch open | tt, slow_cold, fast_hot | 56 | 56 | 60.19 | at least 45 | deg |
+| cmfb_margin_switch_open | phase margin of the output common-mode loop with the ADC's sampling switch open | tt, slow_cold, fast_hot | 82.35 | 83.31 | 86.33 | at least 45 | deg |
+| output_cm | settled output common mode against vocm, every one of 20 fixed-seed mismatch samples, at every corner | tt, slow_cold, fast_hot, 20 samples each | -21.12 |  | 19.59 | -50 to 50 | mV |
+| thd_low_supply_hot | THD at 1.2 Vpp differential, 25 kHz, on fast devices at 85 C with the lowest supply, 3 dB inside the specification's -60 dBc in every sample | fast_hot, 20 samples each, vdd = 1.62 | -70.51 |  | -66.15 | at most -63 | dBc |
 | thd_output_swing | differential output swing of the thd bench, which aims just above 1.2 Vpp | tt, slow_cold, fast_hot | 1.203 | 1.203 | 1.203 | at least 1.2 | Vpp |
 | thd_output_swing_low_supply_hot | differential output swing of the thd bench on fast devices at 85 C with the lowest supply, every sample | fast_hot, 20 samples each, vdd = 1.62 | 1.202 |  | 1.202 | at least 1.2 | Vpp |
-| bypass_loop_margin | phase margin of the boosted stabilizer loop in BYPASS, broken at the stabilizers' gates | tt, slow_cold, fast_hot | 57.57 | 59.31 | 61.03 | at least 45 | deg |
-| phase_25k_no_leakage | phase at 25 kHz with no leakage into either summing node, at every corner | tt, slow_cold, fast_hot, ileakp = 0, ileakn = 0 | -0.637 |  | -0.5646 | -1 to 1 | deg |
-| sampler_rail_track | shortest track time for a single-ended 12-bit sample after a reset of the ADC's hold capacitor to the far rail | tt, slow_cold, fast_hot | 1.192 | 1.38 | 1.595 | at most 2 | us |
+| bypass_loop_margin | phase margin of the boosted stabilizer loop in BYPASS, broken at the stabilizers' gates | tt, slow_cold, fast_hot | 57.75 | 59.17 | 60.43 | at least 45 | deg |
+| phase_25k_no_leakage | phase at 25 kHz with no leakage into either summing node, at every corner | tt, slow_cold, fast_hot, ileakp = 0, ileakn = 0 | -0.6467 |  | -0.5763 | -1 to 1 | deg |
+| sampler_rail_track | shortest track time for a single-ended 12-bit sample after a reset of the ADC's hold capacitor to the far rail | tt, slow_cold, fast_hot | 1.238 | 1.448 | 1.667 | at most 2 | us |
 | model_wake_4mhz | real-number model against transistors on wake time with a 4 MHz clock | tt, slow_cold, fast_hot | 0 | 0 | 0 | at most 15 | % |
-| phase_25k_series_sensor | phase at 25 kHz from the pins, with the sensor as series capacitors and the pins' DC set by the channel | tt, slow_cold, fast_hot | -0.6213 | -0.5965 | -0.5644 | -1 to 1 | deg |
-| pin_level_series_sensor | pin common mode at the .op after the settle, with the sensor as series capacitors, inside the series gates' low-resistance range | tt, slow_cold, fast_hot | 0.5552 | 0.6035 | 0.6406 | 0.4 to 1.2 | V |
-| pin_band_edge_series_sensor | high-pass corner from the series-capacitor sensor's drive to the pins, set by the pin bias | tt, slow_cold, fast_hot | 0.0003407 | 0.004323 | 0.1328 | at most 14 | Hz |
+| phase_25k_series_sensor | phase at 25 kHz from the pins, with the sensor as series capacitors and the pins' DC set by the channel | tt, slow_cold, fast_hot | -0.6256 | -0.6053 | -0.5759 | -1 to 1 | deg |
+| pin_level_series_sensor | pin common mode at the .op after the settle, with the sensor as series capacitors, inside the series gates' low-resistance range | tt, slow_cold, fast_hot | 0.5615 | 0.6021 | 0.6392 | 0.4 to 1.2 | V |
+| pin_band_edge_series_sensor | high-pass corner from the series-capacitor sensor's drive to the pins, set by the pin bias | tt, slow_cold, fast_hot | 0.0002971 | 0.004037 | 0.1227 | at most 14 | Hz |
 
 ### 4.1 Frequency response
 
-Gain and phase against an ideal inverting gain of 10, from the ac bench's sweep at each corner in the same run, are shown below (transistors, extracted core).
+Gain and phase against an ideal inverting gain of 10, from the ac bench's sweep at each corner in the same run, are shown below (transistors, extracted leaves).
 
 ![gain and phase](datasheet_response.png)
 
 ### 4.2 Summing-node leakage
 
-The high-pass corner and the 25 kHz phase against the leakage into each summing node at fast_hot are shown below, from the ac runs of `make corners` in build/corners (doc/corners.md gives its command; extracted core, nominal devices).
+The high-pass corner and the 25 kHz phase against the leakage into each summing node at fast_hot are shown below, from the ac runs of `make corners` in build/corners (doc/corners.md gives its command; extracted leaves, nominal devices).
 
 ![leakage](datasheet_leakage.png)
 
 | Leakage (pA) | High-pass corner (Hz) | Phase at 25 kHz (deg) |
 |---|---|---|
-| -100 | 78.22 | -0.5631 |
-| -20 | 52.16 | -0.5643 |
-| 0 | 63.76 | -0.5646 |
-| 20 | 52 | -0.5646 |
-| 100 | 80.66 | -0.5638 |
-| 300 | 134.2 | -0.5616 |
-| 1000 | 237 | -0.5539 |
+| -100 | 73.23 | -0.5743 |
+| -20 | 48.96 | -0.5759 |
+| 0 | 63.16 | -0.5763 |
+| 20 | 48.55 | -0.5761 |
+| 100 | 77.14 | -0.5747 |
+| 300 | 127.4 | -0.5711 |
+| 1000 | 224.5 | -0.5587 |
 
-The high-pass corner reaches the 70 Hz limit at about 74.8 pA out of each summing node and at about 70.2 pA into each summing node (linear between the runs above).
+The high-pass corner reaches the 70 Hz limit at about 89.4 pA out of each summing node and at about 80 pA into each summing node (linear between the runs above).
 
 ## 5. Untrimmed output offset
 
-The differential output offset, v(outp) - v(outn) at the settled point with 20 pA into each summing node, is reported before any trim. The spread over fixed-seed mismatch samples of the ac bench (extracted core) is given in the following table, in mV.
+The differential output offset, v(outp) - v(outn) at the settled point with 20 pA into each summing node, is reported before any trim. The spread over fixed-seed mismatch samples of the ac bench (extracted leaves) is given in the following table, in mV.
 
 | Corner | Run | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|---|
-| tt | make corners, 100 samples | 0.722 | 8.4 | -18.2 | 24.7 |
-| slow_cold | make corners, 100 samples | 0.719 | 8.39 | -18.4 | 24 |
-| tt | signoff run, 20 samples | 0.673 | 8.77 | -23 | 12.3 |
-| slow_cold | signoff run, 20 samples | 0.329 | 8.72 | -23 | 12.5 |
-| fast_hot | signoff run, 20 samples | 1.15 | 9.43 | -23.1 | 15.7 |
+| tt | make corners, 40 samples | 0.129 | 8.55 | -14 | 19.7 |
+| slow_cold | make corners, 40 samples | 0.191 | 8.43 | -16.3 | 19.6 |
+| tt | signoff run, 20 samples | -1.97 | 6.79 | -15.5 | 8.71 |
+| slow_cold | signoff run, 20 samples | -1.7 | 6.99 | -16.4 | 9.96 |
+| fast_hot | signoff run, 20 samples | -1.92 | 6.38 | -14.6 | 6.97 |
 
 ## 6. Noise
 
-Noise is taken from .noise at the settled point, referred to the input pins, with the sensor's source resistors noiseless. ngspice's devices are silent in a transient, so no figure here includes the clock. The input-referred density at each corner is shown below, from the noise bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision f5e6711), every block as its schematic and the OTA as extracted from its layout.
+Noise is taken from .noise at the settled point, referred to the input pins, with the sensor's source resistors noiseless. ngspice's devices are silent in a transient, so no figure here includes the clock. The input-referred density at each corner is shown below, from the noise bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it.
 
 ![input noise](datasheet_noise.png)
 
@@ -129,27 +130,27 @@ The density at 8 kHz is given in the following table, in nV/rtHz.
 
 | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| noise_8k | 35.95 | 32.52 | 38.45 |
+| noise_8k | 35.58 | 32.26 | 38.35 |
 
 The contributions at tt by device group, root-sum-square to the total, are given in the following table.
 
 | Group | nV/rtHz |
 |---|---|
-| ota input pair | 21 |
-| leakage shot noise | 17.8 |
-| ota folding sinks | 12.5 |
-| pseudo res | 12.5 |
-| stabilizer | 10.4 |
-| ota cmfb sources | 7.75 |
-| ota top sources | 5.71 |
-| ota nmos cascodes | 4.37 |
-| bias | 1.05 |
-| input switches | 1.04 |
-| ota pmos cascodes | 0.344 |
-| ota cmfb divider | 0.166 |
-| input bias | 0.0334 |
-| ota cmfb amplifier | 0.0167 |
-| ota tail | 0.0166 |
+| ota input pair | 21.1 |
+| leakage shot noise | 17 |
+| ota folding sinks | 12.6 |
+| pseudo res | 12 |
+| stabilizer | 9.87 |
+| ota cmfb sources | 8.69 |
+| ota top sources | 5.61 |
+| ota nmos cascodes | 4.65 |
+| input switches | 1.02 |
+| bias | 0.989 |
+| ota pmos cascodes | 0.536 |
+| ota cmfb divider | 0.165 |
+| input bias | 0.0349 |
+| ota tail | 0.0171 |
+| ota cmfb amplifier | 0.00732 |
 | outside the channel | 0.0016 |
 | ota dummies | 1.18e-17 |
 
@@ -157,40 +158,50 @@ Each summing node's leakage carries its shot noise, 2qI, into the figures above.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| leakage shot noise, share of the power at 8 kHz | 24.4 | 23.4 | 27.7 |
+| leakage shot noise, share of the power at 8 kHz | 22.9 | 22 | 25.3 |
 
 ## 7. Stability
 
-The loop margins and the bias start, from the loop and startup benches of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision f5e6711), every block as its schematic and the OTA as extracted from its layout, are given in the following table.
+The loop margins and the bias start, from the loop and startup benches of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it, are given in the following table.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| loop_margin | at least 45 | deg | 87.25 | 85.32 | 88.28 |
-| loop_margin_switch_open | at least 45 | deg | 53.48 | 57.92 | 53.43 |
-| cmfb_margin | at least 45 | deg | 61.96 | 63.88 | 60.19 |
-| cmfb_margin_switch_open | at least 45 | deg | 78.26 | 81.71 | 77.39 |
-| stabilizer_margin | at least 45 | deg | 58.6 | 50.89 | 69.93 |
-| bypass_loop_margin | at least 45 | deg | 59.31 | 61.03 | 57.57 |
-| startup | at most 30 | us | 4.867 | 5.641 | 4.543 |
+| loop_margin | at least 45 | deg | 87.35 | 85.4 | 88.32 |
+| loop_margin_switch_open | at least 45 | deg | 56 | 60.19 | 56 |
+| cmfb_margin | at least 45 | deg | 64.68 | 66.43 | 63 |
+| cmfb_margin_switch_open | at least 45 | deg | 83.31 | 86.33 | 82.35 |
+| stabilizer_margin | at least 45 | deg | 58.27 | 50.49 | 67.06 |
+| bypass_loop_margin | at least 45 | deg | 59.17 | 60.43 | 57.75 |
+| startup | at most 30 | us | 4.587 | 4.98 | 3.949 |
 
-The drawn core's own row, the phase margin of its differential loop through 4 pF and 400 fF with the 5 pF sampler, read by a loop-gain probe on the extracted OTA, is 84.6 deg at its worst corner (`signoff run signoff/core.toml` in build/signoff/core of a clean clone). signoff files it under the schematic, as signoff/pending explains.
+Each drawn leaf has one locked row of its own in the core configuration, read on the channel with its drawn leaves (`signoff run signoff/core.toml` in build/signoff/core of a clean clone). The worst figure of each over the three corners is given in the following table, with the view that signoff judged it on.
+
+| Row | Leaf | Limit | Unit | Worst | View |
+|---|---|---|---|---|---|
+| ota_loop_margin | ota | at least 45 | deg | 84.82 | drawn |
+| bias_startup | bias_gen | at most 30 | us | 4.98 | drawn |
+| stabilizer_loop_margin | stab_ota | at least 45 | deg | 50.49 | drawn |
+| summing_cm_margin | stab_cm | at least 45 | deg | 63.38 | drawn |
+| highpass_drawn | pseudo_res | at most 70 | Hz | 48.55 | drawn |
+| wake_drawn | in_switch | at most 200 | us | 124 | drawn |
+| phase_25k_drawn | cap_array | -1 to 1 | deg | -0.6533 | drawn |
 
 ### 7.1 DC settling of the stabilizer
 
-The stabilizer's DC settling time is counted from the enable edge until every summing and shunt node stays within 2 mV of its final value. With no leakage the pseudo-resistors carry only the junctions' own femtoamperes, so when cold a shunt node walks for minutes to its DC point while the summing nodes and outputs stay put. A bench whose .op lands more than 5 mV from the end of its 0.6 s settle therefore settles again for 3000 s with coarse steps. The figures, from the ac bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision f5e6711), every block as its schematic and the OTA as extracted from its layout at each corner with the leakage into each summing node set by the configuration, are given in the following table.
+The stabilizer's DC settling time is counted from the enable edge until every summing and shunt node stays within 2 mV of its final value. With no leakage the pseudo-resistors carry only the junctions' own femtoamperes, so when cold a shunt node walks for minutes to its DC point while the summing nodes and outputs stay put. A bench whose .op lands more than 5 mV from the end of its 0.6 s settle therefore settles again for 3000 s with coarse steps. The figures, from the ac bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it at each corner with the leakage into each summing node set by the configuration, are given in the following table.
 
 | Corner | Leakage (pA) | DC settling (s) | Settle run (s) |
 |---|---|---|---|
-| tt | 0 | 17.9 | 3000 |
-| tt | 20 | 0.0373 | 0.6 |
-| slow_cold | 0 | 493 | 3000 |
-| slow_cold | 20 | 0.0673 | 0.6 |
-| fast_hot | 0 | 0.118 | 0.6 |
-| fast_hot | 20 | 0.0293 | 0.6 |
+| tt | 0 | 18.5 | 3000 |
+| tt | 20 | 0.0393 | 0.6 |
+| slow_cold | 0 | 557 | 3000 |
+| slow_cold | 20 | 0.0703 | 0.6 |
+| fast_hot | 0 | 0.213 | 0.6 |
+| fast_hot | 20 | 0.0273 | 0.6 |
 
 ## 8. Wake
 
-Wake is judged from the enable edge to the end of the first one-period window at 25 kHz from which every later window is within 1 % and 1 deg of the settled .ac response, with an offset and a slope fitted too. The figures of the channel bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision f5e6711), every block as its schematic and the OTA as extracted from its layout are given in the following table.
+Wake is judged from the enable edge to the end of the first one-period window at 25 kHz from which every later window is within 1 % and 1 deg of the settled .ac response, with an offset and a slope fitted too. The figures of the channel bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it are given in the following table.
 
 | Figure | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -198,44 +209,44 @@ Wake is judged from the enable edge to the end of the first one-period window at
 | wake, tone phase 0 at release | us | 124 | 124 | 124 |
 | wake with every summing and shunt node started at vdd | us | 124 | 124 | 124 |
 | the same, leakage on one side only | us | 124 | 124 | 124 |
-| largest output offset of a fit after release | mV | 1.185 | 1.792 | 1.591 |
+| largest output offset of a fit after release | mV | 1.135 | 2.499 | 1.511 |
 | wake of a full-scale 8 kHz tone (one fit period is 125 us) | us | 212.5 | 212.5 | 212.5 |
 
-The wake waveform at tt, with the first window that passes and its fit (0.5924 V amplitude), is shown below.
+The wake waveform at tt, with the first window that passes and its fit (0.5911 V amplitude), is shown below.
 
 ![wake](datasheet_wake.png)
 
 ### 8.1 ADC sampler
 
-The ADC's hold capacitor, 5 pF a side, joins each output through a 300 ohm switch for a track window, holds through a 1.3 us conversion and is reset before the next track, on a full-scale 25 kHz tone (1.2 Vpp differential). The shortest track time after which every one of 16 samples is within half an LSB of a 12-bit, 1.8 V converter of a run whose switches never open is given below, with the gain and phase of the sampled sine at that track time, from the sampler bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision f5e6711), every block as its schematic and the OTA as extracted from its layout.
+The ADC's hold capacitor, 5 pF a side, joins each output through a 300 ohm switch for a track window, holds through a 1.3 us conversion and is reset before the next track, on a full-scale 25 kHz tone (1.2 Vpp differential). The shortest track time after which every one of 16 samples is within half an LSB of a 12-bit, 1.8 V converter of a run whose switches never open is given below, with the gain and phase of the sampled sine at that track time, from the sampler bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it.
 
 | Figure | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| track time, differential, reset near the common mode | us | 0.6675 | 0.72 | 0.62 |
-| gain, differential, reset near the common mode | V/V | 9.87 | 9.883 | 9.853 |
-| phase, differential, reset near the common mode | deg | -0.6068 | -0.6478 | -0.5754 |
-| track time, single-ended, reset near the common mode | us | 0.7875 | 0.965 | 0.6825 |
-| gain, single-ended, reset near the common mode | V/V | 9.872 | 9.885 | 9.854 |
-| phase, single-ended, reset near the common mode | deg | -0.6077 | -0.649 | -0.576 |
-| track time, differential, reset to the far rail | us | 0.7375 | 1.075 | 0.6575 |
-| gain, differential, reset to the far rail | V/V | 9.872 | 9.883 | 9.854 |
-| phase, differential, reset to the far rail | deg | -0.609 | -0.6501 | -0.5774 |
-| track time, single-ended, reset to the far rail | us | 1.38 | 1.595 | 1.192 |
-| gain, single-ended, reset to the far rail | V/V | 9.873 | 9.886 | 9.855 |
-| phase, single-ended, reset to the far rail | deg | -0.6082 | -0.6494 | -0.5767 |
+| track time, differential, reset near the common mode | us | 0.695 | 0.7475 | 0.65 |
+| gain, differential, reset near the common mode | V/V | 9.849 | 9.866 | 9.827 |
+| phase, differential, reset near the common mode | deg | -0.6156 | -0.6571 | -0.5865 |
+| track time, single-ended, reset near the common mode | us | 0.775 | 0.9425 | 0.68 |
+| gain, single-ended, reset near the common mode | V/V | 9.85 | 9.868 | 9.828 |
+| phase, single-ended, reset near the common mode | deg | -0.6163 | -0.6582 | -0.5868 |
+| track time, differential, reset to the far rail | us | 0.76 | 1.175 | 0.685 |
+| gain, differential, reset to the far rail | V/V | 9.85 | 9.865 | 9.828 |
+| phase, differential, reset to the far rail | deg | -0.6181 | -0.6598 | -0.5891 |
+| track time, single-ended, reset to the far rail | us | 1.448 | 1.667 | 1.238 |
+| gain, single-ended, reset to the far rail | V/V | 9.851 | 9.868 | 9.829 |
+| phase, single-ended, reset to the far rail | deg | -0.617 | -0.6586 | -0.5878 |
 
 ## 9. Power
 
-Supply current, from the channel and idle benches of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision f5e6711), every block as its schematic and the OTA as extracted from its layout, is given in the following table. The idle bench stops the clock, then drops en, and reads the current from a transient.
+Supply current, from the channel and idle benches of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it, is given in the following table. The idle bench stops the clock, then drops en, and reads the current from a transient.
 
 | Figure | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| active supply current after wake | mA | 0.5618 | 0.416 | 0.7394 |
-| power-down current, en low, clock stopped | uA |  |  | 0.3919 |
+| active supply current after wake | mA | 0.5699 | 0.4223 | 0.7494 |
+| power-down current, en low, clock stopped | uA |  |  | 0.3926 |
 
 ## 10. Sequencer
 
-The sequencer is rtl/seq.sv. Its self-checking testbench runs it beside the model in Icarus, and its reset test holds rst_n low with en and clk unknown. Its layout comes from the kit's stock OpenROAD flow for sky130hd (`make flow`), timed at the slow and the fast corner with a 5 % derate. The figures, from the seq and flow benches of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision f5e6711), every block as its schematic and the OTA as extracted from its layout, are given in the following table.
+The sequencer is rtl/seq.sv. Its self-checking testbench runs it beside the model in Icarus, and its reset test holds rst_n low with en and clk unknown. Its layout comes from the kit's stock OpenROAD flow for sky130hd (`make flow`), timed at the slow and the fast corner with a 5 % derate. The figures, from the seq and flow benches of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it, are given in the following table.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -247,15 +258,15 @@ The sequencer is rtl/seq.sv. Its self-checking testbench runs it beside the mode
 
 ## 11. Model
 
-rtl/model.sv is a real-number SystemVerilog model of the channel, woken by the same rtl/seq.sv. Its parameters, the bias start, the boosted stabilizer's settling and the release step among them, are fitted at each corner from short block runs of the leaves by the model bench, which then runs the model and the transistor channel on the same wake tone, with a 1 MHz and with a 4 MHz clock. The model's figures beside the transistors', from the model bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision f5e6711), every block as its schematic and the OTA as extracted from its layout, are given in the following table as model / transistors.
+rtl/model.sv is a real-number SystemVerilog model of the channel, woken by the same rtl/seq.sv. Its parameters, the bias start, the boosted stabilizer's settling and the release step among them, are fitted at each corner from short block runs of the leaves by the model bench, which then runs the model and the transistor channel on the same wake tone, with a 1 MHz and with a 4 MHz clock. The model's figures beside the transistors', from the model bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it, are given in the following table as model / transistors.
 
 | Figure | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | wake | us | 124 / 124 | 124 / 124 | 124 / 124 |
-| gain at 25 kHz | V/V | 9.88 / 9.874 | 9.893 / 9.888 | 9.862 / 9.857 |
-| phase at 8 kHz | deg | -0.1026 / -0.101 | -0.154 / -0.161 | -0.04162 / -0.04 |
-| phase at 25 kHz | deg | -0.5779 / -0.597 | -0.5962 / -0.646 | -0.5442 / -0.565 |
-| high-pass corner | Hz | 40.7 / 40.67 | 33.92 / 33.89 | 52.85 / 52 |
+| gain at 25 kHz | V/V | 9.87 / 9.853 | 9.886 / 9.87 | 9.849 / 9.832 |
+| phase at 8 kHz | deg | -0.1198 / -0.119 | -0.1655 / -0.174 | -0.06416 / -0.063 |
+| phase at 25 kHz | deg | -0.585 / -0.606 | -0.6022 / -0.653 | -0.552 / -0.576 |
+| high-pass corner | Hz | 38.67 / 38.5 | 32.32 / 32.22 | 50.96 / 48.55 |
 | wake error (model_wake, at most 15) | % | 0 | 0 | 0 |
 | wake with a 4 MHz clock | us | 64 / 64 | 64 / 64 | 64 / 64 |
 | wake error with a 4 MHz clock (model_wake_4mhz, at most 15) | % | 0 | 0 | 0 |
@@ -264,7 +275,7 @@ Records too long for CI come from the model, fitted at tt by `make model-records
 
 ![model response](datasheet_model.png)
 
-From the model fitted again at each temperature from -40 to 85 C on tt devices at 1.8 V, the 25 kHz phase spans -0.5901 to -0.546 deg, a drift of 0.0441 deg.
+From the model fitted again at each temperature from -40 to 85 C on tt devices at 1.8 V, the 25 kHz phase spans -0.5985 to -0.5511 deg, a drift of 0.0473 deg.
 
 Wake against the clock's frequency, from the model, is given in the following table.
 
@@ -288,6 +299,19 @@ The slowest clock that still wakes within the 200 us limit is 0.513 MHz, found b
 
 ## 12. Area and layout
 
-The drawn core (ota) covers 0.0835 mm^2 (`signoff run signoff/core.toml` in build/signoff/core of a clean clone), with 6.84 pF of extracted wiring capacitance. The other blocks are not drawn, so no area is given for the whole channel. The core's layout, from build/gds/ota.gds, is shown below.
+The drawn leaves, their area and their extracted wiring capacitance (`signoff run signoff/core.toml` in build/signoff/core of a clean clone) are given in the following table.
 
-![core layout](ota_layout.png)
+| Leaf | Area (um^2) | Wiring (fF) |
+|---|---|---|
+| ota | 8.351e4 | 6838 |
+| cap_array | 1.119e5 | 6109 |
+| bias_gen | 4.87e4 | 4864 |
+| stab_ota | 4.529e4 | 4525 |
+| stab_cm | 1.068e4 | 1082 |
+| pseudo_res | 1264 | 96.94 |
+| in_switch | 1.95e4 | 703.6 |
+| all | 3.209e5 |  |
+
+The leaves add up to 0.321 mm^2 before the channel is assembled, which its placement and wiring will add to. Their layouts, from build/gds of a clean clone, are shown below left to right in the table's order.
+
+![leaves](leaves_layout.png)
