@@ -442,8 +442,8 @@ the supply, so an offset that BYPASS does not remove holds them on a rail.
 
 The model bench fits the model at each corner from short block runs: the
 OTA in its feedback network, the pseudo-resistors at the bench leakage, both
-stab_ota in RUN, the capacitor units counted from spice/channel.spice at the
-corner's cap corner, and the channel driven on its own control pins for the
+stab_ota in RUN, the capacitor arrays of cap_array read at 1 MHz from the
+netlist the bench is given, and the channel driven on its own control pins for the
 wake (model_wake). The wake parameters are given in the following table.
 
 | Parameter | Block run reading |
@@ -466,12 +466,12 @@ too long for CI use the model and are listed in doc/model.md, which `make
 model-records` writes.
 
 The model bench's figures are given in the following table as model /
-transistors, from `signoff sim signoff/petacap.toml model --corner CORNER
---samples 0 -j 1` at each corner (schematic leaves, extracted OTA, nominal
-devices). The transistor gain and phases come from the settled .ac, and each
-wake from one release phase of the channel bench's tone. The model's 25 kHz
-phase lies 0.02 to 0.04 deg above the transistors', because one pole stands
-for the stab_ota's lag (doc/notes/55-model-stabilizer-lead.md).
+transistors, from the model bench of the CI run of revision 63bd042 (every
+leaf extracted, nominal devices). The transistor gain and phases come from the
+settled .ac, and each wake from one release phase of the channel bench's
+tone. The model's 25 kHz phase lies 0.02 to 0.05 deg above the transistors',
+because one pole stands for the stab_ota's lag
+(doc/notes/55-model-stabilizer-lead.md).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -479,21 +479,20 @@ for the stab_ota's lag (doc/notes/55-model-stabilizer-lead.md).
 | wake_error_pct | 0 | 0 | 0 |
 | wake_4mhz_us | 64 / 64 | 64 / 64 | 64 / 64 |
 | wake_4mhz_error_pct | 0 | 0 | 0 |
-| gain_25k | 9.929 / 9.922 | 9.937 / 9.930 | 9.917 / 9.911 |
-| phase_8k_deg | -0.104 / -0.103 | -0.155 / -0.161 | -0.038 / -0.036 |
-| phase_25k_deg | -0.583 / -0.601 | -0.613 / -0.657 | -0.536 / -0.555 |
-| highpass_hz | 40.86 / 40.24 | 34.02 / 33.26 | 53.06 / 52.94 |
-| T_BIAS | 4.72 us | 5.40 us | 4.11 us |
-| V_BYPASS | 0.011 mV | 0.073 mV | 0.025 mV |
-| TAU_BOOST | 4.34 us | 5.85 us | 3.23 us |
-| V_RELEASE | 0.0021 mV | 0.0012 mV | 0.0032 mV |
-| bench run time | 187 s | 185 s | 187 s |
+| gain_25k | 9.87 / 9.853 | 9.886 / 9.87 | 9.849 / 9.832 |
+| phase_8k_deg | -0.120 / -0.119 | -0.166 / -0.174 | -0.064 / -0.063 |
+| phase_25k_deg | -0.585 / -0.606 | -0.602 / -0.653 | -0.552 / -0.576 |
+| highpass_hz | 38.67 / 38.5 | 32.32 / 32.22 | 50.96 / 48.55 |
+| T_BIAS | 4.57 us | 5.02 us | 3.95 us |
+| V_BYPASS | -0.17 mV | -0.0092 mV | -0.13 mV |
+| TAU_BOOST | 4.91 us | 6.52 us | 3.71 us |
+| V_RELEASE | 0.006 mV | 0.0041 mV | 0.0085 mV |
 
 Both wakes are still set by the clock at these corners. At 4 MHz release
 falls 20.6 us after en and the bias is up 0.6 us plus T_BIAS after en, so
 both read the release, the next 4 us step of the wake grid and one 40 us
 period. On nominal devices the differential output at the start of BYPASS
-and the release step are both below 0.1 mV, because the channel is
+and the release step are both below 0.2 mV, because the channel is
 symmetric and the block run holds the pins at their common mode, so BYPASS
 has next to nothing to remove. The model's wake leaves the clock once
 T_BIAS exceeds 80 clock periods, above about 15 MHz at slow_cold.
