@@ -106,8 +106,10 @@ Every leaf in every channel bench is drawn, as Magic extracts it from
 layout/NAME.tcl with each device's fingers merged (section 5). Every figure
 in the table comes from the `signoff run signoff/petacap.toml` that .ci/run
 ran in a clean clone of revision 63bd042 with an empty HOME, which ended
-SIGNOFF PASS for both configurations. The revision after it changes only
-the generated documents and this README. The corners are tt (tt, 1.8 V,
+SIGNOFF PASS for both configurations. The revisions after it change only
+the generated documents and this README, and .ci/run on revision 305cd3a,
+with those documents, took 28 minutes on 8 cores and ended SIGNOFF PASS for
+both again. The two configurations run side by side in `make signoff`. The corners are tt (tt, 1.8 V,
 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and
 fast_hot (ff, 1.98 V, 85 C, low), and the mismatch rows run 20 fixed-seed
 samples at each corner they bind. The results are given in the following
