@@ -95,6 +95,12 @@ def test_array_unit_on_a_wrong_net_fails():
         merge_fingers.merge(ARRAY_EXTRACTED.replace("X2 cinp sump", "X2 vss cinp"), ARRAY_SCHEMATIC)
 
 
+def test_wiring_alone_fails():
+    wiring = ".subckt caps sump cinp vss\nCw0 cinp vss 1e-13\n.ends\n"
+    with pytest.raises(ValueError, match="no subcircuit with devices"):
+        merge_fingers.merge(wiring, ARRAY_SCHEMATIC)
+
+
 def test_more_units_than_the_schematic_fails():
     extra = ARRAY_EXTRACTED.replace("Cw0", "X3 sump cinp sky130_fd_pr__cap_mim_m3_1 l=14 w=14\nCw0")
     with pytest.raises(ValueError, match="no schematic cap on sump cinp"):

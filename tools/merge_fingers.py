@@ -88,7 +88,7 @@ def merge(extracted, schematic):
             passives.setdefault((device, frozenset(nets[:2])), []).append(name)
 
     header, body, merged = None, [], OrderedDict()
-    dummies = 0
+    dummies = passive_count = 0
     for card in cards(extracted):
         word = card.split()[0].lower()
         if word == ".subckt":
@@ -109,6 +109,7 @@ def merge(extracted, schematic):
                 if not names:
                     raise ValueError(f"no schematic {device} on {' '.join(nets[:2])}")
                 body.append(" ".join([names.pop(0)] + card.split()[1:]))
+                passive_count += 1
                 continue
             length = number(params["l"])
             candidates = fets.get(fet_key(nets, device, length))
@@ -133,7 +134,7 @@ def merge(extracted, schematic):
                 entry[key] += values[key]
         else:
             body.append(card)
-    if header is None or not (merged or body):
+    if header is None or not (merged or passive_count):
         raise ValueError("the extracted netlist holds no subcircuit with devices")
 
     lines = [header]
