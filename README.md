@@ -109,7 +109,11 @@ ran in a clean clone of revision 63bd042 with an empty HOME, which ended
 SIGNOFF PASS for both configurations. The revisions after it change only
 the generated documents and this README, and .ci/run on revision 305cd3a,
 with those documents, took 28 minutes on 8 cores and ended SIGNOFF PASS for
-both again. The two configurations run side by side in `make signoff`. The corners are tt (tt, 1.8 V,
+both again. The last run, on revision 213dfc1, passed in 34 minutes with 206
+CPU minutes against 172, over the 30 minutes CI aims for. The channel's
+configuration alone takes about 120 CPU minutes on the extracted leaves, and
+the core's seven rows add their five benches at three corners, about 24 CPU
+minutes. The two configurations run side by side in `make signoff`. The corners are tt (tt, 1.8 V,
 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and
 fast_hot (ff, 1.98 V, 85 C, low), and the mismatch rows run 20 fixed-seed
 samples at each corner they bind. The results are given in the following
