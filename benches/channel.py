@@ -2,6 +2,8 @@
 # ---------------------------------------------------------------------------
 # channel.py          Wake, gain and supply current of the whole channel
 # ---------------------------------------------------------------------------
+from typing import NamedTuple
+
 import numpy as np
 
 import common
@@ -15,6 +17,16 @@ LOW_FREQ     = 8e3
 LOW_CYCLES   = 4             # 500 us of 8 kHz
 PHASES       = (120.0, 240.0)
 T_RELEASE    = T_ENABLE + 85e-6   # 2 + 32 + 48 cycles at 1 MHz, and a little
+FULL_SCALE   = 0.6           # volts peak, differential at the output
+# With the series-capacitor sensor, release at 112 us falls near a peak of a
+# tone that starts at t = 0 with either sign.
+SERIES_PHASES = (0.0, 180.0)
+
+
+class Reference(NamedTuple):
+    """Settled 25 kHz response from the pins and from the sensor's drive."""
+    pins: measure.GainPhase
+    drive: measure.GainPhase
 
 
 def wake_of(table, freq, gain_ref, phase_ref):
@@ -35,8 +47,84 @@ def release_offset(table, freq):
     return max(abs(measure.sine_fit(time, vout, freq, start).offset) for start in starts)
 
 
+def drive_lines(label, freq):
+    """Control lines printing gain_LABEL and phase_LABEL from the sensor's drive."""
+    response = "(v(outp) - v(outn)) / (v(drivep) - v(driven))"
+    return [f"ac lin 1 {freq:g} {freq:g}",
+            f"let gain_{label} = mag({response})",
+            f"let phase_{label} = cph({response}) * 180 / pi",
+            f'echo "gain_{label} = $&gain_{label}"',
+            f'echo "phase_{label} = $&phase_{label}"']
+
+
+def series_reference(corner):
+    """Settle with the signal off, then the settled .ac response at 25 kHz."""
+    finals, drift, node, table = common.settled_finals(corner)
+    common.figure("settle_drift_mv", drift * 1e3)
+    print(f"settle_drift_node = {node}")
+    pin_nodeset = common.pin_levels(table)
+    lines = [common.op_check(finals)] + common.tone_lines("pins", FREQ) + drive_lines("drive", FREQ)
+    log = common.stage_two(corner, "reference", finals, "\n".join(lines), extra=pin_nodeset)
+    values = common.printed(log, ["gain_pins", "phase_pins", "gain_drive", "phase_drive",
+                                  "op_match_mv"])
+    common.figure("op_match_mv", values["op_match_mv"])
+    reference = Reference(
+        measure.GainPhase(values["gain_pins"], common.wrap(values["phase_pins"] - 180.0)),
+        measure.GainPhase(values["gain_drive"], common.wrap(values["phase_drive"] - 180.0)))
+    for side, found in reference._asdict().items():
+        common.figure(f"ac_gain_25k_{side}", found.gain)
+        common.figure(f"ac_phase_25k_{side}_deg", found.phase_deg)
+    return reference
+
+
+def series_wake(record, reference):
+    """Wake of one record, the later of the pins' and the drive's reading."""
+    missing = [key for key in ("time", "v(inp)", "v(inn)", "v(drivep)", "v(driven)", "v(outp)",
+                               "v(outn)") if key not in record]
+    if missing:
+        raise SystemExit(f"channel: the wake record has no {' '.join(missing)}")
+    time = record["time"]
+    vout = record["v(outp)"] - record["v(outn)"]
+    inputs = {"pins": (record["v(inp)"] - record["v(inn)"], reference.pins),
+              "drive": (record["v(drivep)"] - record["v(driven)"], reference.drive)}
+    wakes = {side: measure.wake_time(time, vin, vout, FREQ, T_ENABLE, found.gain,
+                                     found.phase_deg, step_fraction=0.1)
+             for side, (vin, found) in inputs.items()}
+    return wakes, measure.worst(wakes, "max")
+
+
+def series_wakes(corner, reference, phases=SERIES_PHASES, clock=common.CLOCK, label=""):
+    """Full-scale wakes through the series-capacitor sensor; returns the worst and each offset."""
+    amplitude = FULL_SCALE / reference.drive.gain
+    common.figure("series_amplitude_mv", amplitude * 1e3)
+    wakes, offsets = {}, {}
+    for phase in phases:
+        name = f"wake{label}_{phase:g}"
+        _, record = common.stage_one(corner, name, stop=T_SIGNAL_OFF, amplitude=amplitude,
+                                     windows=[(0.0, WAKE_CYCLES, phase)], clock=clock,
+                                     extra_saves=["v(drivep)", "v(driven)"])
+        sides, worst = series_wake(record, reference)
+        for side, value in sides.items():
+            common.figure(f"{name}_{side}_us", value * 1e6)
+        wakes[name] = worst.value
+        offsets[name] = release_offset(record, FREQ)
+        common.figure(f"{name}_release_offset_mv", offsets[name] * 1e3)
+    return measure.worst(wakes, "max"), measure.worst(offsets, "max")
+
+
+def main_series(corner):
+    reference = series_reference(corner)
+    wake, offset = series_wakes(corner, reference)
+    print(f"wake_phase = {wake.name}")
+    common.figure("wake_us", wake.value * 1e6)
+    common.figure("release_offset_mv", offset.value * 1e3)
+
+
 def main():
     corner = common.Corner()
+    if common.choose_sensor() == "series":
+        main_series(corner)
+        return
 
     # wake with the tone on, settle, tone again
     t_tone = T_SIGNAL_OFF + common.T_SETTLE

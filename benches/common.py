@@ -57,6 +57,11 @@ CHANNEL_NETS = ["sump", "sumn", "vsp", "vsn", "outp", "outn", "vocm", "vsum_ref"
                 "ibcm", "ibcmfb"]
 SETTLE_NETS  = ["sump", "sumn", "vsp", "vsn"]
 PIN_NETS     = ["inp", "inn"]
+# in_switch's inner nets, handed to stage two as starting guesses only: in
+# RUN the idle followers leave some of them held by femtoamperes when cold,
+# where Newton from the channel nets alone can fall into a latched state
+INNER_NETS   = ["cinp", "cinn", "xin.mid", "xin.nen", "xin.ntail", "xin.fn", "xin.qen",
+                "xin.qtail", "xin.fp", "xin.vpu", "xin.ptail", "xin.pa", "xin.up"]
 PINS         = {"outp", "outn"}
 
 
@@ -274,7 +279,7 @@ def stage_one(corner, name, *, stop, extra_saves=(), amplitude=0.0, windows=(),
               freq=FREQ, ileakp=None, ileakn=None, start_high=False, header=None,
               max_step=STEP, clock=CLOCK):
     """Wake and settle; returns the log and the saved waveforms."""
-    nets = [net_in("xdut.xchan", net) for net in CHANNEL_NETS]
+    nets = [net_in("xdut.xchan", net) for net in CHANNEL_NETS + INNER_NETS]
     saves = ["v(inp)", "v(inn)", "v(ready)", "i(vsup)"] + [f"v({net})" for net in nets] + \
             list(extra_saves)
     uic = " uic" if start_high else ""
@@ -430,9 +435,13 @@ def settled_finals(corner, name="settle", **kwargs):
 
 
 def pin_nodeset(table, time):
-    """The pins at one time of a settle record, as a .nodeset line."""
-    return ".nodeset " + " ".join(f"v({net})={float(np.interp(time, table['time'], table[f'v({net})'])):.6g}"
-                                  for net in PIN_NETS)
+    """The pins and in_switch's inner nets at one time of a settle record, as .nodeset lines."""
+    def at(key):
+        return float(np.interp(time, table["time"], table[key]))
+    pins = " ".join(f"v({net})={at(f'v({net})'):.6g}" for net in PIN_NETS)
+    inner = " ".join(f"v(xchan.{net})={at(f'v(xdut.xchan.{net})'):.6g}" for net in INNER_NETS
+                     if f"v(xdut.xchan.{net})" in table)
+    return f".nodeset {pins}" + (f"\n.nodeset {inner}" if inner else "")
 
 
 def op_match(corner, name, finals, **kwargs):

@@ -35,11 +35,14 @@ T_KICK         = 51e-6
 KICK_LENGTH    = 1e-6
 KICK_CURRENT   = 8e-9         # into one shunt node and out of the other, about 40 mV out
 T_RELEASE      = 131e-6
-T_WAKE_STOP    = 151e-6
+T_WAKE_STOP    = 181e-6       # a period after the release read
 BIAS_BAND      = 0.01
 BIAS_HOLD      = 10e-6
 BYPASS_READ    = 0.5e-6       # after precharge falls
 RELEASE_READ   = (0.1e-6, 5e-6)   # before and after bypass falls
+# about 1.2 Vpp out through the series-capacitor sensor, whose drive-to-output
+# gain is 2.1 to 2.35; release at 131 us falls near the tone's peak
+SERIES_AMPLITUDE = 0.27
 BIAS_NETS      = ["vbp", "vbpc", "vbnc", "vbn", "vocm", "vsum_ref"]
 
 # each array of cap_array by side: the plate driven and the plate read
@@ -331,10 +334,16 @@ def control_source(name, vdd, edges):
             f"c{name} {name} 0 50f"]
 
 
+def tone(amplitude):
+    """PWL points of the wake block run's tone, from t = 0 to its end."""
+    return common.tone_pwl([(0.0, T_WAKE_STOP * FREQ)], amplitude, FREQ)
+
+
 def wake_block(corner):
-    """The channel woken on its own control pins, pins at the drive's common
-    mode: bias_en rises, precharge falls, a charge kick is put on the shunt
-    nodes in BYPASS, then bypass falls. Returns the record."""
+    """The channel woken on its own control pins, with the sensor as series
+    capacitors and a full-scale 25 kHz tone through the wake: bias_en rises,
+    precharge falls, a charge kick is put on the shunt nodes in BYPASS, then
+    bypass falls near a peak of the tone. Returns the record."""
     vdd = corner.vdd
     kick_end = T_KICK + KICK_LENGTH
     kick = (f"0 0 {T_KICK:g} 0 {T_KICK + 10e-9:g} {KICK_CURRENT:g} {kick_end:g} "
@@ -345,7 +354,9 @@ def wake_block(corner):
             *control_source("precharge", vdd, [1, T_PRECHARGE]),
             *control_source("bypass", vdd, [1, T_RELEASE]),
             f"vcm drive_cm 0 {common.VCM_IN:g}",
-            "xsensor drive_cm drive_cm inp inn 0 sensor",
+            f"vdrivep drivep drive_cm pwl({tone(SERIES_AMPLITUDE / 2)})",
+            f"vdriven driven drive_cm pwl({tone(-SERIES_AMPLITUDE / 2)})",
+            "xsensor drivep driven inp inn 0 sensor_series",
             "xloadp outp 0 sampler",
             "xloadn outn 0 sampler",
             f"ileakp 0 xchan.sump dc {corner.ileakp:g}",
@@ -427,6 +438,10 @@ def wake_parameters(table):
     time = table["time"]
     vout = table["v(outp)"] - table["v(outn)"]
     nodes = {net: table[f"v(xchan.{net})"] for net in BIAS_NETS}
+    start = T_RELEASE + RELEASE_READ[1]
+    if time[-1] < start + 1 / FREQ:
+        raise BenchError(f"the wake block record ends at {time[-1]:g} s, before a whole "
+                         "period after release")
     slowest = bias_start(time, nodes, T_BIAS_EN, T_PRECHARGE)
 
     def at(when):
@@ -438,11 +453,13 @@ def wake_parameters(table):
     if not 0 < tau < (T_RELEASE - T_KICK) / 5:
         raise BenchError(f"the boosted stabilizer's time constant of {tau * 1e6:.3g} us does not "
                          "settle before release")
-    before, after = RELEASE_READ
+    before = RELEASE_READ[0]
+    # the tone runs on after release, so the step is the offset of a fit
+    settled = measure.sine_fit(time, vout, FREQ, start).offset
     return slowest, {"T_BIAS": slowest.value,
                      "V_BYPASS": at(T_PRECHARGE + BYPASS_READ),
                      "TAU_BOOST": tau,
-                     "V_RELEASE": at(T_RELEASE + after) - at(T_RELEASE - before)}
+                     "V_RELEASE": settled - at(T_RELEASE - before)}
 
 
 # ---------------------------------------------------------------------------
@@ -717,12 +734,14 @@ def response(folder, params, freq, periods=2, clock=common.CLOCK, vdd=1.8):
     return result, step_ns
 
 
-def wake(folder, params, reference, clock=common.CLOCK, vdd=1.8, name="wake"):
-    """Wake time of the model on the transistor wake's tone and timing."""
+def wake(folder, params, reference, clock=common.CLOCK, vdd=1.8, name="wake",
+         amplitude=channel.AMPLITUDE):
+    """Wake time of the model on the transistor wake's tone and timing; the
+    amplitude is the tone's at the pins."""
     stop = max(channel.T_SIGNAL_OFF, release_time(clock) + 200e-6)
     tone = max(channel.T_SIGNAL_OFF, stop)
     record = run_model(folder, name, params, step_ns=WAKE_STEP_NS, stop=stop, tone=tone,
-                       sample_steps=10, clock=clock, vdd=vdd)
+                       amplitude=amplitude, sample_steps=10, clock=clock, vdd=vdd)
     return measure.wake_time(record["time"], record["vin"], record["vout"], FREQ, T_ENABLE,
                              reference.gain, reference.phase_deg, step_fraction=0.1)
 
@@ -776,40 +795,45 @@ def wake_or_none(read):
 # Transistors
 # ---------------------------------------------------------------------------
 def transistors(corner):
-    """Wake at one release phase, then the settled .ac response."""
-    stop = channel.T_SIGNAL_OFF + common.T_SETTLE
-    _, table = common.stage_one(corner, "wake", stop=stop, amplitude=channel.AMPLITUDE,
-                                windows=[(0.0, channel.WAKE_CYCLES)])
-    finals = common.values_at(table, stop)
-    drift, node = common.settle_drift(table, stop)
+    """Wake at one release phase through the series-capacitor sensor, then the
+    settled .ac response."""
+    common.SENSOR = common.SENSORS["series"]
+    finals, drift, node, table = common.settled_finals(corner)
     common.figure("settle_drift_mv", drift * 1e3)
     print(f"settle_drift_node = {node}")
+    pin_nodeset = common.pin_levels(table)
 
     lines = [common.op_check(finals)]
     for label, hertz in (("8k", LOW_FREQ), ("25k", FREQ)):
         lines += common.tone_lines(label, hertz)
+    lines += channel.drive_lines("drive", FREQ)
     lines += ["ac dec 40 1 1meg", "wrdata model_sweep.txt v(outp) v(outn) v(inp) v(inn)"]
     (corner.folder / "model_sweep.txt").unlink(missing_ok=True)
-    log = common.stage_two(corner, "reference", finals, "\n".join(lines))
-    values = common.printed(log, ["gain_8k", "phase_8k", "gain_25k", "phase_25k", "op_match_mv"])
+    log = common.stage_two(corner, "reference", finals, "\n".join(lines), extra=pin_nodeset)
+    values = common.printed(log, ["gain_8k", "phase_8k", "gain_25k", "phase_25k", "gain_drive",
+                                  "phase_drive", "op_match_mv"])
     common.figure("op_match_mv", values["op_match_mv"])
     sweep = table_of(corner, "model_sweep.txt", ["v(outp)", "v(outn)", "v(inp)", "v(inn)"])
     pins = (sweep["v(outp)"] - sweep["v(outn)"]) / (sweep["v(inp)"] - sweep["v(inn)"])
+    reference = channel.Reference(
+        measure.GainPhase(values["gain_25k"], common.wrap(values["phase_25k"] - 180.0)),
+        measure.GainPhase(values["gain_drive"], common.wrap(values["phase_drive"] - 180.0)))
 
-    reference = measure.GainPhase(values["gain_25k"], common.wrap(values["phase_25k"] - 180.0))
-    release = {key: value[table["time"] <= channel.T_SIGNAL_OFF] for key, value in table.items()}
+    # the channel bench's wake at its first release phase, and with the host clock at 4 MHz
+    def series_wake(name, clock):
+        _, record = common.stage_one(corner, name, stop=channel.T_SIGNAL_OFF,
+                                     amplitude=channel.FULL_SCALE / reference.drive.gain,
+                                     windows=[(0.0, channel.WAKE_CYCLES, channel.SERIES_PHASES[0])],
+                                     clock=clock, extra_saves=["v(drivep)", "v(driven)"])
+        return wake_or_none(lambda: channel.series_wake(record, reference)[1].value)
 
-    # the same wake with the host clock at 4 MHz
-    _, fast = common.stage_one(corner, "wake_4mhz", stop=channel.T_SIGNAL_OFF,
-                               amplitude=channel.AMPLITUDE, windows=[(0.0, channel.WAKE_CYCLES)],
-                               clock=FAST_CLOCK)
     return {
-        "wake": channel.wake_of(release, FREQ, reference.gain, reference.phase_deg),
-        "wake_4mhz": wake_or_none(lambda: channel.wake_of(fast, FREQ, reference.gain,
-                                                          reference.phase_deg)),
-        "gain_25k": reference.gain,
+        "wake": series_wake("wake", common.CLOCK),
+        "wake_4mhz": series_wake("wake_4mhz", FAST_CLOCK),
+        "pin_amplitude": channel.FULL_SCALE / reference.pins.gain,
+        "gain_25k": reference.pins.gain,
         "phase_8k_deg": common.wrap(values["phase_8k"] - 180.0),
-        "phase_25k_deg": reference.phase_deg,
+        "phase_25k_deg": reference.pins.phase_deg,
         "highpass_hz": measure.highpass_corner(sweep["frequency"].real, np.abs(pins), LOW_FREQ),
     }
 
@@ -817,16 +841,16 @@ def transistors(corner):
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
-def model_figures(folder, params, vdd):
+def model_figures(folder, params, vdd, amplitude):
     """The model's own wake, response and high-pass corner."""
     settled, step_25k = response(folder, params, FREQ, vdd=vdd)
     low, step_8k = response(folder, params, LOW_FREQ, vdd=vdd)
     print(f"model_step_25k_ns = {step_25k:g}")
     print(f"model_step_8k_ns = {step_8k:g}")
     return {
-        "wake": wake(folder, params, settled, vdd=vdd),
+        "wake": wake_or_none(lambda: wake(folder, params, settled, vdd=vdd, amplitude=amplitude)),
         "wake_4mhz": wake_or_none(lambda: wake(folder, params, settled, clock=FAST_CLOCK, vdd=vdd,
-                                               name="wake_4mhz")),
+                                               name="wake_4mhz", amplitude=amplitude)),
         "gain_25k": settled.gain,
         "phase_8k_deg": low.phase_deg,
         "phase_25k_deg": settled.phase_deg,
@@ -840,24 +864,22 @@ def main():
     for name, value in params.figures().items():
         common.figure(name, value)
 
-    model = model_figures(corner.folder / "model", params, corner.vdd)
+    # the model's tone is the transistor wake's, read at the pins
     circuit = transistors(corner)
+    model = model_figures(corner.folder / "model", params, corner.vdd, circuit["pin_amplitude"])
     for name in ("gain_25k", "phase_8k_deg", "phase_25k_deg", "highpass_hz"):
         common.figure(f"model_{name}", model[name])
         common.figure(f"transistor_{name}", circuit[name])
-    common.figure("model_wake_us", model["wake"] * 1e6)
-    common.figure("transistor_wake_us", circuit["wake"] * 1e6)
-    common.figure("wake_error_pct", wake_error_pct(model["wake"], circuit["wake"]))
 
-    # 4 MHz clock
-    for side, found in (("model", model), ("transistor", circuit)):
-        if found["wake_4mhz"] is None:
-            print(f"{side}_wake_4mhz = not settled by the end of the record")
-        else:
-            common.figure(f"{side}_wake_4mhz_us", found["wake_4mhz"] * 1e6)
-            common.figure(f"{side}_wake_4mhz_within_200us", float(found["wake_4mhz"] <= WAKE_LIMIT))
-    common.figure("wake_4mhz_error_pct", wake_agreement_pct(model["wake_4mhz"],
-                                                            circuit["wake_4mhz"]))
+    # 1 MHz and 4 MHz clocks
+    for label, key in (("", "wake"), ("_4mhz", "wake_4mhz")):
+        for side, found in (("model", model), ("transistor", circuit)):
+            if found[key] is None:
+                print(f"{side}_{key} = not settled by the end of the record")
+            else:
+                common.figure(f"{side}_{key}_us", found[key] * 1e6)
+                common.figure(f"{side}_{key}_within_200us", float(found[key] <= WAKE_LIMIT))
+        common.figure(f"wake{label}_error_pct", wake_agreement_pct(model[key], circuit[key]))
 
 
 if __name__ == "__main__":

@@ -369,9 +369,9 @@ doc/corners.md, from the runs of ``make corners`` after all six repairs.
        in RUN, which drifted 0.37 V/s at fast_hot, and the drift check
        did not watch them.
      - Serious
-     - in_switch holds each pin-side Cin plate near vsum_ref with a
-       back-to-back pair of diode-connected NMOS and precharges the pins
-       to vsum_ref in BIAS. The pin band edge is at most 0.13 Hz, and the
+     - in_switch holds each pin near vsum_ref with a back-to-back pair of
+       diode-connected NMOS and raises the pins' common mode to vsum_ref in
+       BIAS (W7). The pin band edge is at most 0.13 Hz, and the
        pairs add at most 0.12 nV/rtHz at 8 kHz (the project's note on the
        input pins).
      - ac_sensor bench at every corner: the project's rows
@@ -417,6 +417,13 @@ doc/corners.md, from the runs of ``make corners`` after all six repairs.
      - sampler bench at every corner: track_se_rail_us, held to 2 us by the
        project's row sampler_rail_track. The datasheet gives every track
        time with the sampled gain and phase.
+   * - W7
+     - A tone through the series-capacitor sensor left 586 mV at release,
+       stored by the pin precharge and divider.
+     - Serious
+     - Gate-sensing circuits set the common mode (the project's note on
+       the stored sensor signal).
+     - channel_sensor bench: row wake_series_sensor.
 
 The minor findings were taken as follows. The noise bench adds each
 summing node's shot noise, 2qI, and prints its share, which at fast_hot

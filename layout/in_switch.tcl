@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# in_switch.tcl       Layout of the input switches and pin bias
+# in_switch.tcl       Layout of the input switches and pin common mode
 # ---------------------------------------------------------------------------
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/in_switch.tcl
 
@@ -10,25 +10,35 @@
 set units {
     series_n  nfet  5     0.15  16   {XM1 XM3}
     series_p  pfet  5     0.15  16   {XM2 XM4}
-    switch_n  nfet  2     0.15  1    {XM5 XM7 XM9 XM11}
-    switch_p  pfet  4     0.15  1    {XM6 XM8 XM10 XM12}
-    diode     nfet  0.42  4     1    {XM23 XM24 XM25 XM26}
-    charge    nfet  0.42  8     1    {XM27 XM28 XM29 XM30}
-    buffer_n  nfet  0.42  0.5   1    {XM13}
-    buffer_p  pfet  0.84  0.5   1    {XM14}
-    drive_n   nfet  1     0.5   1    {XM15}
-    drive_p   pfet  2     0.5   1    {XM16}
-    late_n    nfet  0.42  0.15  1    {XM17}
-    late_p    pfet  0.42  8     1    {XM18}
-    sonb_n    nfet  1     1     1    {XM19}
-    sonb_p    pfet  4     0.5   1    {XM20}
-    son_n     nfet  2     0.5   1    {XM21}
-    son_p     pfet  2     1     1    {XM22}
+    short_n   nfet  2     0.15  1    {XM5 XM7}
+    short_p   pfet  4     0.15  1    {XM6 XM8}
+    diode     nfet  0.42  4     1    {XM9 XM10 XM11 XM12}
+    hold      nfet  0.42  1     1    {XM13}
+    logic_n   nfet  0.42  0.15  1    {XM14 XM15 XM22 XM28}
+    logic_p   pfet  0.42  0.15  1    {XM16 XM17 XM42}
+    buffer_n  nfet  0.42  0.5   1    {XM18}
+    buffer_p  pfet  0.84  0.5   1    {XM19}
+    drive_n   nfet  1     0.5   1    {XM20}
+    drive_p   pfet  2     0.5   1    {XM21}
+    late_p    pfet  0.42  8     1    {XM23}
+    sonb_n    nfet  1     1     1    {XM24}
+    sonb_p    pfet  4     0.5   1    {XM25}
+    son_n     nfet  2     0.5   1    {XM26}
+    son_p     pfet  2     1     1    {XM27}
+    invert_p  pfet  0.84  0.15  1    {XM29}
+    enable_p  pfet  2     0.15  1    {XM30 XM51}
+    tail_p    pfet  2     2     1    {XM31 XM49 XM50 XM52}
+    sense_p   pfet  4     1     1    {XM32 to XM35, XM53 to XM56}
+    mirror_n  nfet  1     2     1    {XM36 XM37 XM57 XM58}
+    share_p   pfet  1.2   2     1    {XM38}
+    output_p  pfet  2     20    1    {XM39 XM40 XM41}
+    tail_n    nfet  1     16    1    {XM43}
+    enable_n  nfet  1     0.15  1    {XM44}
+    follower  nfet  10    1     1    {XM45 to XM48}
 }
 
-set top           in_switch
-set divider_pitch 1.5
-set gds_out       build/gds/in_switch.gds
+set top     in_switch
+set gds_out build/gds/in_switch.gds
 
 # ---------------------------------------------------------------------------
 # Geometry helpers
@@ -144,24 +154,22 @@ foreach {name type w l nf note} $units {
 # ---------------------------------------------------------------------------
 # Rows, channels and links
 # ---------------------------------------------------------------------------
-# A row member is {cell a-net b-net gate-net}. Rows are centred on x = 0, and
-# each terminal drops a straight link to its net's metal2 bus in a channel.
+# A row member is {cell a-net b-net gate-net}. Rows start at x = 0, beside
+# the pin trunks, and each terminal drops a straight link to its net's metal2
+# bus in a channel.
 load $top
 set placed {}
 set buses  {}
 set reach  {}
 
-proc place_row {row bottom members {gap 1.0} {shift 0.0}} {
+proc place_row {row bottom left members {gap 1.0}} {
     global geometry placed top
-    set width [expr {-$gap}]
     set lower 0
     foreach member $members {
-        set geo [dict get $geometry [lindex $member 0]]
-        set width [expr {$width + [dict get $geo right] - [dict get $geo left] + $gap}]
-        set lower [expr {min($lower, [dict get $geo lower])}]
+        set lower [expr {min($lower, [dict get $geometry [lindex $member 0] lower])}]
     }
     set yc [expr {$bottom - $lower}]
-    set x [expr {$shift - $width / 2.0}]
+    set x $left
     set upper $bottom
     foreach member $members {
         lassign $member cell a b g
@@ -175,7 +183,7 @@ proc place_row {row bottom members {gap 1.0} {shift 0.0}} {
         set x [expr {$xc + [dict get $geo right] + $gap}]
         set upper [expr {max($upper, $yc + [dict get $geo upper])}]
     }
-    return [list [expr {$shift - $width / 2.0}] $bottom [expr {$shift + $width / 2.0}] $upper]
+    return [list $left $bottom [expr {$x - $gap}] $upper]
 }
 
 proc channel {name bottom nets {pitch 0.8}} {
@@ -210,8 +218,8 @@ proc link_gate {channel net x y} {
     touch $channel $net $x
 }
 
-# A gate on metal3 leaves from the bar at the far end from the stripe links,
-# so that it can cross a tap ring.
+# A gate on metal3 can cross a tap ring. A multi-finger unit takes it from
+# the bar at the far end from the stripe links.
 proc link_row {row channel {gate_layer m1}} {
     global geometry placed buses
     foreach unit $placed {
@@ -225,7 +233,13 @@ proc link_row {row channel {gate_layer m1}} {
                 via 1 $x $yc
                 link $channel $net $x $yc
             }
-            link_gate $channel $g $xc [expr {$above ? $yc - $gate : $yc + $gate}]
+            set yg [expr {$above ? $yc - $gate : $yc + $gate}]
+            if {$gate_layer eq "m3"} {
+                via 1 $xc $yg
+                link $channel $g $xc $yg
+            } else {
+                link_gate $channel $g $xc $yg
+            }
             continue
         }
 
@@ -346,79 +360,115 @@ set xm1  {series_n  inp      cinp     son}
 set xm3  {series_n  inn      cinn     son}
 set xm2  {series_p  inp      cinp     sonb}
 set xm4  {series_p  inn      cinn     sonb}
-set xm5  {switch_n  inp      rp       byp}
-set xm7  {switch_n  inn      rn       byp}
-set xm9  {switch_n  cinp     mid      byp}
-set xm11 {switch_n  cinn     mid      byp}
-set xm6  {switch_p  inp      rp       bypb}
-set xm8  {switch_p  inn      rn       bypb}
-set xm10 {switch_p  cinp     mid      bypb}
-set xm12 {switch_p  cinn     mid      bypb}
-set xm23 {diode     cinp     vsum_ref cinp}
-set xm25 {diode     cinn     vsum_ref cinn}
-set xm24 {diode     cinp     vsum_ref vsum_ref}
-set xm26 {diode     cinn     vsum_ref vsum_ref}
-set xm27 {charge    inp      prep     precharge}
-set xm29 {charge    inn      pren     precharge}
-set xm28 {charge    prep     vsum_ref precharge}
-set xm30 {charge    pren     vsum_ref precharge}
-set xm13 {buffer_n  vss      bypb     bypass}
-set xm14 {buffer_p  vdd      bypb     bypass}
-set xm15 {drive_n   vss      byp      bypb}
-set xm16 {drive_p   vdd      byp      bypb}
-set xm17 {late_n    vss      late     byp}
-set xm18 {late_p    vdd      late     byp}
-set xm19 {sonb_n    vss      sonb     late}
-set xm20 {sonb_p    vdd      sonb     late}
-set xm21 {son_n     vss      son      sonb}
-set xm22 {son_p     vdd      son      sonb}
+set xm5  {short_n   cinp     mid      byp}
+set xm7  {short_n   cinn     mid      byp}
+set xm6  {short_p   cinp     mid      bypb}
+set xm8  {short_p   cinn     mid      bypb}
+set xm9  {diode     inp      mid      inp}
+set xm11 {diode     inn      mid      inn}
+set xm10 {diode     inp      mid      mid}
+set xm12 {diode     inn      mid      mid}
+set xm13 {hold      vsum_ref mid      hold}
+set xm14 {logic_n   hn       hold     bias_en}
+set xm15 {logic_n   vss      hn       byp}
+set xm16 {logic_p   vdd      hold     bias_en}
+set xm17 {logic_p   vdd      hold     byp}
+set xm18 {buffer_n  vss      bypb     bypass}
+set xm19 {buffer_p  vdd      bypb     bypass}
+set xm20 {drive_n   vss      byp      bypb}
+set xm21 {drive_p   vdd      byp      bypb}
+set xm22 {logic_n   vss      late     byp}
+set xm23 {late_p    vdd      late     byp}
+set xm24 {sonb_n    vss      sonb     late}
+set xm25 {sonb_p    vdd      sonb     late}
+set xm26 {son_n     vss      son      sonb}
+set xm27 {son_p     vdd      son      sonb}
+set xm28 {logic_n   vss      preb     precharge}
+set xm29 {invert_p  vdd      preb     precharge}
+set xm30 {enable_p  vdd      vpu      preb}
+set xm31 {tail_p    vpu      ptail    vbp}
+set xm32 {sense_p   ptail    pa       inp}
+set xm33 {sense_p   ptail    pa       inn}
+set xm34 {sense_p   ptail    vss      vsum_ref}
+set xm35 {sense_p   ptail    vss      vsum_ref}
+set xm36 {mirror_n  vss      pa       pa}
+set xm37 {mirror_n  vss      up       pa}
+set xm38 {share_p   vpu      up       vbp}
+set xm39 {output_p  up       vdd      up}
+set xm40 {output_p  inp      vdd      up}
+set xm41 {output_p  inn      vdd      up}
+set xm42 {logic_p   vdd      up       precharge}
+set xm43 {tail_n    nen      ntail    vbn}
+set xm44 {enable_n  vss      nen      byp}
+set xm45 {follower  ntail    fn       inp}
+set xm46 {follower  ntail    fn       inn}
+set xm47 {follower  ntail    mid      mid}
+set xm48 {follower  ntail    mid      mid}
+set xm49 {tail_p    vdd      fn       fn}
+set xm50 {tail_p    vdd      mid      fn}
+set xm51 {enable_p  vdd      qen      bypb}
+set xm52 {tail_p    qen      qtail    vbp}
+set xm53 {sense_p   qtail    fp       inp}
+set xm54 {sense_p   qtail    fp       inn}
+set xm55 {sense_p   qtail    mid      mid}
+set xm56 {sense_p   qtail    mid      mid}
+set xm57 {mirror_n  vss      fp       fp}
+set xm58 {mirror_n  vss      mid      fp}
 
-# divider strips at the bottom, side by side, each with its switch end on
-# the left and mid on the right
-generate ${top}_divider res_high_po_0p35 [list l 250 guard 0]
-set divider_span [expr {2 * [lindex [cell_box] 3]}]
-load $top
-set x_left  [expr {-$divider_span / 2.0 + 1.08}]
-set x_right [expr {$divider_span / 2.0 - 1.08}]
-foreach k {0 1} {
-    box values [um [expr {-$divider_span / 2.0}]] [um [expr {$k * $divider_pitch - 0.175}]] \
-        [um [expr {-$divider_span / 2.0}]] [um [expr {$k * $divider_pitch - 0.175}]]
-    getcell ${top}_divider 90
+# Each channel has the pins and plates on a wider pitch next to its row,
+# and below them first the tracks that stay clear of the pin devices.
+set y [channel nmos 0.0 {vbn ntail up fp pa qtail ptail fn vsum_ref mid nen byp \
+    precharge preb son sonb late bypass bypb bias_en hold hn}]
+set y [channel nmos [expr {$y + 1.6}] {cinp inp vss inn cinn} 1.2]
+
+# The pin devices come first in the nmos row, then both tail-bodied quads in
+# wells of their own, pin sense in the middle of each. The quads stand 1.8 um
+# higher than the row so that their rings clear the channel, and their gates
+# leave on metal3 across the rings.
+set y_row [expr {$y + 1.2}]
+set box [place_row pins $y_row 0.0 [list $xm5 $xm7 $xm9 $xm11 $xm10 $xm12 $xm47 $xm45 $xm46 $xm48]]
+link_row pins nmos
+set x [lindex $box 2]
+set nmos_top [lindex $box 3]
+set sense_box {}
+foreach name {ptail qtail} members [list [list $xm34 $xm32 $xm33 $xm35] [list $xm55 $xm53 $xm54 $xm56]] \
+        space {4.0 7.0} {
+    set box [place_row $name [expr {$y_row + 1.8}] [expr {$x + $space}] $members]
+    link_row $name nmos m3
+    dict set sense_box $name $box
+    set x [lindex $box 2]
+    set nmos_top [expr {max($nmos_top, [lindex $box 3])}]
 }
-set y [channel low [expr {$divider_pitch + 2.5}] \
-    {rp rn mid cinp inp vss inn cinn vsum_ref prep pren precharge bypass bypb byp late sonb son}]
-via 1 $x_left 0
-link low rp $x_left 0
-wire m1 $x_left $divider_pitch [expr {$x_left - 1.0}] $divider_pitch 0.3
-via 1 [expr {$x_left - 1.0}] $divider_pitch
-link low rn [expr {$x_left - 1.0}] $divider_pitch
-wire m1 $x_right 0 $x_right $divider_pitch 0.3
-via 1 $x_right $divider_pitch
-link low mid $x_right $divider_pitch
+set box [place_row nmos $y_row [expr {$x + 4.0}] [list $xm43 $xm44 $xm13 $xm36 $xm37 $xm57 $xm58 \
+    $xm14 $xm15 $xm18 $xm20 $xm22 $xm24 $xm26 $xm28]]
+link_row nmos nmos
+set nmos_right [lindex $box 2]
+set p_top [expr {max($nmos_top, [lindex $box 3]) + 2.0}]
 
-# nmos switches, pin bias and drivers over the shared channel
-set row [list $xm5 $xm7 $xm9 $xm11 $xm23 $xm25 $xm24 $xm26 $xm27 $xm29 $xm28 $xm30 \
-             $xm13 $xm15 $xm17 $xm19 $xm21]
-set nmos_box [place_row nmos [expr {$y + 1.2}] $row]
-link_row nmos low
-set p_top [expr {[lindex $nmos_box 3] + 2.0}]
-
-# pmos switches and drivers in the vdd well
+# pmos channel and row in the vdd well, the pull-up outputs side by side
+# and their mirror diode next to them
 set y_well [expr {$p_top + 3.0}]
-set y [channel high [expr {$y_well + 1.5}] \
-    {mid cinp inp vdd inn cinn rp rn bypass bypb byp late sonb son}]
-set row [list $xm6 $xm8 $xm10 $xm12 $xm14 $xm16 $xm18 $xm20 $xm22]
-set pmos_box [place_row pmos [expr {$y + 1.2}] $row]
-link_row pmos high
+set y [channel pmos [expr {$y_well + 1.5}] {qtail ptail fn up bypb precharge vbp mid preb \
+    son sonb late bypass byp bias_en hold vpu qen}]
+set y [channel pmos [expr {$y + 1.6}] {cinp inp vdd inn cinn} 1.2]
+set row [list $xm6 $xm8 $xm40 $xm41 $xm39 $xm42 $xm30 $xm31 $xm38 $xm49 $xm50 $xm51 $xm52 \
+             $xm16 $xm17 $xm19 $xm21 $xm23 $xm25 $xm27 $xm29]
+set pmos_box [place_row pmos [expr {$y + 1.2}] 0.0 $row]
+link_row pmos pmos
 set well_top [expr {[lindex $pmos_box 3] + 2.0}]
 
-# series switches in their own wells above their channel
-set y [channel series [expr {$well_top + 2.5}] {son cinp inp vdd inn cinn sonb}]
+# Series switches in their own wells above their channel. The deep n-wells
+# of XM1 and XM3 stand 7 um apart (6.3 um needed), and the n-well of XM2
+# 4.9 um from the deep n-well of XM3 (4.5 um needed).
+set y [channel series [expr {$well_top + 2.5}] {son}]
+set y [channel series [expr {$y + 1.6}] {cinp inp vdd inn cinn} 1.2]
+set y [channel series [expr {$y + 1.6}] {sonb}]
 set y_series [expr {$y + 5.1 + 3.5}]
-set members [list $xm1 $xm3 $xm2 $xm4]
-foreach name {s1 s3 s2 s4} member $members {
-    place_row $name $y_series [list $member] 1.0 [expr {([lsearch $members $member] - 1.5) * 24.0}]
+set x 4.5
+foreach name {s1 s3 s2 s4} member [list $xm1 $xm3 $xm2 $xm4] space {14.0 10.5 6.0 0.0} {
+    set box [place_row $name $y_series $x [list $member]]
     link_row $name series m3
+    set x [expr {[lindex $box 2] + $space}]
 }
 isolated_well [unit_box s1] inp series
 isolated_well [unit_box s3] inn series
@@ -428,25 +478,28 @@ pin_well [unit_box s4] inn series
 # ---------------------------------------------------------------------------
 # Rings and trunks
 # ---------------------------------------------------------------------------
-set inner [expr {$divider_span / 2.0 + 2.0}]
-set well_inner [expr {[lindex $pmos_box 2] + 2.0}]
-ring p -$inner -2.0 $inner $p_top
-well_ring -$well_inner $y_well $well_inner $well_top
-foreach {channel net x} [list low vss -$inner high vdd -$well_inner] {
-    via 1 $x [dict get $buses $channel $net]
-    touch $channel $net $x
+ring p -2.0 -2.0 [expr {$nmos_right + 2.0}] $p_top
+well_ring -2.0 $y_well [expr {[lindex $pmos_box 2] + 2.0}] $well_top
+foreach {channel net} {nmos vss pmos vdd} {
+    via 1 -2.0 [dict get $buses $channel $net]
+    touch $channel $net -2.0
+}
+dict for {net box} $sense_box {
+    lassign $box x0 y0 x1 y1
+    well_ring [expr {$x0 - 2.0}] [expr {$y0 - 2.0}] [expr {$x1 + 2.0}] [expr {$y1 + 2.0}]
+    via 1 [expr {$x0 - 2.0}] [expr {$y0 - 2.0}]
+    link nmos $net [expr {$x0 - 2.0}] [expr {$y0 - 2.0}]
 }
 
-# Trunks stand just beyond the rows and wells, which keeps the buses short.
-# The pins and plates run on the left in the order cinp inp vdd inn cinn, as
-# they do in every channel, so that a supply shields the pins from each other
-# and each p net has its n twin's neighbours.
-set x_rows [expr {max([lindex $nmos_box 2], [lindex [unit_box s4] 2] + 4.0) + 3.0}]
-foreach side {-1 1} nets {{cinp inp vdd inn cinn rp rn} {mid byp bypb late bypass son sonb}} {
-    set x $x_rows
+# The pins and plates run in the order cinp inp vdd inn cinn among the
+# trunks and in every channel, with vss in place of vdd where a channel has
+# no vdd.
+set x_right [expr {max($nmos_right, [lindex $pmos_box 2]) + 3.0}]
+foreach {side x nets} [list -1 3.0      {cinp inp vdd inn cinn mid vsum_ref up fn pa fp ptail qtail vbp vbn} \
+                             1 $x_right {vss byp bypb late sonb son bypass precharge preb hold bias_en}] {
     foreach net $nets {
         set channels {}
-        foreach channel {low high series} {
+        foreach channel {nmos pmos series} {
             if {[dict exists $buses $channel $net]} {
                 lappend channels $channel
             }
@@ -457,24 +510,39 @@ foreach side {-1 1} nets {{cinp inp vdd inn cinn rp rn} {mid byp bypb late bypas
     }
 }
 
+# vdd runs on down beside the pin trunks to shield them below the vdd well
+set x [dict get $trunk_x vdd]
+wire m3 $x [dict get $buses nmos inp] $x [dict get $buses pmos vdd] 0.6
+
+# Both pin buses of a channel get the same length, and the supply track
+# between them runs their whole length. inn starts 3 um further out at its
+# trunk, so inp runs on as far beyond its last device.
+foreach {channel shield} {nmos vss pmos vdd series vdd} {
+    set lengths {}
+    foreach net {inp inn} {
+        set xs [dict get $reach "$channel/$net"]
+        dict set start $net [tcl::mathfunc::min {*}$xs]
+        lappend lengths [expr {[tcl::mathfunc::max {*}$xs] - [dict get $start $net]}]
+    }
+    set length [tcl::mathfunc::max {*}$lengths]
+    foreach net {inp inn} {
+        touch $channel $net [expr {[dict get $start $net] + $length}]
+    }
+    touch $channel $shield [dict get $start inn]
+    touch $channel $shield [expr {[dict get $start inp] + $length}]
+}
+
 draw_buses
 
 # ---------------------------------------------------------------------------
 # Labels
 # ---------------------------------------------------------------------------
+# every port on its bus, just inside its trunk
 set index 1
-foreach {channel net} {high vdd low vss} {
-    tag $net m2 [tcl::mathfunc::min {*}[dict get $reach "$channel/$net"]] [dict get $buses $channel $net]
-    port make $index
-    incr index
-}
-foreach net {inp inn cinp cinn bypass} {
-    tag $net m3 [dict get $trunk_x $net] [dict get $buses high $net]
-    port make $index
-    incr index
-}
-foreach net {vsum_ref precharge} {
-    tag $net m2 [tcl::mathfunc::min {*}[dict get $reach "low/$net"]] [dict get $buses low $net]
+foreach {net channel} {vdd pmos vss nmos inp pmos inn pmos cinp pmos cinn pmos bypass pmos
+                       vsum_ref nmos precharge pmos bias_en pmos vbp pmos vbn nmos} {
+    set x [dict get $trunk_x $net]
+    tag $net m2 [expr {$x > 0 ? $x - 0.75 : $x + 0.75}] [dict get $buses $channel $net]
     port make $index
     incr index
 }

@@ -23,8 +23,9 @@ xcm     vdd vss sump sumn vsum_ref cmc ibcm stab_cm
 * Input switches and capacitor arrays
 * ---------------------------------------------------------------------------
 * The bottom plates leave the pins and sit shorted at the pins' common mode
-* while bypass is high, so release stores no sample of the signal.
-xin   vdd vss inp inn cinp cinn bypass vsum_ref precharge in_switch
+* while bypass is high. Nothing holds the pins' difference, so a capacitive
+* sensor keeps no sample of its signal there at release.
+xin   vdd vss inp inn cinp cinn bypass vsum_ref precharge bias_en vbp vbn in_switch
 xcaps sump sumn cinp cinn outp outn vsp vsn vss cap_array
 
 * ---------------------------------------------------------------------------

@@ -454,6 +454,26 @@ def test_wake_parameters_of_a_known_record():
     assert found["V_RELEASE"] == pytest.approx(-0.8e-3, abs=1e-6)
 
 
+@pytest.mark.parametrize("release", [-0.8e-3, 0.59])
+def test_release_step_read_under_a_tone(release):
+    """The tone runs on after release, so the step is read as a fit's offset:
+    0.59 V is the size that a sample of the sensor's peak would leave."""
+    table = wake_record(release=release)
+    time = table["time"]
+    tone = np.where(time >= model.T_RELEASE, 0.6 * np.sin(TWO_PI * 25e3 * time + 0.3), 0.0)
+    table["v(outp)"] = table["v(outp)"] + tone / 2
+    table["v(outn)"] = table["v(outn)"] - tone / 2
+    _, found = model.wake_parameters(table)
+    assert found["V_RELEASE"] == pytest.approx(release, abs=2e-6)
+
+
+def test_release_step_without_a_period_after_release_fails():
+    table = wake_record()
+    short = table["time"] <= model.T_RELEASE + 30e-6
+    with pytest.raises(SystemExit, match="before a whole period after release"):
+        model.wake_parameters({key: value[short] for key, value in table.items()})
+
+
 def test_wake_parameters_with_a_boosted_loop_too_slow_fail():
     with pytest.raises(SystemExit, match="does not settle before release"):
         model.wake_parameters(wake_record(tau=18e-6))

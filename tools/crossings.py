@@ -25,7 +25,7 @@ BLOCK_BENCHES = [("bias_gen",   "bias_startup"),
                  ("stab_cm",    "stab_loop"),
                  ("pseudo_res", "pseudo_res"),
                  ("in_switch",  "in_switch")]
-CHANNEL_BENCHES = ["ac", "loop"]
+CHANNEL_BENCHES = ["ac", "loop", "channel_sensor"]
 PROBLEM = re.compile(r"(?im)^.*(\berror\b|failed|out of interval|no such vector|not found|"
                      r"singular matrix|timestep too small|aborted).*$")
 ECHO = re.compile(rf"(?m)^([A-Za-z_]\w*) = ({runs.NUMBER})$")
@@ -77,7 +77,7 @@ def crossing_header(text, point):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def run_channel_bench(point, bench, base_folder, out):
+def run_channel_bench(point, bench, command, base_folder, out):
     """One command bench at a crossing, outside signoff, as signoff would call it."""
     folder = out / point.name / bench
     if folder.exists():
@@ -92,8 +92,8 @@ def run_channel_bench(point, bench, base_folder, out):
                        SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{point.vdd:g}",
                        SIGNOFF_TEMP=f"{point.temp:g}", SIGNOFF_CORNER=point.name,
                        SIGNOFF_PROCESS=point.process)
-    return runs.Job(f"{point.name}-{bench}", ["python3", f"benches/{bench}.py"],
-                    folder / "command.log", ROOT, environment)
+    return runs.Job(f"{point.name}-{bench}", command.split(), folder / "command.log", ROOT,
+                    environment)
 
 
 def block_folder(out, label):
@@ -141,6 +141,10 @@ def main():
 
     config = corners.load_config(args.config)
     rows = corners.rows_by_figure(config)
+    commands = {bench["name"]: bench.get("command") for bench in config.get("bench", [])}
+    missing = [bench for bench in CHANNEL_BENCHES if not commands.get(bench)]
+    if missing:
+        raise SystemExit(f"crossings: {args.config} gives no command for {' '.join(missing)}")
     known = [corner["name"] for corner in config["corner"]]
     points = [point for point in POINTS if point.name in args.points.split(",")]
     if not points:
@@ -173,7 +177,8 @@ def main():
     jobs = []
     for point in points:
         for bench in CHANNEL_BENCHES:
-            jobs.append(run_channel_bench(point, bench, base_runs[(point.base, bench)].folder, out))
+            jobs.append(run_channel_bench(point, bench, commands[bench],
+                                          base_runs[(point.base, bench)].folder, out))
     block_points = [(base, [base]) for base in bases] + \
                    [(point.name, [point.process, point.passives, f"{point.temp:g}", f"{point.vdd:g}"])
                     for point in points]
@@ -205,14 +210,15 @@ def main():
     seconds = sum(value[0] for value in timings.values())
     lines += ["", f"The runs took {seconds / 60:.1f} minutes on one thread each.", "",
               "## 2. Channel benches", "",
-              "The ac and loop benches were run by signoff at each base corner, then as "
+              f"The {', '.join(CHANNEL_BENCHES[:-1])} and {CHANNEL_BENCHES[-1]} benches were run "
+              "by signoff at each base corner, then as "
               "commands at each crossing with the changed header, the same netlist and the "
               "environment that signoff gives them (20 pA into each summing node). The base "
               "corners were run as follows.", ""]
     lines += [f"    {' '.join(job.command)}" for job in base_jobs.values()]
     lines += ["", "A crossing was run from the project's root as follows, with SIGNOFF_HEADER, "
               "SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_CORNER and "
-              "SIGNOFF_PROCESS set.", "", "    python3 benches/ac.py", "    python3 benches/loop.py",
+              "SIGNOFF_PROCESS set.", ""] + [f"    {commands[bench]}" for bench in CHANNEL_BENCHES] + [
               "", "The figures that a row binds are given in the following table, beside the "
               "base corner. A figure outside a row that binds every corner is marked.", "",
               "| Bench | Figure | Point | Base corner | Base | Crossing | Rows missed |",

@@ -488,7 +488,8 @@ drives the 5 pF sampler of a microcontroller's ADC from 1.62 to 1.98 V and
 around a folded-cascode OTA, so no resistor lies in the gain path. The DC level
 of each summing node is held by a pseudo-resistor DC stabilizer, and a
 SystemVerilog sequencer wakes the channel from an enable pin in about 124 us
-with a 1 MHz clock. Every leaf is drawn, and every figure below is from the
+with a 1 MHz clock, with the specification's capacitive sensor driven through
+the wake as well. Every leaf is drawn, and every figure below is from the
 leaves as extracted from their layouts, unless it says otherwise."""
 
 PINS = [["vdd, vss", "supply", "1.62 to 1.98 V"],
@@ -511,6 +512,17 @@ WAKE_FIGURES = [("wake_us", "us", "wake, worst of three release phases (the row)
                 ("wake_high_20_0_us", "us", "the same, leakage on one side only"),
                 ("release_offset_mv", "mV", "largest output offset of a fit after release"),
                 ("wake_8k_us", "us", "wake of a full-scale 8 kHz tone (one fit period is 125 us)")]
+
+SERIES_WAKE_FIGURES = [
+    ("wake_us", "us", "wake, the later of both release phases and both references (the row)"),
+    ("wake_0_pins_us", "us", "tone phase 0 at t = 0, against the response from the pins"),
+    ("wake_0_drive_us", "us", "tone phase 0 at t = 0, against the response from the drive"),
+    ("wake_180_pins_us", "us", "tone phase 180 deg at t = 0, from the pins"),
+    ("wake_180_drive_us", "us", "tone phase 180 deg at t = 0, from the drive"),
+    ("wake_0_release_offset_mv", "mV", "largest output offset of a fit after release, phase 0"),
+    ("wake_180_release_offset_mv", "mV", "the same, phase 180 deg"),
+    ("series_amplitude_mv", "mV", "differential drive amplitude for 1.2 Vpp out"),
+    ("pin_cm_v", "V", "pins' common mode at the end of the settle")]
 
 STABILITY_ROWS = ["loop_margin", "loop_margin_switch_open", "cmfb_margin", "cmfb_margin_switch_open",
                   "stabilizer_margin", "bypass_loop_margin", "startup"]
@@ -688,6 +700,21 @@ def write_datasheet(args, config, values):
             cells.append(number(run.figures[name]) if name in run.figures else "not reached")
         wake_rows.append([text, unit] + cells)
     put(table(["Figure", "Unit"] + CORNERS, wake_rows) + "\n")
+    put("With the specification's sensor, 2 pF in series with each pin, nothing outside the "
+        "channel sets the pins' DC, and the sensor's series capacitors keep whatever difference "
+        "the pins are left with when a path that held them opens. The channel_sensor bench wakes "
+        "the channel with a full-scale 25 kHz tone through that sensor from t = 0, which puts "
+        "release near a peak of the tone, and judges each wake against the settled response "
+        "from the pins and from the sensor's drive. Its figures, from the channel_sensor bench of "
+        f"{source}, are given in the following table.\n")
+    series_rows = []
+    for name, unit, text in SERIES_WAKE_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            run = bench_run(run_dir, "channel_sensor", corner)
+            cells.append(number(run.figures[name]) if name in run.figures else "not reached")
+        series_rows.append([text, unit] + cells)
+    put(table(["Figure", "Unit"] + CORNERS, series_rows) + "\n")
     fit = plot_wake(run_dir, pictures / "datasheet_wake.png")
     put("The wake waveform at tt, with the first window that passes and its fit "
         f"({number(fit.amplitude, 4)} V amplitude), is shown below.\n")
@@ -748,7 +775,9 @@ def write_datasheet(args, config, values):
         "rtl/seq.sv. Its parameters, the bias start, the boosted stabilizer's settling and the "
         "release step among them, are fitted at each corner from short block runs of the "
         "leaves by the model bench, which then runs the model and the transistor channel on "
-        "the same wake tone, with a 1 MHz and with a 4 MHz clock. The model's figures beside the transistors', from the model bench "
+        "the same wake, the channel_sensor bench's at tone phase 0 through the series-capacitor "
+        "sensor, with a 1 MHz and with a 4 MHz clock. The release step is read with that "
+        "sensor and a full-scale tone too. The model's figures beside the transistors', from the model bench "
         f"of {source}, are given in the following table as model / transistors.\n")
     pairs = [("wake", "us", "wake_us"), ("gain at 25 kHz", "V/V", "gain_25k"),
              ("phase at 8 kHz", "deg", "phase_8k_deg"), ("phase at 25 kHz", "deg", "phase_25k_deg"),

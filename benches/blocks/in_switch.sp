@@ -5,6 +5,7 @@
 .include kit.spice
 .include ../../build/netlist/in_switch.spice
 .include ../../build/netlist/pseudo_res.spice
+.include ../../build/netlist/bias_gen.spice
 .option num_threads=1 gmin=1e-15
 
 vdd    vdd    0  {vdd}
@@ -18,11 +19,18 @@ iplate cinp   0  0
 cp     cinp   sum 4p
 cn     cinn   sum 4p
 csum   sum    0   4p
-vref   vsum_ref 0 0.5
 vpre   precharge 0 0
+ven    bias_en 0 {vdd}
 cs     vs     0  50p
 
-xdut   vdd 0 inp inn cinp cinn bypass in_switch
+xdut   vdd 0 inp inn cinp cinn bypass vsum_ref precharge bias_en vbp vbn in_switch
+
+* bias apart, so idd is the switch alone; its nA outputs into diodes
+vddb   vddb   0  {vdd}
+xbias  vddb 0 bias_en vbp vbpc vbnc vbn vocm vsum_ref ibsp ibsn ibcm ibcmfb precharge bias_gen
+xlsp   ibsp ibsp vddb vddb sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlsn   ibsn ibsn vddb vddb sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlcm   ibcm ibcm vddb vddb sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xres   sum vs vsum_ref bypass precharge vddr 0 pseudo_res
 
 .control
@@ -64,7 +72,7 @@ echo "noise_09_nv = $&noise_09_nv"
 echo "noise_worst_nv = $&noise_worst_nv"
 
 * ---------------------------------------------------------------------------
-* Plates shorted to the pin common mode
+* Plates held at the pins' common mode by the followers in BYPASS
 * ---------------------------------------------------------------------------
 alter vbyp dc = $vdd0
 alter vpin dc = 0.95
@@ -79,15 +87,15 @@ op
 let rshort_kohm = 1e-3*(v(xdut.mid) - v(cinp))/1u
 echo "rshort_kohm = $&rshort_kohm"
 
-* supply current and pin leakage with the switches open
+* pin leakage with the switches open, and the followers' supply current
 alter iplate dc = 0
 alter vpin dc = 0.9
 alter vpinn dc = 0.9
 op
 let leak_pin_pa = 1e12*abs(i(vpin))
-let idd_pa = -1e12*i(vdd)
+let idd_bypass_ua = -1e6*i(vdd)
 echo "leak_pin_pa = $&leak_pin_pa"
-echo "idd_pa = $&idd_pa"
+echo "idd_bypass_ua = $&idd_bypass_ua"
 
 * ---------------------------------------------------------------------------
 * Release timing against the pseudo-resistor bypass

@@ -34,13 +34,16 @@ the summing node through one back-to-back diode-connected NMOS pair with
 2.8 pF of damping capacitance across it. stab_cm holds the common mode of the
 two summing nodes at vsum_ref (0.286 vdd), which keeps the input pair's tail in
 saturation at ss, 1.62 V and -40 C. While the pseudo-resistors are bypassed,
-in_switch disconnects each Cin array from its pin and ties both bottom plates
-to the pins' own common mode, so release leaves under 5 mV of the sensor
-signal as an output offset. The specification's sensor is a differential
-capacitor, which sets no DC on the pins, so in RUN a back-to-back
-diode-connected NMOS pair in in_switch holds each pin-side plate, and the pin
-through its closed gate, near vsum_ref. A weak switch precharges each pin to
-vsum_ref during BIAS.
+in_switch disconnects each Cin array from its pin and holds both bottom plates
+together at the pins' common mode, which two followers read on their gates (an
+NMOS pair for a source that holds the pins high, a PMOS pair from vss up). The
+specification's sensor is a differential capacitor, which sets no DC on the
+pins and keeps whatever difference a path that held them leaves when it
+opens, so nothing in in_switch holds the pins' difference. A back-to-back
+diode-connected NMOS pair from each pin to vsum_ref sets their DC in RUN, and
+in BIAS equal currents into both pins raise their common mode to just under
+vsum_ref. Release then stores no sample of the sensor signal, and the output
+offset it leaves is given in section 4.
 
 The blocks are listed in the following table.
 
@@ -86,10 +89,15 @@ BIAS for 32 cycles (bias on, summing and shunt nodes precharged to vsum_ref),
 BYPASS for 48 cycles (pseudo-resistors shorted, stabilizer boosted) and then
 releases into RUN. At 1 MHz the release falls about 82 us after the enable
 edge, and the output is within 1 % and 1 deg of its settled response about
-124 us after that edge. A low en clears every flop of the sequencer at once, so the channel
-powers down with the clock stopped. In OFF every current source is off, the
-dividers are open and the bypass and precharge switches hold the summing and
-shunt nodes at vss, so leakage cannot charge them.
+124 us after that edge, with the resistive fixture and with the capacitive
+sensor driven through the wake. A low en clears every flop of the sequencer
+at once, so the channel powers down with the clock stopped. In OFF every
+current source is off, the dividers are open and the bypass and precharge
+switches hold the summing and shunt nodes at vss, so leakage cannot charge
+them. The Cin plates are held at vss too, and a capacitive sensor's pins rest
+near vss through their diode pairs. In BIAS in_switch raises the pins' common
+mode and the plates follow it, and in BYPASS the plates keep following it, so
+they join the pins at their level at release.
 
 The states are given in the following table.
 
@@ -264,9 +272,13 @@ the following.
 - in_switch: the series NMOS XM1 and XM3 side by side, each in an isolated
   p-well (deep n-well, n-well ring to vdd, the pin's p-tap ring inside), the
   series PMOS in n-wells on their pins, every other p and n pair adjacent in
-  one orientation, and the pins and plates in the mirrored track order cinp
-  inp vdd inn cinn in every channel, so the pins are shielded from each other
-  by vdd.
+  one orientation, and the pins and plates in the track order cinp inp vdd
+  inn cinn in every channel, with equal pin buses, so the pins are shielded
+  from each other by a supply. The pull-up's sense quad and the PMOS
+  follower's quad each sit in an n-well of their own on their tail, with the
+  pin-sense devices in the middle (XM34 XM32 XM33 XM35), the NMOS follower is
+  interdigitated the same way, and the pull-up's outputs XM40 and XM41 stand
+  side by side beside their mirror diode.
 
 Each leaf's size, device count and extracted wiring are given in the
 following table, from build/gds and build/extracted of the CI run that
@@ -392,6 +404,7 @@ The benches are listed in the following table.
 | Bench | Source | Figures |
 |---|---|---|
 | channel | benches/channel.py | gain_25k, wake_us, idd_ma, and wake from summing and shunt nodes started at vdd |
+| channel_sensor | benches/channel.py --sensor series | wake_us with the sensor as 2 pF in series with each pin and a full-scale tone through the wake, at two release phases and against the response from the pins and from the drive, and release_offset_mv |
 | ac | benches/ac.py | phase_8k_deg, phase_25k_deg, highpass_hz, headroom at the settled point |
 | ac_sensor | benches/ac.py --sensor series | the ac figures with the sensor as 2 pF in series with each pin, pin_cm_v, pin_drift_mv and pin_highpass_hz |
 | noise | benches/noise.py | noise_8k_nv, each device group's share, and the share of the leakage's shot noise |
@@ -450,20 +463,23 @@ The model bench fits the model at each corner from short block runs: the
 OTA in its feedback network, the pseudo-resistors at the bench leakage, both
 stab_ota in RUN, the capacitor arrays of cap_array read at 1 MHz from the
 netlist the bench is given, and the channel driven on its own control pins for the
-wake (model_wake). The wake parameters are given in the following table.
+wake (model_wake), with the sensor as series capacitors and a full-scale 25 kHz
+tone from t = 0, so that bypass falls near a peak of the tone. The wake
+parameters are given in the following table.
 
 | Parameter | Block run reading |
 |---|---|
 | T_BIAS | bias_en edge until every bias_gen output stays within 1 % of its value at the end of BIAS |
 | V_BYPASS | outp - outn 0.5 us after precharge falls |
 | TAU_BOOST | decay of an 8 nA, 1 us differential kick on the shunt nodes in BYPASS, from 60 % to 20 % of its peak |
-| V_RELEASE | step of outp - outn as bypass falls |
+| V_RELEASE | offset of a one-period fit to outp - outn from 5 us after bypass falls, less outp - outn just before |
 
 The output common mode is left out of T_BIAS, because the channel amplifies
 within 1 % before its CMFB has settled (doc/notes/69-model-wake-by-construction.md).
 The bench then runs the model in Icarus
-(benches/model_tb.sv) and the transistor channel on the channel bench's wake
-tone, with a 1 MHz and a 4 MHz clock. model_wake holds the two wake times
+(benches/model_tb.sv) and the transistor channel on the channel_sensor
+bench's wake at tone phase 0, with a 1 MHz and a 4 MHz clock, the model's tone
+at the transistors' pin amplitude. model_wake holds the two wake times
 within 15 % at 1 MHz and the project's row model_wake_4mhz does the same at
 4 MHz, where BIAS and BYPASS last 8 and 12 us. A wake that does not settle
 within the record counts as none. Two that do not wake agree, and if only
