@@ -47,14 +47,7 @@ def release_offset(table, freq):
     return max(abs(measure.sine_fit(time, vout, freq, start).offset) for start in starts)
 
 
-def drive_lines(label, freq):
-    """Control lines printing gain_LABEL and phase_LABEL from the sensor's drive."""
-    response = "(v(outp) - v(outn)) / (v(drivep) - v(driven))"
-    return [f"ac lin 1 {freq:g} {freq:g}",
-            f"let gain_{label} = mag({response})",
-            f"let phase_{label} = cph({response}) * 180 / pi",
-            f'echo "gain_{label} = $&gain_{label}"',
-            f'echo "phase_{label} = $&phase_{label}"']
+DRIVE = ("drivep", "driven")
 
 
 def series_reference(corner):
@@ -63,7 +56,8 @@ def series_reference(corner):
     common.figure("settle_drift_mv", drift * 1e3)
     print(f"settle_drift_node = {node}")
     pin_nodeset = common.pin_levels(table)
-    lines = [common.op_check(finals)] + common.tone_lines("pins", FREQ) + drive_lines("drive", FREQ)
+    lines = [common.op_check(finals)] + common.tone_lines("pins", FREQ) + \
+        common.tone_lines("drive", FREQ, DRIVE)
     log = common.stage_two(corner, "reference", finals, "\n".join(lines), extra=pin_nodeset)
     values = common.printed(log, ["gain_pins", "phase_pins", "gain_drive", "phase_drive",
                                   "op_match_mv"])

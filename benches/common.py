@@ -379,9 +379,10 @@ ileakn 0 xchan.sumn dc {ileakn:g}
     return log
 
 
-def tone_lines(label, freq):
-    """Control lines printing gain_LABEL and phase_LABEL of the pins' response at one tone."""
-    response = "(v(outp) - v(outn)) / (v(inp) - v(inn))"
+def tone_lines(label, freq, source=("inp", "inn")):
+    """Control lines printing gain_LABEL and phase_LABEL of the response at one tone,
+    from the pins or from another pair of nets such as the sensor's drive."""
+    response = f"(v(outp) - v(outn)) / (v({source[0]}) - v({source[1]}))"
     return [f"ac lin 1 {freq:g} {freq:g}",
             f"let gain_{label} = mag({response})",
             f"let phase_{label} = cph({response}) * 180 / pi",

@@ -806,7 +806,7 @@ def transistors(corner):
     lines = [common.op_check(finals)]
     for label, hertz in (("8k", LOW_FREQ), ("25k", FREQ)):
         lines += common.tone_lines(label, hertz)
-    lines += channel.drive_lines("drive", FREQ)
+    lines += common.tone_lines("drive", FREQ, channel.DRIVE)
     lines += ["ac dec 40 1 1meg", "wrdata model_sweep.txt v(outp) v(outn) v(inp) v(inn)"]
     (corner.folder / "model_sweep.txt").unlink(missing_ok=True)
     log = common.stage_two(corner, "reference", finals, "\n".join(lines), extra=pin_nodeset)

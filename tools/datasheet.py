@@ -147,6 +147,18 @@ def bench_run(run_dir, bench, corner):
     return runs.read_run(folder, bench, CORNERS)
 
 
+def wake_rows(run_dir, bench, figures):
+    """Table rows of a wake bench's figures at every corner; one it did not print was not reached."""
+    rows = []
+    for name, unit, text in figures:
+        cells = []
+        for corner in CORNERS:
+            run = bench_run(run_dir, bench, corner)
+            cells.append(number(run.figures[name]) if name in run.figures else "not reached")
+        rows.append([text, unit] + cells)
+    return rows
+
+
 def bench_figure(run_dir, bench, corner, name):
     return runs.figure(bench_run(run_dir, bench, corner), name)
 
@@ -692,14 +704,7 @@ def write_datasheet(args, config, values):
         "from which every later window is within 1 % and 1 deg of the settled .ac response, with "
         "an offset and a slope fitted too. The figures of the channel bench of "
         f"{source} are given in the following table.\n")
-    wake_rows = []
-    for name, unit, text in WAKE_FIGURES:
-        cells = []
-        for corner in CORNERS:
-            run = bench_run(run_dir, "channel", corner)
-            cells.append(number(run.figures[name]) if name in run.figures else "not reached")
-        wake_rows.append([text, unit] + cells)
-    put(table(["Figure", "Unit"] + CORNERS, wake_rows) + "\n")
+    put(table(["Figure", "Unit"] + CORNERS, wake_rows(run_dir, "channel", WAKE_FIGURES)) + "\n")
     put("With the specification's sensor, 2 pF in series with each pin, nothing outside the "
         "channel sets the pins' DC, and the sensor's series capacitors keep whatever difference "
         "the pins are left with when a path that held them opens. The channel_sensor bench wakes "
@@ -707,14 +712,8 @@ def write_datasheet(args, config, values):
         "release near a peak of the tone, and judges each wake against the settled response "
         "from the pins and from the sensor's drive. Its figures, from the channel_sensor bench of "
         f"{source}, are given in the following table.\n")
-    series_rows = []
-    for name, unit, text in SERIES_WAKE_FIGURES:
-        cells = []
-        for corner in CORNERS:
-            run = bench_run(run_dir, "channel_sensor", corner)
-            cells.append(number(run.figures[name]) if name in run.figures else "not reached")
-        series_rows.append([text, unit] + cells)
-    put(table(["Figure", "Unit"] + CORNERS, series_rows) + "\n")
+    put(table(["Figure", "Unit"] + CORNERS,
+              wake_rows(run_dir, "channel_sensor", SERIES_WAKE_FIGURES)) + "\n")
     fit = plot_wake(run_dir, pictures / "datasheet_wake.png")
     put("The wake waveform at tt, with the first window that passes and its fit "
         f"({number(fit.amplitude, 4)} V amplitude), is shown below.\n")
