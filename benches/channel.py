@@ -97,12 +97,15 @@ def series_wakes(corner, reference, phases=SERIES_PHASES, clock=common.CLOCK, la
         _, record = common.stage_one(corner, name, stop=T_SIGNAL_OFF, amplitude=amplitude,
                                      windows=[(0.0, WAKE_CYCLES, phase)], clock=clock,
                                      extra_saves=["v(drivep)", "v(driven)"])
-        sides, worst = series_wake(record, reference)
+        offsets[name] = release_offset(record, FREQ)
+        common.figure(f"{name}_release_offset_mv", offsets[name] * 1e3)
+        try:
+            sides, worst = series_wake(record, reference)
+        except ValueError as error:
+            raise SystemExit(f"channel: {name} does not wake: {error}") from None
         for side, value in sides.items():
             common.figure(f"{name}_{side}_us", value * 1e6)
         wakes[name] = worst.value
-        offsets[name] = release_offset(record, FREQ)
-        common.figure(f"{name}_release_offset_mv", offsets[name] * 1e3)
     return measure.worst(wakes, "max"), measure.worst(offsets, "max")
 
 

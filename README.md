@@ -618,3 +618,18 @@ the corner run because ready had not risen (section 4); it was not traced.
 The channel above the leaves is still hand-written SPICE with estimated wire
 loads between the leaves, and the second channel that the specification names as
 later work is not built yet. The datasheet is doc/datasheet.md.
+
+Two limits of in_switch are written down and not mended. In OFF the Cin
+plates are held at vss, so a source that holds a pin above about 0.5 V in
+power-down, as the benches' resistive fixture does, forward-biases each series
+NMOS's plate-side diffusion in its isolated p-well on the pin. The simulated
+current comes from the source and goes to vss, but the extracted netlists hold
+no model of the vertical NPN that this diffusion, the p-well and the deep
+n-well form, which would draw from vdd, so the idle bench's power-down current
+does not include it. The specification's capacitive sensor sets no DC on the
+pins and cannot do this. Second, the release offset with the capacitive sensor
+spreads with mismatch, because the pull-up's two outputs carry the pins'
+whole common-mode step: seven samples at tt on the schematic of in_switch
+read -37 to +45 mV 40 us after release, and each woke in 124 us
+(doc/notes/87-release-stores-sensor-signal.md). No row binds the release
+offset under mismatch.
