@@ -1,6 +1,6 @@
 # Release stored the capacitive sensor's signal as an output offset
 
-With the sensor as 2 pF in series with each pin and a full-scale 25 kHz tone running through the wake, release left the outputs with -586 to +563 mV of differential offset at tone phases 0 and 180 deg, where release falls near a peak of the tone. The pins held the tone's whole pin amplitude, about 60 mV, as a DC difference. At 1.62 V the offset and the signal together compressed the output stage, so the wake missed its 200 us at slow_cold and at ff, 1.62 V, 85 C. A run of the wake at tt with the extracted leaves read -588 mV of offset after release, 59.7 mV left on the pins and a wake of 292 us against the settled response from the pins. The channel bench drove the pins through the resistive fixture, whose 10 kohm to 0.9 V restores their DC after every switch, so it never showed this.
+With the sensor as 2 pF in series with each pin and a full-scale 25 kHz tone running through the wake, release left the outputs with -586 to +563 mV of differential offset at tone phases 0 and 180 deg, where release falls near a peak of the tone. The pins held the tone's whole pin amplitude, about 60 mV, as a DC difference. At 1.62 V the offset and the signal together compressed the output stage, so the wake missed its 200 us at slow_cold and at ff, 1.62 V, 85 C. A run of the wake at tt with the extracted leaves read -588 mV of offset after release, 59.7 mV left on the pins and a wake of 292 us against the settled response from the pins. The channel bench drove the pins through the resistive fixture, whose 10 kohm to 0.9 V restores their DC after every switch, so it never showed this. The channel_sensor bench that now runs this wake (benches/channel.py --sensor series) read, on the previous in_switch as extracted, a wake of 332 us at tt with 590 mV left by release, and no wake within its 440 us record at slow_cold.
 
 **Cause.** Two switched DC paths in in_switch held the pins' difference near zero while the sensor kept driving its series capacitors: the pin precharge to vsum_ref in OFF and BIAS, and the 2 x 250 kohm divider that set the plates' common mode in BYPASS. A capacitive source holds no DC, so as each path opened the pins kept minus the sensor signal of that instant as a difference. At release the Cin plates, reset at zero difference, joined those pins, and the gain of 10 put that difference on the outputs, where only the stabilizer's high-pass removes it, over milliseconds.
 
