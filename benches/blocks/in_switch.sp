@@ -10,7 +10,8 @@
 
 vdd    vdd    0  {vdd}
 vddr   vddr   0  {vdd}                      ; pseudo_res apart, so idd is the switch alone
-vpin   inp    0  0.9 ac 1
+* The ramp of the series switch's sweep starts after the release run ends.
+vpin   inp    0  dc 0.9 ac 1 pwl(0 0.9 1u 0.9 2u 0.4 10u 0.4 110u {vdd - 0.4})
 vpinn  inn    0  0.9
 vbyp   bypass 0  dc 0 pulse({vdd} 0 100n 1n 1n 1 2)
 iplate cinp   0  0
@@ -47,11 +48,14 @@ set vmid = "$&vmid"
 * Series switch over the input common mode
 * ---------------------------------------------------------------------------
 alter iplate dc = 1u
-dc vpin 0.4 $vtop 0.01
+* A slow ramp in place of a DC sweep: at ss, -40 C and 1.98 V the sweep's
+* operating point fails near the top and ngspice's transient op then starts
+* from the bypass source's first value, which opens the switch.
+tran 0.1u 110u
 let ron = (v(inp) - v(cinp))/1u
-let ron_max_ohm = vecmax(ron)
-let ron_min_ohm = vecmin(ron)
-meas dc ron_09_ohm find ron at=0.9
+meas tran ron_max_ohm max ron from=10u to=110u
+meas tran ron_min_ohm min ron from=10u to=110u
+meas tran ron_09_ohm find ron when v(inp)=0.9 rise=1 td=10u
 echo "ron_max_ohm = $&ron_max_ohm"
 echo "ron_min_ohm = $&ron_min_ohm"
 echo "ron_09_ohm = $&ron_09_ohm"

@@ -39,10 +39,10 @@ The parameters fitted at tt are given in the following table.
 | F_STAB | 3.835 | kHz | one pole with the stab_ota's in-phase Gm at 8 kHz |
 | RD | 1.383 | Gohm | pseudo_res, 1 pA either side of the bench leakage |
 | VOCM | 1.016 | V | bias_gen's vocm |
-| T_BIAS | 4.569 | us | channel on its control pins, bias_en edge to every bias_gen output within 1 % |
-| V_BYPASS | -0.167 | mV | same run, outp - outn 0.5 us after precharge falls |
-| TAU_BOOST | 4.912 | us | same run, decay of an 8 nA, 1 us kick on the shunt nodes in BYPASS, 60 % to 20 % |
-| V_RELEASE | 0.006034 | mV | same run, step of outp - outn as bypass falls |
+| T_BIAS | 4.451 | us | channel on its control pins, bias_en edge to every bias_gen output within 1 % |
+| V_BYPASS | -0.08815 | mV | same run, outp - outn 0.5 us after precharge falls |
+| TAU_BOOST | 4.914 | us | same run, decay of an 8 nA, 1 us kick on the shunt nodes in BYPASS, 60 % to 20 % |
+| V_RELEASE | 10.32 | mV | same run, step of outp - outn as bypass falls |
 
 ## 3. Model against transistors
 
@@ -58,7 +58,7 @@ model_wake_4mhz binds wake_4mhz_error_pct, each at 15 % at every corner.
 | wake_4mhz_us | 64 | 64 |
 | gain_25k | 9.87 | 9.853 |
 | phase_8k_deg | -0.1198 | -0.119 |
-| phase_25k_deg | -0.585 | -0.606 |
+| phase_25k_deg | -0.585 | -0.605 |
 | highpass_hz | 38.67 | 38.5 |
 | wake_error_pct | 0 |  |
 | wake_4mhz_error_pct | 0 |  |
@@ -101,7 +101,7 @@ range. The results are given in the following table.
 | -15 | -0.566 | -0.1155 | 9.8768 |
 | -2.5 | -0.5725 | -0.1165 | 9.8746 |
 | 10 | -0.5783 | -0.1178 | 9.8726 |
-| 22.5 | -0.5834 | -0.1193 | 9.8707 |
+| 22.5 | -0.5834 | -0.1193 | 9.8706 |
 | 35 | -0.5878 | -0.1207 | 9.8689 |
 | 47.5 | -0.5915 | -0.122 | 9.8672 |
 | 60 | -0.5945 | -0.1231 | 9.8657 |
