@@ -86,3 +86,12 @@ def test_fit_corner_with_a_garbled_header_fails(tmp_path, old, new):
     assert header.count(old) == 1
     with pytest.raises(SystemExit, match="single .temp and vdd"):
         model_records.FitCorner(fake_run(tmp_path, header.replace(old, new)), 60.0, tmp_path / "fit")
+
+
+def test_rewrite_from_records_needs_every_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_records, "RECORDS", tmp_path)
+    (tmp_path / "empty.csv").write_text("clock_mhz,wake_us,step_ns\n")
+    with pytest.raises(SystemExit, match="is missing"):
+        model_records.read_csv(tmp_path / "response.csv")
+    with pytest.raises(SystemExit, match="holds no records"):
+        model_records.read_csv(tmp_path / "empty.csv")

@@ -199,7 +199,9 @@ PARAMETER_ROWS = [
     ("V_BYPASS", "model_v_bypass_mv", "mV", "same run, outp - outn 0.5 us after precharge falls"),
     ("TAU_BOOST", "model_tau_boost_us", "us", "same run, decay of an 8 nA, 1 us kick on the shunt "
      "nodes in BYPASS, 60 % to 20 %"),
-    ("V_RELEASE", "model_v_release_mv", "mV", "same run, step of outp - outn as bypass falls"),
+    ("V_RELEASE", "model_v_release_mv", "mV", "same run, through the series-capacitor sensor with "
+     "a full-scale tone, offset of a one-period fit to outp - outn 5 us after bypass falls, less "
+     "outp - outn just before"),
 ]
 
 
@@ -255,9 +257,10 @@ def document(run, response, temperature, clocks, slowest):
         parameters,
         "## 3. Model against transistors",
         paragraph("""The same run compares the model with the transistor channel at tt, on
-            the transistor wake's tone and timing (25 kHz, 0.06 V peak, en at 30 us, 1 MHz
-            clock, and again with a 4 MHz clock) and against the settled .ac response, as
-            given in the following table. model_wake binds wake_error_pct and
+            the channel_sensor bench's wake at tone phase 0 (25 kHz from t = 0 through the
+            series-capacitor sensor, 1.2 Vpp at the output, the model's tone at the
+            transistors' pin amplitude, en at 30 us, 1 MHz clock, and again with a 4 MHz
+            clock) and against the settled .ac response, as given in the following table. model_wake binds wake_error_pct and
             model_wake_4mhz binds wake_4mhz_error_pct, each at 15 % at every corner."""),
         pairs,
         "## 4. Records",
@@ -280,8 +283,9 @@ def document(run, response, temperature, clocks, slowest):
                        [(row[0], significant(row[1]), significant(row[2]), significant(row[3], 5))
                         for row in temperature]),
         "### 4.3 Wake against the clock",
-        paragraph(f"""The wake time against the sequencer's clock, on the tone and timing of
-            section 3 with a step of {model.WAKE_STEP_NS:g} ns, is in
+        paragraph(f"""The wake time against the sequencer's clock, on a 25 kHz tone of 0.06 V
+            peak at the pins and the timing of section 3 with a step of
+            {model.WAKE_STEP_NS:g} ns, is in
             build/model/wake_clock.csv and given in the following table. Bisection between
             the sweep's points puts the slowest clock that still wakes within 200 us at
             {slowest:.4g} MHz. Release falls 82 rising edges after the first edge that
@@ -306,13 +310,34 @@ def records(out):
     print(f"wrote {DOCUMENT.relative_to(ROOT)} and {RECORDS.relative_to(ROOT)}/*.csv")
 
 
+def read_csv(path):
+    if not path.is_file():
+        raise SystemExit(f"model_records: {path} is missing")
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if len(rows) < 2:
+        raise SystemExit(f"model_records: {path} holds no records")
+    return [tuple(row) for row in rows[1:]]
+
+
+def rewrite(out):
+    """The document again from the records already in build/model, with no simulation."""
+    run = bench_runs(out)["tt"]
+    response = read_csv(RECORDS / "response.csv")
+    temperature = read_csv(RECORDS / "temperature.csv")
+    clocks = [(float(row[0]), float(row[1]) * 1e-6) for row in read_csv(RECORDS / "wake_clock.csv")]
+    [(slowest, *_)] = read_csv(RECORDS / "slowest_clock.csv")
+    document(run, response, temperature, clocks, float(slowest))
+    print(f"wrote {DOCUMENT.relative_to(ROOT)} from {RECORDS.relative_to(ROOT)}/*.csv")
+
+
 def main():
     parser = argparse.ArgumentParser(description="model against transistors, or records from the model")
-    parser.add_argument("action", choices=["table", "records"])
+    parser.add_argument("action", choices=["table", "records", "document"])
     parser.add_argument("out", type=Path, help="--out folder of signoff sim ... model")
     arguments = parser.parse_args()
     try:
-        (table if arguments.action == "table" else records)(arguments.out)
+        {"table": table, "records": records, "document": rewrite}[arguments.action](arguments.out)
     except ValueError as error:
         raise SystemExit(f"model_records: {error}") from None
 

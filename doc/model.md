@@ -42,15 +42,17 @@ The parameters fitted at tt are given in the following table.
 | T_BIAS | 4.451 | us | channel on its control pins, bias_en edge to every bias_gen output within 1 % |
 | V_BYPASS | -0.08815 | mV | same run, outp - outn 0.5 us after precharge falls |
 | TAU_BOOST | 4.914 | us | same run, decay of an 8 nA, 1 us kick on the shunt nodes in BYPASS, 60 % to 20 % |
-| V_RELEASE | 10.32 | mV | same run, step of outp - outn as bypass falls |
+| V_RELEASE | 10.32 | mV | same run, through the series-capacitor sensor with a full-scale tone, offset of a one-period fit to outp - outn 5 us after bypass falls, less outp - outn just before |
 
 ## 3. Model against transistors
 
 The same run compares the model with the transistor channel at tt, on the
-transistor wake's tone and timing (25 kHz, 0.06 V peak, en at 30 us, 1 MHz
-clock, and again with a 4 MHz clock) and against the settled .ac response,
-as given in the following table. model_wake binds wake_error_pct and
-model_wake_4mhz binds wake_4mhz_error_pct, each at 15 % at every corner.
+channel_sensor bench's wake at tone phase 0 (25 kHz from t = 0 through the
+series-capacitor sensor, 1.2 Vpp at the output, the model's tone at the
+transistors' pin amplitude, en at 30 us, 1 MHz clock, and again with a 4 MHz
+clock) and against the settled .ac response, as given in the following
+table. model_wake binds wake_error_pct and model_wake_4mhz binds
+wake_4mhz_error_pct, each at 15 % at every corner.
 
 | Figure | Model | Transistors |
 |---|---|---|
@@ -110,13 +112,14 @@ range. The results are given in the following table.
 
 ### 4.3 Wake against the clock
 
-The wake time against the sequencer's clock, on the tone and timing of
-section 3 with a step of 10 ns, is in build/model/wake_clock.csv and given
-in the following table. Bisection between the sweep's points puts the
-slowest clock that still wakes within 200 us at 0.513 MHz. Release falls 82
-rising edges after the first edge that follows en, so this figure depends on
-where en falls in the clock's period. Here en rises at 30 us and the first
-rising edge of the clock at half a period.
+The wake time against the sequencer's clock, on a 25 kHz tone of 0.06 V peak
+at the pins and the timing of section 3 with a step of 10 ns, is in
+build/model/wake_clock.csv and given in the following table. Bisection
+between the sweep's points puts the slowest clock that still wakes within
+200 us at 0.513 MHz. Release falls 82 rising edges after the first edge that
+follows en, so this figure depends on where en falls in the clock's period.
+Here en rises at 30 us and the first rising edge of the clock at half a
+period.
 
 | Clock (MHz) | Wake (us) |
 |---|---|
