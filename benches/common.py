@@ -43,6 +43,13 @@ DRIFT_MAX  = 2e-3       # volts
 T_QUIET    = T_ENABLE + CLOCKS * CLOCK
 T_RUN      = T_ENABLE + 100e-6   # RUN is due 2 + 32 + 48 cycles after en
 OP_MATCH_MAX = 5.0              # mV between the settle and the .op built on it
+# Newton steps for the .op built on a settle's nodesets. The pins and the idle
+# followers' inner nets are held by femtoamperes when cold, and with the drawn
+# in_switch the series-sensor .op at slow_cold needs more than 5000 steps;
+# gmin stepping after a failed Newton can land the channel latched. Set in
+# stage two's decks alone: a deck that starts from a supply at 0 V never
+# converges by Newton, and would spend every one of these steps first.
+OP_NEWTON_STEPS = 50000
 
 FREQ       = 25e3
 VCM_IN     = 0.9        # sensor drive common mode
@@ -352,6 +359,7 @@ def stage_two(corner, name, finals, analyses, *, sampler=True, ileakp=None,
             "* sampler switch open"
     deck = f"""* {name}: settled point at {corner.name}
 {includes(corner, header, channel)}
+.options itl1={OP_NEWTON_STEPS}
 vsup vdd 0 {vdd:g}
 xchan vdd 0 inp inn outp outn bias_en precharge bypass channel
 vbias_en bias_en 0 {vdd:g}
