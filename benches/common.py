@@ -43,12 +43,14 @@ DRIFT_MAX  = 2e-3       # volts
 T_QUIET    = T_ENABLE + CLOCKS * CLOCK
 T_RUN      = T_ENABLE + 100e-6   # RUN is due 2 + 32 + 48 cycles after en
 OP_MATCH_MAX = 5.0              # mV between the settle and the .op built on it
-# Newton steps for the .op built on a settle's nodesets. The pins and the idle
-# followers' inner nets are held by femtoamperes when cold, and with the drawn
-# in_switch the series-sensor .op at slow_cold needs more than 5000 steps;
-# gmin stepping after a failed Newton can land the channel latched. Set in
-# stage two's decks alone: a deck that starts from a supply at 0 V never
-# converges by Newton, and would spend every one of these steps first.
+# Newton steps for a second try at the .op built on a settle's nodesets. The
+# pins and the idle followers' inner nets are held by femtoamperes when cold:
+# with the drawn in_switch the series-sensor .op at slow_cold converges after
+# about 18,000 steps, while the configuration's itl1 of 5000 ends in gmin
+# stepping and a latched channel. Where Newton fails outright, as in some
+# mismatch samples whose gmin stepping lands on the settle, every step is
+# spent first, so a deck runs with the configuration's itl1 and only a deck
+# whose .op lands away from the settle runs again with these.
 OP_NEWTON_STEPS = 50000
 
 FREQ       = 25e3
@@ -357,9 +359,13 @@ def stage_two(corner, name, finals, analyses, *, sampler=True, ileakp=None,
     nodesets = " ".join(f"v({net_in('xchan', net)})={value:.6g}" for net, value in finals.items())
     loads = "xloadp outp 0 sampler\nxloadn outn 0 sampler" if sampler else \
             "* sampler switch open"
-    deck = f"""* {name}: settled point at {corner.name}
+
+    def deck(more_steps):
+        steps = f".options itl1={OP_NEWTON_STEPS}" if more_steps else \
+                "* Newton steps: the configuration's itl1"
+        return f"""* {name}: settled point at {corner.name}
 {includes(corner, header, channel)}
-.options itl1={OP_NEWTON_STEPS}
+{steps}
 vsup vdd 0 {vdd:g}
 xchan vdd 0 inp inn outp outn bias_en precharge bypass channel
 vbias_en bias_en 0 {vdd:g}
@@ -378,7 +384,9 @@ ileakn 0 xchan.sumn dc {ileakn:g}
 .endc
 .end
 """
-    log = ngspice(corner, name, deck)
+    log = ngspice(corner, name, deck(False))
+    if "op_match_mv" in log and printed(log, ["op_match_mv"])["op_match_mv"] > OP_MATCH_MAX:
+        log = ngspice(corner, f"{name}_newton", deck(True))
     if check_op and "op_match_mv" in log:
         match = printed(log, ["op_match_mv"])["op_match_mv"]
         if match > OP_MATCH_MAX:

@@ -40,7 +40,8 @@ NMOS pair for a source that holds the pins high, a PMOS pair from vss up). The
 specification's sensor is a differential capacitor, which sets no DC on the
 pins and keeps whatever difference a path that held them leaves when it
 opens, so nothing in in_switch holds the pins' difference. A back-to-back
-diode-connected NMOS pair from each pin to vsum_ref sets their DC in RUN, and
+diode-connected NMOS pair from each pin to the plates' common node, which is
+tied to vsum_ref in OFF and RUN, sets their DC in RUN, and
 in BIAS equal currents into both pins raise their common mode to just under
 vsum_ref. Release then stores no sample of the sensor signal, and the output
 offset it leaves is given in section 4.
@@ -295,9 +296,9 @@ wiring is the sum of the merged netlist's capacitors.
 | stab_ota | 282.0 x 160.5 | 45,295 | 345, 55 | 4,525 | d1, d2 319 and 301 fF, f1b 21 fF |
 | stab_cm | 181.3 x 58.8 | 10,684 | 87, 10 | 1,082 | sum_p, sum_n 3.3 fF each, cmc 106 fF |
 | pseudo_res | 36.1 x 34.9 | 1,264 | 14, 12 | 97 | sum 8.4 fF, 2.32 um^2 of junction |
-| in_switch | 258.7 x 75.2 | 19,500 | 92, 32 | 704 | inp, inn 124 and 130 fF, 2.5 fF between them |
+| in_switch | 225.3 x 101.7 | 22,918 | 118, 58 | 1,686 | inp, inn 136 and 133 fF, 1.8 fF between them, mid 102 fF |
 
-The leaves cover 0.321 mm^2 before the channel is assembled. The summing
+The leaves cover 0.324 mm^2 before the channel is assembled. The summing
 node of each side carries about 0.40 pF of extracted wiring from the leaves
 beside the MIM units themselves, 0.30 pF of it in the OTA's input wiring and
 0.09 pF in the array, and
