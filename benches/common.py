@@ -43,15 +43,19 @@ DRIFT_MAX  = 2e-3       # volts
 T_QUIET    = T_ENABLE + CLOCKS * CLOCK
 T_RUN      = T_ENABLE + 100e-6   # RUN is due 2 + 32 + 48 cycles after en
 OP_MATCH_MAX = 5.0              # mV between the settle and the .op built on it
-# Newton steps for a second try at the .op built on a settle's nodesets. The
-# pins and the idle followers' inner nets are held by femtoamperes when cold:
-# with the drawn in_switch the series-sensor .op at slow_cold converges after
-# about 18,000 steps, while the configuration's itl1 of 5000 ends in gmin
-# stepping and a latched channel. Where Newton fails outright, as in some
-# mismatch samples whose gmin stepping lands on the settle, every step is
-# spent first, so a deck runs with the configuration's itl1 and only a deck
-# whose .op lands away from the settle runs again with these.
+# A second try at the .op built on a settle's nodesets, for a deck whose .op
+# lands away from the settle. Nodes that the idle followers of in_switch leave
+# to femtoamperes in RUN can keep Newton from converging, and gmin and source
+# stepping then land the channel latched. With the series-capacitor sensor the
+# pins are such nodes too, and the .op at slow_cold converges after about
+# 18,000 Newton steps, so the second try gives it OP_NEWTON_STEPS. With the
+# resistive fixture the sensor holds the pins, and a shunt of OP_SHUNT_OHM on
+# every node gives those nodes a DC path (in some slow_cold mismatch samples
+# Newton fails even with OP_NEWTON_STEPS); a shunt would move the series
+# sensor's pins, so it is not used there. The first try keeps the
+# configuration's itl1, since a Newton that fails spends every step first.
 OP_NEWTON_STEPS = 50000
+OP_SHUNT_OHM = 1e15
 
 FREQ       = 25e3
 VCM_IN     = 0.9        # sensor drive common mode
@@ -360,12 +364,10 @@ def stage_two(corner, name, finals, analyses, *, sampler=True, ileakp=None,
     loads = "xloadp outp 0 sampler\nxloadn outn 0 sampler" if sampler else \
             "* sampler switch open"
 
-    def deck(more_steps):
-        steps = f".options itl1={OP_NEWTON_STEPS}" if more_steps else \
-                "* Newton steps: the configuration's itl1"
+    def deck(options):
         return f"""* {name}: settled point at {corner.name}
 {includes(corner, header, channel)}
-{steps}
+{options}
 vsup vdd 0 {vdd:g}
 xchan vdd 0 inp inn outp outn bias_en precharge bypass channel
 vbias_en bias_en 0 {vdd:g}
@@ -384,15 +386,23 @@ ileakn 0 xchan.sumn dc {ileakn:g}
 .endc
 .end
 """
-    log = ngspice(corner, name, deck(False))
+    log = ngspice(corner, name, deck("* the configuration's options"))
     if "op_match_mv" in log and printed(log, ["op_match_mv"])["op_match_mv"] > OP_MATCH_MAX:
-        log = ngspice(corner, f"{name}_newton", deck(True))
+        suffix, options = second_try()
+        log = ngspice(corner, f"{name}_{suffix}", deck(options))
     if check_op and "op_match_mv" in log:
         match = printed(log, ["op_match_mv"])["op_match_mv"]
         if match > OP_MATCH_MAX:
             raise SystemExit(f"bench: {name}: .op lands {match:.3g} mV from the settle, "
                              "so it is not the settled point")
     return log
+
+
+def second_try():
+    """Deck suffix and .options line of the second try at a .op built on a settle."""
+    if SENSOR == SENSORS["series"]:
+        return "newton", f".options itl1={OP_NEWTON_STEPS}"
+    return "shunt", f".options rshunt={OP_SHUNT_OHM:g}"
 
 
 def tone_lines(label, freq, source=("inp", "inn")):

@@ -40,11 +40,20 @@ def test_op_on_the_settle_runs_once_with_the_configurations_steps(monkeypatch):
     assert "0.004" in log
 
 
-def test_op_away_from_the_settle_runs_again_with_more_steps(monkeypatch):
+def test_op_away_from_the_settle_with_the_series_sensor_runs_again_with_more_steps(monkeypatch):
+    monkeypatch.setattr(common, "SENSOR", common.SENSORS["series"])
     log, decks = run(monkeypatch, [879.2, 0.003])
     assert [name for name, _ in decks] == ["settled", "settled_newton"]
     assert steps_line(decks[1][1]) == [f".options itl1={common.OP_NEWTON_STEPS}"]
     assert "0.003" in log
+
+
+def test_op_away_from_the_settle_with_the_resistive_fixture_runs_again_with_a_shunt(monkeypatch):
+    monkeypatch.setattr(common, "SENSOR", common.SENSORS["resistive"])
+    log, decks = run(monkeypatch, [878.2, 0.002])
+    assert [name for name, _ in decks] == ["settled", "settled_shunt"]
+    assert steps_line(decks[1][1]) == [".options rshunt=1e+15"]
+    assert "0.002" in log
 
 
 def test_op_away_on_both_tries_fails(monkeypatch):

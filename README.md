@@ -389,7 +389,10 @@ kit's own junction leakage, because its default of 1 pS across every junction
 adds tens of pA to the gigaohm shunt nodes. The .ac and .noise runs rebuild
 the channel with its controls at their RUN levels and take the end of the
 settle as .nodeset, and they print how far their operating point lands from
-it (op_match_mv). Gain and phase are judged from the input pins to the output
+it (op_match_mv). A .op that lands more than 5 mV away runs once more, with
+50000 Newton steps for the series-capacitor sensor and with a 1e15 ohm shunt
+on every node for the resistive fixture, and fails if it lands away again
+(doc/notes/88-newton-steps-on-every-deck.md). Gain and phase are judged from the input pins to the output
 pins. The startup bench's initial point at slow_cold, with one channel at
 0 V of supply and the other powered with bias_en low, is found only by
 ngspice's transient op after gmin and source stepping fail, which signoff

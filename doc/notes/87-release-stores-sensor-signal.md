@@ -12,7 +12,7 @@ With the sensor as 2 pF in series with each pin and a full-scale 25 kHz tone run
 
 Release then leaves about 9 mV of output offset with the series-capacitor sensor at tt, slow_cold and fast_hot, and 41 mV at ff, 1.62 V, 85 C, on the schematic of in_switch with every other leaf extracted. Section 4 of the README and section 8 of the datasheet give the figures of the drawn in_switch.
 
-The drawn in_switch brought back the latched operating point of doc/notes/84-series-sensor-op-latched-drawn.md: the .op built on the 3000 s settle of the channel_sensor bench at slow_cold landed 879 mV from it, by ngspice's transient op after Newton, gmin stepping and source stepping had failed, and the ac_sensor and noise_sensor benches did the same. The followers are off in RUN, and the nodes between their tails and enables are held only by femtoamperes at -40 C, as are the pins. A 1e15 ohm shunt on every node let Newton converge but moved the pins' DC at slow_cold from 0.64 to 0.37 V, so it was not taken. Instead the settle hands in_switch's inner nets to the .op as .nodeset too (INNER_NETS in benches/common.py), and a .op built on a settle that lands away from it runs again with itl1 at 50000 (doc/notes/88-newton-steps-on-every-deck.md). The three benches at slow_cold then reach the settled point by Newton alone, 0.003 mV from the settle.
+The drawn in_switch brought back the latched operating point of doc/notes/84-series-sensor-op-latched-drawn.md: the .op built on the 3000 s settle of the channel_sensor bench at slow_cold landed 879 mV from it, by ngspice's transient op after Newton, gmin stepping and source stepping had failed, and the ac_sensor and noise_sensor benches did the same. The followers are off in RUN, and the nodes between their tails and enables are held only by femtoamperes at -40 C, as are the pins. A 1e15 ohm shunt on every node let Newton converge but moved the pins' DC at slow_cold from 0.64 to 0.37 V, so it was not taken. Instead the settle hands in_switch's inner nets to the .op as .nodeset too (INNER_NETS in benches/common.py), and a series-sensor .op built on a settle that lands away from it runs again with itl1 at 50000 (doc/notes/88-newton-steps-on-every-deck.md). The three benches at slow_cold then reach the settled point by Newton alone, 0.003 mV from the settle.
 
 ## Attempts
 
