@@ -602,7 +602,7 @@ def write_datasheet(args, config, values):
     put("### 4.2 Summing-node leakage\n")
     put("The high-pass corner and the 25 kHz phase against the leakage into each summing node at "
         f"fast_hot are shown below, from the ac runs of `make corners` in {shown(args.corners)} "
-        "(doc/corners.md gives its command; extracted leaves, nominal devices).\n")
+        "(README section 4 gives the run; extracted leaves, nominal devices).\n")
     put("![leakage](datasheet_leakage.png)\n")
     put(table(["Leakage (pA)", "High-pass corner (Hz)", "Phase at 25 kHz (deg)"],
               [[number(point[0]), number(point[1]), number(point[2])] for point in points]) + "\n")

@@ -173,40 +173,58 @@ thd_low_supply_hot holds -63 dBc, 3 dB inside the specification's -60 dBc.
 | pin_band_edge_series_sensor | at most 14 | Hz | 0.004037 | 0.0002971 | 0.1227 |
 <!-- end of results table -->
 
+With the specification's sensor, 2 pF in series with each pin, and a
+full-scale 25 kHz tone through the wake, released near a peak of the tone at
+tone phases 0 and 180 deg, the channel_sensor bench wakes in 124 us at every
+corner (row wake_series_sensor), judged against the settled response from the
+pins and from the sensor's drive. The largest output offset of a fit after
+release reads 17.5 and 7.9 mV at tt, 17.9 and 9.1 mV at slow_cold and 31.2
+and 42.6 mV at fast_hot, for the two phases; the stabilizer removes it in RUN.
+The crossings run (doc/crossings.md) reads the same 124 us at ff, 1.62 V,
+85 C, with 59.3 and 67.9 mV after release, and at ss, 1.98 V, -40 C, with
+19.6 and 8.4 mV. That run is `make crossings` begun on revision f259d3c,
+with this revision's leaves. Its in_switch block bench still read the series
+switch by a DC sweep, whose operating points failed at ss, 1.98 V, -40 C, so
+ron_max_ohm (704.6 kohm), lag_25k_deg and noise_worst_nv there are that
+failure; the block bench now reads the switch on a slow ramp (97 ohm
+there), and the crossings run was not repeated for time. With the resistive fixture release leaves 1.2, 2.3 and
+1.5 mV at tt, slow_cold and fast_hot on a full-scale 25 kHz tone. The release
+offset under mismatch is given in section 8.
+
 The untrimmed differential output offset, v(outp) - v(outn) at the settled
-point, is given in the following table from the 40 fixed-seed samples of the
-ac bench at each corner in doc/corners.md (`make corners CORNER_SAMPLES=40`,
-every leaf drawn). The run used 40 samples a corner, not the Makefile's 100,
-to fit the time this revision had for it.
+point, is given in the following table from the 20 fixed-seed samples of the
+ac bench at tt and slow_cold in build/corners (`make corners
+CORNER_SAMPLES=20`, every leaf drawn). That run's nominal, leakage and
+mismatch parts ran with the benches of revision 23a2241, where itl1 was 50000
+for every simulation, and the three mismatch pairs whose slow_cold sample
+latched at the .op there (seeds 1, 2 and 9) ran again on revision 92b42bf
+with its shunt try. Its last part, the wake variants of the two tt samples
+of largest offset, was stopped unfinished for time, so doc/corners.md, which
+the run writes at its end, still holds the run of revision 63bd042 (40 samples
+a corner, before in_switch's pin circuits). The sample sigma is given.
 
 | Corner | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|
-| tt | 0.1 mV | 8.6 mV | -14.0 mV | +19.7 mV |
-| slow_cold | 0.2 mV | 8.4 mV | -16.3 mV | +19.6 mV |
+| tt | 0.2 mV | 10.1 mV | -14.0 mV | +19.7 mV |
+| slow_cold | 0.1 mV | 9.6 mV | -16.3 mV | +19.6 mV |
 
-The same run gives phase_25k down to -0.774 deg at slow_cold and the tail's
-Vsd down to 0.223 V during the settle at slow_cold. The output common mode
-sits -36.4 to +18.8 mV from vocm, 0.1 mV above it on average at tt and
-9.8 mV below it at slow_cold, since the sink replica of bias_gen is trimmed
-(doc/notes/85-output-cm-fresh-draw.md). The two tt samples of largest offset
-each way (60002 and 20001) wake in 124 us at every corner, with 1.9 to
-13.2 mV left at release, and their THD at 1.62 V reads -66.4 dBc or better at
-every corner. With equal leakage into both summing nodes at fast_hot the
-high-pass corner reaches 70 Hz at about 80 pA into them, and at 89 pA out of
-them. The noise at 8 kHz at fast_hot, which counts each leakage source's
-shot noise, reads 31.4 nV/rtHz with no leakage, 38.4 nV/rtHz at 20 pA and
-39.4 nV/rtHz at -20 pA.
+The same samples give phase_25k down to -0.774 deg at slow_cold and the
+tail's Vsd down to 0.223 V during the settle at slow_cold. The output common
+mode sits -36.4 to +13.1 mV from vocm, 0.1 mV below it on average at tt and
+9.7 mV below it at slow_cold, since the sink replica of bias_gen is trimmed
+(doc/notes/85-output-cm-fresh-draw.md). With equal leakage into both summing
+nodes at fast_hot the high-pass corner reaches 70 Hz at about 80 pA into
+them, and at 89 pA out of them. The noise at 8 kHz at fast_hot, which counts
+each leakage source's shot noise, reads 31.4 nV/rtHz with no leakage,
+38.4 nV/rtHz at 20 pA and 39.4 nV/rtHz at -20 pA.
 
-The corner run prints figures that no row binds. Wake from summing and shunt
-nodes started at vdd reads 124 us at every corner, with 20/20 and 20/0 pA. On
-a full-scale 8 kHz tone it reads 212.5 us, which is the release plus one
-125 us fit period. The differential offset left by release on nominal devices
-is 1.1 to 2.5 mV on a full-scale 25 kHz tone and 2.2 to 3.8 mV on a
-full-scale 8 kHz tone. The supply current is 0.42 mA at slow_cold and
-0.75 mA at fast_hot. The idle bench, which CI runs at fast_hot only, printed
-no power-down current at slow_cold in this run: ready was still low at
-250 us, so the bench withheld the figure. The run on revision f5e6711 read
-0.039 uA there. This was not investigated further (section 8).
+The corner run's nominal part prints figures that no row binds. Wake from
+summing and shunt nodes started at vdd reads 124 us at every corner, with
+20/20 and 20/0 pA. On a full-scale 8 kHz tone it reads 212.5 us, which is the
+release plus one 125 us fit period, and release leaves 2.7, 2.1 and 3.8 mV
+at tt, slow_cold and fast_hot with the resistive fixture. The supply current
+is 0.42 mA at slow_cold and 0.75 mA at fast_hot. The idle bench, which CI
+runs at fast_hot only, reads 0.039 uA at slow_cold and 0.0073 uA at tt.
 
 The power-down current counts the logic too. The idle bench simulates the
 sequencer as the routed netlist of its flow (section 7) in the transistors of
@@ -340,8 +358,8 @@ benches simulate.
 
 The figures that moved with the drawn leaves are given in the following
 table. The drawn column comes from `make corners` (doc/corners.md, 40 samples
-a corner) and `make crossings` (doc/crossings.md) on this revision's leaves,
-every one extracted. The earlier column comes from the same commands on
+a corner) and `make crossings` on the leaves of revision 63bd042, every one
+extracted, before in_switch gained its pin circuits. The earlier column comes from the same commands on
 revision f5e6711, where only the OTA was drawn and every other leaf was its
 schematic with estimated wire loads (100 samples a corner). The drawn
 bias_gen also has its sink replica 2.4 % narrower
@@ -492,12 +510,12 @@ too long for CI use the model and are listed in doc/model.md, which `make
 model-records` writes.
 
 The model bench's figures are given in the following table as model /
-transistors, from the model bench of the CI run of revision 63bd042 (every
+transistors, from the model bench of the CI run that section 4 names (every
 leaf extracted, nominal devices). The transistor gain and phases come from the
-settled .ac, and each wake from one release phase of the channel bench's
-tone. The model's 25 kHz phase lies 0.02 to 0.05 deg above the transistors',
-because one pole stands for the stab_ota's lag
-(doc/notes/55-model-stabilizer-lead.md).
+settled .ac with the series-capacitor sensor, and each wake from the
+channel_sensor bench's wake at tone phase 0. The model's 25 kHz phase lies
+0.02 to 0.03 deg above the transistors', because one pole stands for the
+stab_ota's lag (doc/notes/55-model-stabilizer-lead.md).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -506,21 +524,21 @@ because one pole stands for the stab_ota's lag
 | wake_4mhz_us | 64 / 64 | 64 / 64 | 64 / 64 |
 | wake_4mhz_error_pct | 0 | 0 | 0 |
 | gain_25k | 9.87 / 9.853 | 9.886 / 9.87 | 9.849 / 9.832 |
-| phase_8k_deg | -0.120 / -0.119 | -0.166 / -0.174 | -0.064 / -0.063 |
-| phase_25k_deg | -0.585 / -0.606 | -0.602 / -0.653 | -0.552 / -0.576 |
+| phase_8k_deg | -0.120 / -0.119 | -0.165 / -0.165 | -0.064 / -0.063 |
+| phase_25k_deg | -0.585 / -0.605 | -0.602 / -0.626 | -0.552 / -0.576 |
 | highpass_hz | 38.67 / 38.5 | 32.32 / 32.22 | 50.96 / 48.55 |
-| T_BIAS | 4.57 us | 5.02 us | 3.95 us |
-| V_BYPASS | -0.17 mV | -0.0092 mV | -0.13 mV |
-| TAU_BOOST | 4.91 us | 6.52 us | 3.71 us |
-| V_RELEASE | 0.006 mV | 0.0041 mV | 0.0085 mV |
+| T_BIAS | 4.45 us | 4.89 us | 3.92 us |
+| V_BYPASS | -0.088 mV | 0.091 mV | -0.12 mV |
+| TAU_BOOST | 4.91 us | 6.75 us | 3.68 us |
+| V_RELEASE | 10.3 mV | 9.96 mV | 17.9 mV |
 
 Both wakes are still set by the clock at these corners. At 4 MHz release
 falls 20.6 us after en and the bias is up 0.6 us plus T_BIAS after en, so
 both read the release, the next 4 us step of the wake grid and one 40 us
-period. On nominal devices the differential output at the start of BYPASS
-and the release step are both below 0.2 mV, because the channel is
-symmetric and the block run holds the pins at their common mode, so BYPASS
-has next to nothing to remove. The model's wake leaves the clock once
+period. The release step V_RELEASE is read 5 us after bypass falls, with
+the sensor's series capacitors and a full-scale tone through the wake,
+released near a peak of the tone, and the stabilizer removes it in RUN. The
+model's wake leaves the clock once
 T_BIAS exceeds 80 clock periods, above about 15 MHz at slow_cold.
 
 The planted fault stab_first_division_doubled gives the stab_ota's first
@@ -546,7 +564,7 @@ SIGNOFF OPEN or SIGNOFF FAIL.
     make typ     # the whole channel at tt: wake, gain and phase at 8 and 25 kHz
     make core       # the drawn leaves: layout, DRC, LVS, extraction, their own rows, benches beside the schematic
     make corners    # every bench at every corner, 100 mismatch samples, leakage sweep (doc/corners.md)
-    make crossings  # ac and loop at crossed supply, temperature and passives, block benches (doc/crossings.md)
+    make crossings  # ac, loop and channel_sensor at crossed supply, temperature and passives, block benches (doc/crossings.md)
     make seq        # sequencer testbench and reset test in Icarus, with their counts
     make flow       # the sequencer through the sky130hd flow, its timing and its cell netlist
     make model      # model bench at tt: fit from block runs, model beside transistors
@@ -617,13 +635,13 @@ noise_8k_stretch (35 nV/rtHz) is missed at tt and fast_hot since the noise
 bench counts the leakage sources' shot noise; it gates nothing, and the
 binding 45 nV/rtHz is met. The gain at fast_hot keeps 0.3 % to its row after
 the array's cross coupling (doc/notes/86-summing-node-cross-coupling.md). The
-idle bench at slow_cold, which no row binds, withheld its power-down figure in
-the corner run because ready had not risen (section 4); it was not traced.
-The channel above the leaves is still hand-written SPICE with estimated wire
+idle bench at slow_cold, which no row binds and which withheld its figure in
+the corner run of revision 63bd042, reads 0.039 uA in this revision's corner
+run; why it withheld it then was not traced. The channel above the leaves is still hand-written SPICE with estimated wire
 loads between the leaves, and the second channel that the specification names as
 later work is not built yet. The datasheet is doc/datasheet.md.
 
-Two limits of in_switch are written down and not mended. In OFF the Cin
+Three limits of in_switch are written down and not mended. In OFF the Cin
 plates are held at vss, so a source that holds a pin above about 0.5 V in
 power-down, as the benches' resistive fixture does, forward-biases each series
 NMOS's plate-side diffusion in its isolated p-well on the pin. The simulated
@@ -636,4 +654,8 @@ spreads with mismatch, because the pull-up's two outputs carry the pins'
 whole common-mode step: seven samples at tt on the schematic of in_switch
 read -37 to +45 mV 40 us after release, and each woke in 124 us
 (doc/notes/87-release-stores-sensor-signal.md). No row binds the release
-offset under mismatch.
+offset under mismatch. Third, in RUN the idle followers and pull-up leave
+nodes held only by femtoamperes at -40 C, where ngspice's .op from a settle
+can fail and land the channel latched; the benches try such a .op once more
+(section 6), and the circuit was not changed to tie those nodes
+(doc/notes/88-newton-steps-on-every-deck.md).

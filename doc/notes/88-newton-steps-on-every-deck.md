@@ -8,4 +8,4 @@ With itl1 raised from 5000 to 50000 in both configurations for the series-sensor
 
 **Fix.** The configurations keep itl1=5000. Stage two runs each deck with the configuration's options, and a deck whose .op lands more than 5 mV from the settle runs once more (second_try in benches/common.py, tests/test_stage_two.py): with the series-capacitor sensor as NAME_newton with itl1=50000, since the shunt would move its femtoampere pins, and with the resistive fixture, whose 10 kohm to 0.9 V hold the pins, as NAME_shunt with rshunt=1e15. On the nominal slow_cold ac deck the shunt moved the 25 kHz phase by 0.00004 deg and the gain at 31.6 Hz by 0.006 %.
 
-The CI run of that fix (92b42bf), which shared the machine with a corner and a crossings run, met every petacap row it reached, samples 9 and 16 by their shunt try, but the core's channel bench, six wakes from a supply ramp (about 12 minutes on one thread at tt), passed signoff's 30 minute time-out at all three corners. The channel bench now has 60 minutes in both configurations.
+The CI run of that fix (92b42bf), which shared the machine with a corner and a crossings run, brought slow_cold samples 9 and 16 to the settle by their shunt try, but the core's channel bench, six wakes from a supply ramp (about 12 minutes on one thread at tt), passed signoff's 30 minute time-out at all three corners, and the run was stopped before the channel's configuration had ended. The channel bench now has 60 minutes in both configurations.
