@@ -115,8 +115,8 @@ Every leaf in every channel bench is drawn, as Magic extracts it from
 layout/NAME.tcl with each device's fingers merged (section 5). Every figure
 in the table comes from the `signoff run signoff/petacap.toml` that .ci/run
 ran in a clean clone of revision 63bd042 with an empty HOME, which ended
-SIGNOFF PASS for both configurations. The revisions after it change only
-the generated documents and this README, and .ci/run on revision 305cd3a,
+SIGNOFF PASS for both configurations; the table was not written again from a
+run of this revision, whose rows include wake_series_sensor. .ci/run on revision 305cd3a,
 with those documents, took 28 minutes on 8 cores and ended SIGNOFF PASS for
 both again. The last run, on revision 213dfc1, passed in 34 minutes with 206
 CPU minutes against 172, over the 30 minutes CI aims for. The channel's
@@ -176,7 +176,8 @@ thd_low_supply_hot holds -63 dBc, 3 dB inside the specification's -60 dBc.
 With the specification's sensor, 2 pF in series with each pin, and a
 full-scale 25 kHz tone through the wake, released near a peak of the tone at
 tone phases 0 and 180 deg, the channel_sensor bench wakes in 124 us at every
-corner (row wake_series_sensor), judged against the settled response from the
+corner (row wake_series_sensor; figures of this paragraph from the nominal
+part of the corner run below, on this revision's leaves), judged against the settled response from the
 pins and from the sensor's drive. The largest output offset of a fit after
 release reads 17.5 and 7.9 mV at tt, 17.9 and 9.1 mV at slow_cold and 31.2
 and 42.6 mV at fast_hot, for the two phases; the stabilizer removes it in RUN.
@@ -510,8 +511,9 @@ too long for CI use the model and are listed in doc/model.md, which `make
 model-records` writes.
 
 The model bench's figures are given in the following table as model /
-transistors, from the model bench of the CI run that section 4 names (every
-leaf extracted, nominal devices). The transistor gain and phases come from the
+transistors, from the model bench of the corner run's nominal part that
+section 4 describes (this revision's leaves, every one extracted, nominal
+devices, the benches of revision 23a2241). The transistor gain and phases come from the
 settled .ac with the series-capacitor sensor, and each wake from the
 channel_sensor bench's wake at tone phase 0. The model's 25 kHz phase lies
 0.02 to 0.03 deg above the transistors', because one pole stands for the
