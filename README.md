@@ -116,7 +116,14 @@ layout/NAME.tcl with each device's fingers merged (section 5). Every figure
 in the table comes from the `signoff run signoff/petacap.toml` that .ci/run
 ran in a clean clone of revision 63bd042 with an empty HOME, which ended
 SIGNOFF PASS for both configurations; the table was not written again from a
-run of this revision, whose rows include wake_series_sensor. .ci/run on revision 305cd3a,
+run of this revision, whose rows include wake_series_sensor. .ci/run on a
+clean clone of revision 902274d with an empty HOME, whose later revisions
+change only documents, passed 369 tests and ended SIGNOFF PASS for both
+configurations with signoff/pending empty, in 73 minutes on 8 cores; every
+petacap row was met, wake_series_sensor at 124 us at every corner, and only
+the stretch row noise_8k_stretch was missed (38.35 nV/rtHz). make datasheet
+was not run from it, since matplotlib was not installed on the machine when
+the run ended. .ci/run on revision 305cd3a,
 with those documents, took 28 minutes on 8 cores and ended SIGNOFF PASS for
 both again. The last run, on revision 213dfc1, passed in 34 minutes with 206
 CPU minutes against 172, over the 30 minutes CI aims for. The channel's
