@@ -424,6 +424,12 @@ doc/corners.md, from the runs of ``make corners`` after all six repairs.
      - Gate-sensing circuits set the common mode (the project's note on
        the stored sensor signal).
      - channel_sensor bench: row wake_series_sensor.
+   * - W8
+     - Documents gave first wakes' release offset only; cold, a power-down
+       leaves the sensor signal on the pins, and the next wake starts from it.
+     - Minor
+     - README sections 1 and 4 and the datasheet state it.
+     - No bench.
 
 The minor findings were taken as follows. The noise bench adds each
 summing node's shot noise, 2qI, and prints its share, which at fast_hot

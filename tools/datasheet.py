@@ -702,8 +702,10 @@ def write_datasheet(args, config, values):
     put("## 8. Wake\n")
     put(f"Wake is judged from the enable edge to the end of the first one-period window at 25 kHz "
         "from which every later window is within 1 % and 1 deg of the settled .ac response, with "
-        "an offset and a slope fitted too. The figures of the channel bench of "
-        f"{source} are given in the following table.\n")
+        "an offset and a slope fitted too. The channel bench drives the pins through the "
+        "resistive fixture, 10 kohm from the drive to each pin and 2 pF from each pin to vss, "
+        "which sets the pins' DC. Its figures, from the channel bench of "
+        f"{source}, are given in the following table.\n")
     put(table(["Figure", "Unit"] + CORNERS, wake_rows(run_dir, "channel", WAKE_FIGURES)) + "\n")
     put("With the specification's sensor, 2 pF in series with each pin, nothing outside the "
         "channel sets the pins' DC, and the sensor's series capacitors keep whatever difference "
@@ -714,6 +716,10 @@ def write_datasheet(args, config, values):
         f"{source}, are given in the following table.\n")
     put(table(["Figure", "Unit"] + CORNERS,
               wake_rows(run_dir, "channel_sensor", SERIES_WAKE_FIGURES)) + "\n")
+    put("The release offsets in the table above are of first wakes. Release stores no sample of "
+        "the sensor signal. A power-down does, since the pins' diode pairs leave on them the "
+        "signal of the instant they stop conducting. Cold, it stays for minutes, and the next "
+        "wake passes part of it to the outputs as an offset that the stabilizer removes in RUN.\n")
     fit = plot_wake(run_dir, pictures / "datasheet_wake.png")
     put("The wake waveform at tt, with the first window that passes and its fit "
         f"({number(fit.amplitude, 4)} V amplitude), is shown below.\n")

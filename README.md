@@ -43,8 +43,11 @@ opens, so nothing in in_switch holds the pins' difference. A back-to-back
 diode-connected NMOS pair from each pin to the plates' common node, which is
 tied to vsum_ref in OFF and RUN, sets their DC in RUN, and
 in BIAS equal currents into both pins raise their common mode to just under
-vsum_ref. Release then stores no sample of the sensor signal, and the output
-offset it leaves is given in section 4.
+vsum_ref. Release then stores no sample of the sensor signal. A power-down
+does, since the pins' diode pairs leave on them the signal of the instant they
+stop conducting. Cold, it stays for minutes, and the next wake passes part of
+it to the outputs as an offset that the stabilizer removes in RUN. The output
+offset that release leaves is given in section 4.
 
 The blocks are listed in the following table.
 
@@ -190,7 +193,9 @@ release reads 17.5 and 7.9 mV at tt, 17.9 and 9.1 mV at slow_cold and 31.2
 and 42.6 mV at fast_hot, for the two phases; the stabilizer removes it in RUN.
 The crossings run (doc/crossings.md) reads the same 124 us at ff, 1.62 V,
 85 C, with 59.3 and 67.9 mV after release, and at ss, 1.98 V, -40 C, with
-19.6 and 8.4 mV. That run is `make crossings` begun on revision f259d3c,
+19.6 and 8.4 mV. These are first wakes. A wake that follows a power-down at
+slow_cold starts from the difference that the power-down left on the pins, and
+release then leaves a larger offset. That run is `make crossings` begun on revision f259d3c,
 with this revision's leaves. Its in_switch block bench still read the series
 switch by a DC sweep, whose operating points failed at ss, 1.98 V, -40 C, so
 ron_max_ohm (704.6 kohm), lag_25k_deg and noise_worst_nv there are that
