@@ -174,7 +174,8 @@ CORNER_SAMPLES  = 100
 CORNER_LEAKAGES = -100,-20,0,20,100,300,1000
 CORNER_ARGS     =
 
-corners: netlists rtl extracted
+# The nominal part runs the flow and idle benches, which read build/flow.
+corners: netlists rtl extracted flow
 	$(PYTHON) tools/corners.py --seed $(CORNER_SEED) --samples $(CORNER_SAMPLES) \
 	  --leakages-pa=$(CORNER_LEAKAGES) $(CORNER_ARGS)
 
