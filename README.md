@@ -117,22 +117,13 @@ The states are given in the following table.
 Every leaf in every channel bench is drawn, as Magic extracts it from
 layout/NAME.tcl with each device's fingers merged (section 5). Every figure
 in the table comes from the `signoff run signoff/petacap.toml` that .ci/run
-ran in a clean clone of revision 63bd042 with an empty HOME, which ended
-SIGNOFF PASS for both configurations; the table was not written again from a
-run of this revision, whose rows include wake_series_sensor. .ci/run on a
-clean clone of revision 902274d with an empty HOME, whose later revisions
-change only documents, passed 369 tests and ended SIGNOFF PASS for both
-configurations with signoff/pending empty, in 73 minutes on 8 cores; every
-petacap row was met, wake_series_sensor at 124 us at every corner, and only
-the stretch row noise_8k_stretch was missed (38.35 nV/rtHz). make datasheet
-was not run from it, since matplotlib was not installed on the machine when
-the run ended. .ci/run on revision 305cd3a,
-with those documents, took 28 minutes on 8 cores and ended SIGNOFF PASS for
-both again. The last run, on revision 213dfc1, passed in 34 minutes with 206
-CPU minutes against 172, over the 30 minutes CI aims for. The channel's
-configuration alone takes about 120 CPU minutes on the extracted leaves, and
-the core's seven rows add their five benches at three corners, about 24 CPU
-minutes. The two configurations run side by side in `make signoff`. The corners are tt (tt, 1.8 V,
+ran in a clean clone of revision 88ef602 with an empty HOME. That run passed
+369 tests and ended SIGNOFF PASS for both configurations with signoff/pending
+empty, in 39 minutes on 8 cores with nothing else running, over the 30
+minutes CI aims for; later revisions change only documents and the Makefile's
+corners target, which CI does not run. Every petacap row was met, and only
+the stretch row noise_8k_stretch was missed (38.35 nV/rtHz at fast_hot).
+The two configurations run side by side in `make signoff`. The corners are tt (tt, 1.8 V,
 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and
 fast_hot (ff, 1.98 V, 85 C, low), and the mismatch rows run 20 fixed-seed
 samples at each corner they bind. The results are given in the following
@@ -146,22 +137,22 @@ thd_low_supply_hot holds -63 dBc, 3 dB inside the specification's -60 dBc.
 |---|---|---|---|---|---|
 | gain_typical | 9.8 to 10.2 | V/V | 9.851 |  |  |
 | gain | 9.8 to 10.2 | V/V | 9.851 | 9.868 | 9.829 |
-| phase_8k | -1 to 1 | deg | -0.1194 | -0.1739 | -0.06331 |
-| phase_25k | -1 to 1 | deg | -0.6061 | -0.6533 | -0.5761 |
-| phase_8k_mismatch | -1 to 1 | deg | -0.1555 to -0.0966 (20 samples) | -0.2202 to -0.1477 (20 samples) | -0.09522 to -0.04251 (20 samples) |
-| phase_25k_mismatch | -1 to 1 | deg | -0.6835 to -0.5658 (20 samples) | -0.7542 to -0.6061 (20 samples) | -0.6374 to -0.5411 (20 samples) |
+| phase_8k | -1 to 1 | deg | -0.1194 | -0.1739 | -0.0633 |
+| phase_25k | -1 to 1 | deg | -0.6061 | -0.6532 | -0.5761 |
+| phase_8k_mismatch | -1 to 1 | deg | -0.1555 to -0.09659 (20 samples) | -0.2203 to -0.1477 (20 samples) | -0.09522 to -0.04252 (20 samples) |
+| phase_25k_mismatch | -1 to 1 | deg | -0.6834 to -0.5657 (20 samples) | -0.7546 to -0.6059 (20 samples) | -0.6372 to -0.541 (20 samples) |
 | highpass | at most 70 | Hz | 38.5 | 32.22 | 48.55 |
 | phase_drift_25k | at most 0.5 (stretch) | deg | 0.042 | 0.007 | 0.056 |
 | noise_8k | at most 45 | nV/rtHz | 35.58 | 32.26 | 38.35 |
 | noise_8k_stretch | at most 35 (stretch) | nV/rtHz | 35.58 | 32.26 | 38.35 |
 | thd | at most -60 | dBc | -84.19 | -86.97 | -82.31 |
 | wake | at most 200 | us | 124 | 124 | 124 |
-| supply_current | at most 1.6 | mA | 0.5699 |  |  |
-| powerdown_current | at most 1 | uA |  |  | 0.3926 |
-| loop_margin | at least 45 | deg | 87.35 | 85.4 | 88.32 |
+| supply_current | at most 1.6 | mA | 0.5703 |  |  |
+| powerdown_current | at most 1 | uA |  |  | 0.4296 |
+| loop_margin | at least 45 | deg | 87.35 | 85.41 | 88.32 |
 | cmfb_margin | at least 45 | deg | 64.68 | 66.43 | 63 |
 | stabilizer_margin | at least 45 | deg | 58.27 | 50.49 | 67.06 |
-| startup | at most 30 | us | 4.587 | 4.98 | 3.949 |
+| startup | at most 30 | us | 4.409 | 4.921 | 3.932 |
 | model_wake | at most 15 | % | 0 | 0 | 0 |
 | sequencer_bench | at most 0 |  | 0 |  |  |
 | sequencer_reset | at most 0 |  | 0 |  |  |
@@ -170,24 +161,25 @@ thd_low_supply_hot holds -63 dBc, 3 dB inside the specification's -60 dBc.
 | flow_route | at most 0 |  | 0 |  |  |
 | loop_margin_switch_open | at least 45 | deg | 56 | 60.19 | 56 |
 | cmfb_margin_switch_open | at least 45 | deg | 83.31 | 86.33 | 82.35 |
-| output_cm | -50 to 50 | mV | -9.536 to 12.64 (20 samples) | -21.12 to 6.795 (20 samples) | -0.9394 to 19.59 (20 samples) |
-| thd_low_supply_hot | at most -63 | dBc |  |  | -70.51 to -66.15 (20 samples) |
+| output_cm | -50 to 50 | mV | -9.536 to 12.64 (20 samples) | -21.12 to 6.795 (20 samples) | -0.9395 to 19.59 (20 samples) |
+| thd_low_supply_hot | at most -63 | dBc |  |  | -70.51 to -66.13 (20 samples) |
 | thd_output_swing | at least 1.2 | Vpp | 1.203 | 1.203 | 1.203 |
 | thd_output_swing_low_supply_hot | at least 1.2 | Vpp |  |  | 1.202 to 1.202 (20 samples) |
 | bypass_loop_margin | at least 45 | deg | 59.17 | 60.43 | 57.75 |
-| phase_25k_no_leakage | -1 to 1 | deg | -0.6063 | -0.6467 | -0.5763 |
-| sampler_rail_track | at most 2 | us | 1.448 | 1.667 | 1.238 |
+| phase_25k_no_leakage | -1 to 1 | deg | -0.6063 | -0.6466 | -0.5763 |
+| sampler_rail_track | at most 2 | us | 1.45 | 1.67 | 1.238 |
 | model_wake_4mhz | at most 15 | % | 0 | 0 | 0 |
-| phase_25k_series_sensor | -1 to 1 | deg | -0.6053 | -0.6256 | -0.5759 |
-| pin_level_series_sensor | 0.4 to 1.2 | V | 0.6021 | 0.5615 | 0.6392 |
-| pin_band_edge_series_sensor | at most 14 | Hz | 0.004037 | 0.0002971 | 0.1227 |
+| phase_25k_series_sensor | -1 to 1 | deg | -0.6053 | -0.6259 | -0.5759 |
+| pin_level_series_sensor | 0.4 to 1.2 | V | 0.6025 | 0.6333 | 0.6846 |
+| pin_band_edge_series_sensor | at most 14 | Hz | 0.003143 | 0.00018 | 0.1883 |
+| wake_series_sensor | at most 200 | us | 124 | 124 | 124 |
 <!-- end of results table -->
 
 With the specification's sensor, 2 pF in series with each pin, and a
 full-scale 25 kHz tone through the wake, released near a peak of the tone at
 tone phases 0 and 180 deg, the channel_sensor bench wakes in 124 us at every
 corner (row wake_series_sensor; figures of this paragraph from the nominal
-part of the corner run below, on this revision's leaves), judged against the settled response from the
+part of the corner run below), judged against the settled response from the
 pins and from the sensor's drive. The largest output offset of a fit after
 release reads 17.5 and 7.9 mV at tt, 17.9 and 9.1 mV at slow_cold and 31.2
 and 42.6 mV at fast_hot, for the two phases; the stabilizer removes it in RUN.
@@ -195,26 +187,24 @@ The crossings run (doc/crossings.md) reads the same 124 us at ff, 1.62 V,
 85 C, with 59.3 and 67.9 mV after release, and at ss, 1.98 V, -40 C, with
 19.6 and 8.4 mV. These are first wakes. A wake that follows a power-down at
 slow_cold starts from the difference that the power-down left on the pins, and
-release then leaves a larger offset. That run is `make crossings` begun on revision f259d3c,
-with this revision's leaves. Its in_switch block bench still read the series
-switch by a DC sweep, whose operating points failed at ss, 1.98 V, -40 C, so
-ron_max_ohm (704.6 kohm), lag_25k_deg and noise_worst_nv there are that
-failure; the block bench now reads the switch on a slow ramp (97 ohm
-there), and the crossings run was not repeated for time. With the resistive fixture release leaves 1.2, 2.3 and
-1.5 mV at tt, slow_cold and fast_hot on a full-scale 25 kHz tone. The release
-offset under mismatch is given in section 8.
+release then leaves a larger offset. The crossings run is `make crossings`
+begun on revision f259d3c, with this revision's leaves. Its in_switch block
+bench still read the series switch by a DC sweep, whose operating points
+failed at ss, 1.98 V, -40 C, so ron_max_ohm (704.6 kohm), lag_25k_deg and
+noise_worst_nv there are that failure; the block bench now reads the switch
+on a slow ramp (97 ohm there), and the crossings run was not repeated for
+time. With the resistive fixture release leaves 1.2, 2.3 and 1.5 mV at tt,
+slow_cold and fast_hot on a full-scale 25 kHz tone. The release offset under
+mismatch is given in section 8.
 
 The untrimmed differential output offset, v(outp) - v(outn) at the settled
 point, is given in the following table from the 20 fixed-seed samples of the
-ac bench at tt and slow_cold in build/corners (`make corners
-CORNER_SAMPLES=20`, every leaf drawn). That run's nominal, leakage and
-mismatch parts ran with the benches of revision 23a2241, where itl1 was 50000
-for every simulation, and the three mismatch pairs whose slow_cold sample
-latched at the .op there (seeds 1, 2 and 9) ran again on revision 92b42bf
-with its shunt try. Its last part, the wake variants of the two tt samples
-of largest offset, was stopped unfinished for time, so doc/corners.md, which
-the run writes at its end, still holds the run of revision 63bd042 (40 samples
-a corner, before in_switch's pin circuits). The sample sigma is given.
+ac bench at tt and slow_cold of the corner run, `make corners
+CORNER_SAMPLES=20` on revision 88ef602 with every leaf drawn, which
+doc/corners.md gives in full. The flow and idle benches of its nominal part
+failed on the first call, since the corners target did not build the flow
+then, and ran on a second call with --reuse after `make flow`. The sample
+sigma is given.
 
 | Corner | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|
@@ -245,13 +235,14 @@ the kit's cell views, driven by the host model on its input cells, with its
 output cells on the channel's control nets. Its 59 cells with devices hold 710
 transistors and the tie cell's two resistors, and the 143 fill and 16 tap cells
 that the flow placed have none.
-`signoff sim signoff/petacap.toml idle --corner fast_hot` on the extracted
-core reads 0.3928 uA with the cells, against 0.3834 uA with the sequencer in
-d_cosim, so the logic leaks about 9 nA at ff, 1.98 V and 85 C. The run took
-about 130 s against 39 s. Note that the kit's Liberty at ff, 1.95 V and 100 C sums
-to 774 nW of leakage for the same cells (about 0.4 uA), so the figure rests on
-the kit's SPICE models. Even that Liberty figure added to the analog cells'
-0.383 uA stays under the 1 uA limit. The other benches keep the sequencer in
+The CI run above reads 0.4296 uA at fast_hot. Before in_switch gained its pin
+circuits, `signoff sim signoff/petacap.toml idle --corner fast_hot` read
+0.3928 uA with the cells, against 0.3834 uA with the sequencer in d_cosim, so
+the logic leaks about 9 nA at ff, 1.98 V and 85 C; that comparison was not
+run again. The run took about 130 s against 39 s. Note that the kit's Liberty
+at ff, 1.95 V and 100 C sums to 774 nW of leakage for the same cells (about
+0.4 uA), so the figure rests on the kit's SPICE models. Even that Liberty
+figure added to the 0.4296 uA of the CI run stays under the 1 uA limit. The other benches keep the sequencer in
 d_cosim (spice/top.spice).
 
 ## 5. Drawn leaves
@@ -348,18 +339,18 @@ extraction, and the seven locked rows, each on the channel with every leaf
 drawn. The core's planted faults are two slips in the layout scripts, an
 input-pair unit's drain on the wrong bus in the OTA (pair_unit_drain) and a
 Cin unit of one side given to the other in the array's pattern
-(cap_unit_side), and LVS refuses both. The results of the CI run are given in
-the following table.
+(cap_unit_side), and LVS refuses both. The results of the CI run of revision
+88ef602 are given in the following table.
 
 | Row | Leaf | Figure | Limit | Worst | Where |
 |---|---|---|---|---|---|
 | ota_loop_margin | ota | ota_loop.pm_main_deg | at least 45 deg | 84.82 deg | slow_cold |
-| bias_startup | bias_gen | startup.bias_start_us | at most 30 us | 4.98 us | slow_cold |
+| bias_startup | bias_gen | startup.bias_start_us | at most 30 us | 4.921 us | slow_cold |
 | stabilizer_loop_margin | stab_ota | loop.pm_stab_diff_deg | at least 45 deg | 50.49 deg | slow_cold |
-| summing_cm_margin | stab_cm | loop.pm_stab_cm_deg | at least 45 deg | 63.39 deg | slow_cold |
+| summing_cm_margin | stab_cm | loop.pm_stab_cm_deg | at least 45 deg | 63.38 deg | slow_cold |
 | highpass_drawn | pseudo_res | ac.highpass_hz | at most 70 Hz | 48.55 Hz | fast_hot |
 | wake_drawn | in_switch | channel.wake_us | at most 200 us | 124 us | every corner |
-| phase_25k_drawn | cap_array | ac.phase_25k_deg | -1 to 1 deg | -0.6533 deg | slow_cold |
+| phase_25k_drawn | cap_array | ac.phase_25k_deg | -1 to 1 deg | -0.6532 deg | slow_cold |
 | DRC, both decks | every leaf | | no violation | none | |
 | LVS | every leaf | | match | match | |
 | planted faults | ota, cap_array | | caught | both by LVS | |
@@ -370,9 +361,10 @@ stab_first_division_doubled), so that the slip is in the netlist that the
 benches simulate.
 
 The figures that moved with the drawn leaves are given in the following
-table. The drawn column comes from `make corners` (doc/corners.md, 40 samples
-a corner) and `make crossings` on the leaves of revision 63bd042, every one
-extracted, before in_switch gained its pin circuits. The earlier column comes from the same commands on
+table. The drawn column comes from `make corners` (40 samples a corner) and
+`make crossings` on the leaves of revision 63bd042, every one extracted,
+before in_switch gained its pin circuits; doc/corners.md now holds the corner
+run of revision 88ef602 (section 4). The earlier column comes from the same commands on
 revision f5e6711, where only the OTA was drawn and every other leaf was its
 schematic with estimated wire loads (100 samples a corner). The drawn
 bias_gen also has its sink replica 2.4 % narrower
@@ -524,8 +516,8 @@ model-records` writes.
 
 The model bench's figures are given in the following table as model /
 transistors, from the model bench of the corner run's nominal part that
-section 4 describes (this revision's leaves, every one extracted, nominal
-devices, the benches of revision 23a2241). The transistor gain and phases come from the
+section 4 describes (revision 88ef602, every leaf extracted, nominal
+devices). The transistor gain and phases come from the
 settled .ac with the series-capacitor sensor, and each wake from the
 channel_sensor bench's wake at tone phase 0. The model's 25 kHz phase lies
 0.02 to 0.03 deg above the transistors', because one pole stands for the

@@ -11,7 +11,8 @@ drives the 5 pF sampler of a microcontroller's ADC from 1.62 to 1.98 V and
 around a folded-cascode OTA, so no resistor lies in the gain path. The DC level
 of each summing node is held by a pseudo-resistor DC stabilizer, and a
 SystemVerilog sequencer wakes the channel from an enable pin in about 124 us
-with a 1 MHz clock. Every leaf is drawn, and every figure below is from the
+with a 1 MHz clock, with the specification's capacitive sensor driven through
+the wake as well. Every leaf is drawn, and every figure below is from the
 leaves as extracted from their layouts, unless it says otherwise.
 
 ## 2. Pins
@@ -42,28 +43,28 @@ A rising en is synchronized over two clock cycles. The sequencer then holds BIAS
 
 ## 4. Electrical characteristics
 
-The figures come from `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it. Each row of the specification is given in the following table with its least, typical and greatest value over the corners it binds and, where it runs them, over its fixed-seed mismatch samples. Typical is tt on nominal devices. The corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C), fast_hot (ff, 1.98 V, 85 C, low R and C).
+The figures come from `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 88ef602), every leaf extracted from its layout, as the configuration gives it. Each row of the specification is given in the following table with its least, typical and greatest value over the corners it binds and, where it runs them, over its fixed-seed mismatch samples. Typical is tt on nominal devices. The corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C), fast_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Conditions | Corners | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|---|
 | gain_typical | inverting gain at 25 kHz, input pins to output pins, whole channel with the sequencer, settled | tt | 9.851 | 9.851 | 9.851 | 9.8 to 10.2 | V/V |
 | gain | inverting gain at 25 kHz, input pins to output pins, whole channel with the sequencer, settled | tt, slow_cold, fast_hot | 9.829 | 9.851 | 9.868 | 9.8 to 10.2 | V/V |
-| phase_8k | phase of v(outp,outn)/v(inp,inn) against an ideal inverting gain of 10 at 8 kHz, 20 pA into each summing node | tt, slow_cold, fast_hot | -0.1739 | -0.1194 | -0.06331 | -1 to 1 | deg |
-| phase_25k | phase of v(outp,outn)/v(inp,inn) against an ideal inverting gain of 10 at 25 kHz, 20 pA into each summing node | tt, slow_cold, fast_hot | -0.6533 | -0.6061 | -0.5761 | -1 to 1 | deg |
-| phase_8k_mismatch | phase at 8 kHz, every one of 20 fixed-seed mismatch samples, at every corner | tt, slow_cold, fast_hot, 20 samples each | -0.2202 |  | -0.04251 | -1 to 1 | deg |
-| phase_25k_mismatch | phase at 25 kHz, every one of 20 fixed-seed mismatch samples, at every corner | tt, slow_cold, fast_hot, 20 samples each | -0.7542 |  | -0.5411 | -1 to 1 | deg |
+| phase_8k | phase of v(outp,outn)/v(inp,inn) against an ideal inverting gain of 10 at 8 kHz, 20 pA into each summing node | tt, slow_cold, fast_hot | -0.1739 | -0.1194 | -0.0633 | -1 to 1 | deg |
+| phase_25k | phase of v(outp,outn)/v(inp,inn) against an ideal inverting gain of 10 at 25 kHz, 20 pA into each summing node | tt, slow_cold, fast_hot | -0.6532 | -0.6061 | -0.5761 | -1 to 1 | deg |
+| phase_8k_mismatch | phase at 8 kHz, every one of 20 fixed-seed mismatch samples, at every corner | tt, slow_cold, fast_hot, 20 samples each | -0.2203 |  | -0.04252 | -1 to 1 | deg |
+| phase_25k_mismatch | phase at 25 kHz, every one of 20 fixed-seed mismatch samples, at every corner | tt, slow_cold, fast_hot, 20 samples each | -0.7546 |  | -0.541 | -1 to 1 | deg |
 | highpass | -3 dB high-pass corner, 20 pA into each summing node | tt, slow_cold, fast_hot | 32.22 | 38.5 | 48.55 | at most 70 | Hz |
 | phase_drift_25k | spread of the 25 kHz phase from -40 to 85 C at the corner's process and supply | tt, slow_cold, fast_hot | 0.007 | 0.042 | 0.056 | at most 0.5 (stretch) | deg |
 | noise_8k | input-referred noise density at 8 kHz from .noise, sensor source impedance noiseless | tt, slow_cold, fast_hot | 32.26 | 35.58 | 38.35 | at most 45 | nV/rtHz |
 | noise_8k_stretch | input-referred noise density at 8 kHz, stretch goal | tt, slow_cold, fast_hot | 32.26 | 35.58 | 38.35 | at most 35 (stretch) | nV/rtHz |
 | thd | THD at 1.2 Vpp differential output, 25 kHz, 20 pA into each summing node | tt, slow_cold, fast_hot | -86.97 | -84.19 | -82.31 | at most -60 | dBc |
 | wake | enable to output within 1 % and 1 deg of the settled .ac response, one-period sine fit at 25 kHz | tt, slow_cold, fast_hot | 124 | 124 | 124 | at most 200 | us |
-| supply_current | active supply current after wake | tt | 0.5699 | 0.5699 | 0.5699 | at most 1.6 | mA |
-| powerdown_current | supply current with enable low and the clock stopped, logic included, taken from a transient | fast_hot | 0.3926 |  | 0.3926 | at most 1 | uA |
-| loop_margin | phase margin of the differential loop through the feedback capacitors, 5 pF sampler load | tt, slow_cold, fast_hot | 85.4 | 87.35 | 88.32 | at least 45 | deg |
+| supply_current | active supply current after wake | tt | 0.5703 | 0.5703 | 0.5703 | at most 1.6 | mA |
+| powerdown_current | supply current with enable low and the clock stopped, logic included, taken from a transient | fast_hot | 0.4296 |  | 0.4296 | at most 1 | uA |
+| loop_margin | phase margin of the differential loop through the feedback capacitors, 5 pF sampler load | tt, slow_cold, fast_hot | 85.41 | 87.35 | 88.32 | at least 45 | deg |
 | cmfb_margin | phase margin of the output common-mode loop | tt, slow_cold, fast_hot | 63 | 64.68 | 66.43 | at least 45 | deg |
 | stabilizer_margin | lowest phase margin of the DC stabilizer loops, 20 pA into each summing node | tt, slow_cold, fast_hot | 50.49 | 58.27 | 67.06 | at least 45 | deg |
-| startup | slowest bias start, from a supply ramp with enable high and from an enable edge | tt, slow_cold, fast_hot | 3.949 | 4.587 | 4.98 | at most 30 | us |
+| startup | slowest bias start, from a supply ramp with enable high and from an enable edge | tt, slow_cold, fast_hot | 3.932 | 4.409 | 4.921 | at most 30 | us |
 | model_wake | real-number model against transistors on wake time | tt, slow_cold, fast_hot | 0 | 0 | 0 | at most 15 | % |
 | sequencer_bench | failed checks in the sequencer's self-checking bench around the model | tt | 0 | 0 | 0 | at most 0 |  |
 | sequencer_reset | outputs unknown after reset in Icarus | tt | 0 | 0 | 0 | at most 0 |  |
@@ -73,16 +74,17 @@ The figures come from `signoff run signoff/petacap.toml` in build/signoff/petaca
 | loop_margin_switch_open | phase margin of the differential loop with the ADC's sampling switch open | tt, slow_cold, fast_hot | 56 | 56 | 60.19 | at least 45 | deg |
 | cmfb_margin_switch_open | phase margin of the output common-mode loop with the ADC's sampling switch open | tt, slow_cold, fast_hot | 82.35 | 83.31 | 86.33 | at least 45 | deg |
 | output_cm | settled output common mode against vocm, every one of 20 fixed-seed mismatch samples, at every corner | tt, slow_cold, fast_hot, 20 samples each | -21.12 |  | 19.59 | -50 to 50 | mV |
-| thd_low_supply_hot | THD at 1.2 Vpp differential, 25 kHz, on fast devices at 85 C with the lowest supply, 3 dB inside the specification's -60 dBc in every sample | fast_hot, 20 samples each, vdd = 1.62 | -70.51 |  | -66.15 | at most -63 | dBc |
+| thd_low_supply_hot | THD at 1.2 Vpp differential, 25 kHz, on fast devices at 85 C with the lowest supply, 3 dB inside the specification's -60 dBc in every sample | fast_hot, 20 samples each, vdd = 1.62 | -70.51 |  | -66.13 | at most -63 | dBc |
 | thd_output_swing | differential output swing of the thd bench, which aims just above 1.2 Vpp | tt, slow_cold, fast_hot | 1.203 | 1.203 | 1.203 | at least 1.2 | Vpp |
 | thd_output_swing_low_supply_hot | differential output swing of the thd bench on fast devices at 85 C with the lowest supply, every sample | fast_hot, 20 samples each, vdd = 1.62 | 1.202 |  | 1.202 | at least 1.2 | Vpp |
 | bypass_loop_margin | phase margin of the boosted stabilizer loop in BYPASS, broken at the stabilizers' gates | tt, slow_cold, fast_hot | 57.75 | 59.17 | 60.43 | at least 45 | deg |
-| phase_25k_no_leakage | phase at 25 kHz with no leakage into either summing node, at every corner | tt, slow_cold, fast_hot, ileakp = 0, ileakn = 0 | -0.6467 |  | -0.5763 | -1 to 1 | deg |
-| sampler_rail_track | shortest track time for a single-ended 12-bit sample after a reset of the ADC's hold capacitor to the far rail | tt, slow_cold, fast_hot | 1.238 | 1.448 | 1.667 | at most 2 | us |
+| phase_25k_no_leakage | phase at 25 kHz with no leakage into either summing node, at every corner | tt, slow_cold, fast_hot, ileakp = 0, ileakn = 0 | -0.6466 |  | -0.5763 | -1 to 1 | deg |
+| sampler_rail_track | shortest track time for a single-ended 12-bit sample after a reset of the ADC's hold capacitor to the far rail | tt, slow_cold, fast_hot | 1.238 | 1.45 | 1.67 | at most 2 | us |
 | model_wake_4mhz | real-number model against transistors on wake time with a 4 MHz clock | tt, slow_cold, fast_hot | 0 | 0 | 0 | at most 15 | % |
-| phase_25k_series_sensor | phase at 25 kHz from the pins, with the sensor as series capacitors and the pins' DC set by the channel | tt, slow_cold, fast_hot | -0.6256 | -0.6053 | -0.5759 | -1 to 1 | deg |
-| pin_level_series_sensor | pin common mode at the .op after the settle, with the sensor as series capacitors, inside the series gates' low-resistance range | tt, slow_cold, fast_hot | 0.5615 | 0.6021 | 0.6392 | 0.4 to 1.2 | V |
-| pin_band_edge_series_sensor | high-pass corner from the series-capacitor sensor's drive to the pins, set by the pin bias | tt, slow_cold, fast_hot | 0.0002971 | 0.004037 | 0.1227 | at most 14 | Hz |
+| phase_25k_series_sensor | phase at 25 kHz from the pins, with the sensor as series capacitors and the pins' DC set by the channel | tt, slow_cold, fast_hot | -0.6259 | -0.6053 | -0.5759 | -1 to 1 | deg |
+| pin_level_series_sensor | pin common mode at the .op after the settle, with the sensor as series capacitors, inside the series gates' low-resistance range | tt, slow_cold, fast_hot | 0.6025 | 0.6025 | 0.6846 | 0.4 to 1.2 | V |
+| pin_band_edge_series_sensor | high-pass corner from the series-capacitor sensor's drive to the pins, set by the pin bias | tt, slow_cold, fast_hot | 0.00018 | 0.003143 | 0.1883 | at most 14 | Hz |
+| wake_series_sensor | wake with the sensor as series capacitors and a full-scale 25 kHz tone through it, released near a peak of the tone | tt, slow_cold, fast_hot | 124 | 124 | 124 | at most 200 | us |
 
 ### 4.1 Frequency response
 
@@ -92,7 +94,7 @@ Gain and phase against an ideal inverting gain of 10, from the ac bench's sweep 
 
 ### 4.2 Summing-node leakage
 
-The high-pass corner and the 25 kHz phase against the leakage into each summing node at fast_hot are shown below, from the ac runs of `make corners` in build/corners (doc/corners.md gives its command; extracted leaves, nominal devices).
+The high-pass corner and the 25 kHz phase against the leakage into each summing node at fast_hot are shown below, from the ac runs of `make corners` in build/corners (README section 4 gives the run; extracted leaves, nominal devices).
 
 ![leakage](datasheet_leakage.png)
 
@@ -104,7 +106,7 @@ The high-pass corner and the 25 kHz phase against the leakage into each summing 
 | 20 | 48.55 | -0.5761 |
 | 100 | 77.14 | -0.5747 |
 | 300 | 127.4 | -0.5711 |
-| 1000 | 224.5 | -0.5587 |
+| 1000 | 224.5 | -0.5586 |
 
 The high-pass corner reaches the 70 Hz limit at about 89.4 pA out of each summing node and at about 80 pA into each summing node (linear between the runs above).
 
@@ -114,15 +116,15 @@ The differential output offset, v(outp) - v(outn) at the settled point with 20 p
 
 | Corner | Run | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|---|
-| tt | make corners, 40 samples | 0.129 | 8.55 | -14 | 19.7 |
-| slow_cold | make corners, 40 samples | 0.191 | 8.43 | -16.3 | 19.6 |
+| tt | make corners, 20 samples | 0.232 | 10.1 | -14 | 19.7 |
+| slow_cold | make corners, 20 samples | 0.0621 | 9.63 | -16.3 | 19.6 |
 | tt | signoff run, 20 samples | -1.97 | 6.79 | -15.5 | 8.71 |
 | slow_cold | signoff run, 20 samples | -1.7 | 6.99 | -16.4 | 9.96 |
 | fast_hot | signoff run, 20 samples | -1.92 | 6.38 | -14.6 | 6.97 |
 
 ## 6. Noise
 
-Noise is taken from .noise at the settled point, referred to the input pins, with the sensor's source resistors noiseless. ngspice's devices are silent in a transient, so no figure here includes the clock. The input-referred density at each corner is shown below, from the noise bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it.
+Noise is taken from .noise at the settled point, referred to the input pins, with the sensor's source resistors noiseless. ngspice's devices are silent in a transient, so no figure here includes the clock. The input-referred density at each corner is shown below, from the noise bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 88ef602), every leaf extracted from its layout, as the configuration gives it.
 
 ![input noise](datasheet_noise.png)
 
@@ -148,11 +150,11 @@ The contributions at tt by device group, root-sum-square to the total, are given
 | bias | 0.989 |
 | ota pmos cascodes | 0.536 |
 | ota cmfb divider | 0.165 |
-| input bias | 0.0349 |
 | ota tail | 0.0171 |
 | ota cmfb amplifier | 0.00732 |
 | outside the channel | 0.0016 |
-| ota dummies | 1.18e-17 |
+| input bias | 1.42e-5 |
+| ota dummies | 1.13e-17 |
 
 Each summing node's leakage carries its shot noise, 2qI, into the figures above. Its share of the noise power at 8 kHz is given in the following table, in %.
 
@@ -162,46 +164,46 @@ Each summing node's leakage carries its shot noise, 2qI, into the figures above.
 
 ## 7. Stability
 
-The loop margins and the bias start, from the loop and startup benches of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it, are given in the following table.
+The loop margins and the bias start, from the loop and startup benches of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 88ef602), every leaf extracted from its layout, as the configuration gives it, are given in the following table.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| loop_margin | at least 45 | deg | 87.35 | 85.4 | 88.32 |
+| loop_margin | at least 45 | deg | 87.35 | 85.41 | 88.32 |
 | loop_margin_switch_open | at least 45 | deg | 56 | 60.19 | 56 |
 | cmfb_margin | at least 45 | deg | 64.68 | 66.43 | 63 |
 | cmfb_margin_switch_open | at least 45 | deg | 83.31 | 86.33 | 82.35 |
 | stabilizer_margin | at least 45 | deg | 58.27 | 50.49 | 67.06 |
 | bypass_loop_margin | at least 45 | deg | 59.17 | 60.43 | 57.75 |
-| startup | at most 30 | us | 4.587 | 4.98 | 3.949 |
+| startup | at most 30 | us | 4.409 | 4.921 | 3.932 |
 
 Each drawn leaf has one locked row of its own in the core configuration, read on the channel with its drawn leaves (`signoff run signoff/core.toml` in build/signoff/core of a clean clone). The worst figure of each over the three corners is given in the following table, with the view that signoff judged it on.
 
 | Row | Leaf | Limit | Unit | Worst | View |
 |---|---|---|---|---|---|
 | ota_loop_margin | ota | at least 45 | deg | 84.82 | drawn |
-| bias_startup | bias_gen | at most 30 | us | 4.98 | drawn |
+| bias_startup | bias_gen | at most 30 | us | 4.921 | drawn |
 | stabilizer_loop_margin | stab_ota | at least 45 | deg | 50.49 | drawn |
 | summing_cm_margin | stab_cm | at least 45 | deg | 63.38 | drawn |
 | highpass_drawn | pseudo_res | at most 70 | Hz | 48.55 | drawn |
 | wake_drawn | in_switch | at most 200 | us | 124 | drawn |
-| phase_25k_drawn | cap_array | -1 to 1 | deg | -0.6533 | drawn |
+| phase_25k_drawn | cap_array | -1 to 1 | deg | -0.6532 | drawn |
 
 ### 7.1 DC settling of the stabilizer
 
-The stabilizer's DC settling time is counted from the enable edge until every summing and shunt node stays within 2 mV of its final value. With no leakage the pseudo-resistors carry only the junctions' own femtoamperes, so when cold a shunt node walks for minutes to its DC point while the summing nodes and outputs stay put. A bench whose .op lands more than 5 mV from the end of its 0.6 s settle therefore settles again for 3000 s with coarse steps. The figures, from the ac bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it at each corner with the leakage into each summing node set by the configuration, are given in the following table.
+The stabilizer's DC settling time is counted from the enable edge until every summing and shunt node stays within 2 mV of its final value. With no leakage the pseudo-resistors carry only the junctions' own femtoamperes, so when cold a shunt node walks for minutes to its DC point while the summing nodes and outputs stay put. A bench whose .op lands more than 5 mV from the end of its 0.6 s settle therefore settles again for 3000 s with coarse steps. The figures, from the ac bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 88ef602), every leaf extracted from its layout, as the configuration gives it at each corner with the leakage into each summing node set by the configuration, are given in the following table.
 
 | Corner | Leakage (pA) | DC settling (s) | Settle run (s) |
 |---|---|---|---|
-| tt | 0 | 18.5 | 3000 |
-| tt | 20 | 0.0393 | 0.6 |
-| slow_cold | 0 | 557 | 3000 |
-| slow_cold | 20 | 0.0703 | 0.6 |
-| fast_hot | 0 | 0.213 | 0.6 |
-| fast_hot | 20 | 0.0273 | 0.6 |
+| tt | 0 | 16.5 | 3000 |
+| tt | 20 | 0.0403 | 0.6 |
+| slow_cold | 0 | 545 | 3000 |
+| slow_cold | 20 | 0.0713 | 0.6 |
+| fast_hot | 0 | 0.204 | 0.6 |
+| fast_hot | 20 | 0.0283 | 0.6 |
 
 ## 8. Wake
 
-Wake is judged from the enable edge to the end of the first one-period window at 25 kHz from which every later window is within 1 % and 1 deg of the settled .ac response, with an offset and a slope fitted too. The figures of the channel bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it are given in the following table.
+Wake is judged from the enable edge to the end of the first one-period window at 25 kHz from which every later window is within 1 % and 1 deg of the settled .ac response, with an offset and a slope fitted too. The channel bench drives the pins through the resistive fixture, 10 kohm from the drive to each pin and 2 pF from each pin to vss, which sets the pins' DC. Its figures, from the channel bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 88ef602), every leaf extracted from its layout, as the configuration gives it, are given in the following table.
 
 | Figure | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -209,8 +211,24 @@ Wake is judged from the enable edge to the end of the first one-period window at
 | wake, tone phase 0 at release | us | 124 | 124 | 124 |
 | wake with every summing and shunt node started at vdd | us | 124 | 124 | 124 |
 | the same, leakage on one side only | us | 124 | 124 | 124 |
-| largest output offset of a fit after release | mV | 1.135 | 2.499 | 1.511 |
+| largest output offset of a fit after release | mV | 1.194 | 2.296 | 1.519 |
 | wake of a full-scale 8 kHz tone (one fit period is 125 us) | us | 212.5 | 212.5 | 212.5 |
+
+With the specification's sensor, 2 pF in series with each pin, nothing outside the channel sets the pins' DC, and the sensor's series capacitors keep whatever difference the pins are left with when a path that held them opens. The channel_sensor bench wakes the channel with a full-scale 25 kHz tone through that sensor from t = 0, which puts release near a peak of the tone, and judges each wake against the settled response from the pins and from the sensor's drive. Its figures, from the channel_sensor bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 88ef602), every leaf extracted from its layout, as the configuration gives it, are given in the following table.
+
+| Figure | Unit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| wake, the later of both release phases and both references (the row) | us | 124 | 124 | 124 |
+| tone phase 0 at t = 0, against the response from the pins | us | 124 | 124 | 124 |
+| tone phase 0 at t = 0, against the response from the drive | us | 124 | 124 | 124 |
+| tone phase 180 deg at t = 0, from the pins | us | 124 | 124 | 124 |
+| tone phase 180 deg at t = 0, from the drive | us | 124 | 124 | 124 |
+| largest output offset of a fit after release, phase 0 | mV | 17.52 | 17.87 | 31.24 |
+| the same, phase 180 deg | mV | 7.933 | 9.115 | 42.58 |
+| differential drive amplitude for 1.2 Vpp out | mV | 272.6 | 287.4 | 259 |
+| pins' common mode at the end of the settle | V | 0.4679 | 0.381 | 0.5643 |
+
+The release offsets in the table above are of first wakes. Release stores no sample of the sensor signal. A power-down does, since the pins' diode pairs leave on them the signal of the instant they stop conducting. Cold, it stays for minutes, and the next wake passes part of it to the outputs as an offset that the stabilizer removes in RUN.
 
 The wake waveform at tt, with the first window that passes and its fit (0.5911 V amplitude), is shown below.
 
@@ -218,35 +236,35 @@ The wake waveform at tt, with the first window that passes and its fit (0.5911 V
 
 ### 8.1 ADC sampler
 
-The ADC's hold capacitor, 5 pF a side, joins each output through a 300 ohm switch for a track window, holds through a 1.3 us conversion and is reset before the next track, on a full-scale 25 kHz tone (1.2 Vpp differential). The shortest track time after which every one of 16 samples is within half an LSB of a 12-bit, 1.8 V converter of a run whose switches never open is given below, with the gain and phase of the sampled sine at that track time, from the sampler bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it.
+The ADC's hold capacitor, 5 pF a side, joins each output through a 300 ohm switch for a track window, holds through a 1.3 us conversion and is reset before the next track, on a full-scale 25 kHz tone (1.2 Vpp differential). The shortest track time after which every one of 16 samples is within half an LSB of a 12-bit, 1.8 V converter of a run whose switches never open is given below, with the gain and phase of the sampled sine at that track time, from the sampler bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 88ef602), every leaf extracted from its layout, as the configuration gives it.
 
 | Figure | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| track time, differential, reset near the common mode | us | 0.695 | 0.7475 | 0.65 |
+| track time, differential, reset near the common mode | us | 0.6975 | 0.75 | 0.65 |
 | gain, differential, reset near the common mode | V/V | 9.849 | 9.866 | 9.827 |
-| phase, differential, reset near the common mode | deg | -0.6156 | -0.6571 | -0.5865 |
+| phase, differential, reset near the common mode | deg | -0.6156 | -0.657 | -0.5865 |
 | track time, single-ended, reset near the common mode | us | 0.775 | 0.9425 | 0.68 |
 | gain, single-ended, reset near the common mode | V/V | 9.85 | 9.868 | 9.828 |
-| phase, single-ended, reset near the common mode | deg | -0.6163 | -0.6582 | -0.5868 |
-| track time, differential, reset to the far rail | us | 0.76 | 1.175 | 0.685 |
+| phase, single-ended, reset near the common mode | deg | -0.6163 | -0.6581 | -0.5868 |
+| track time, differential, reset to the far rail | us | 0.76 | 1.177 | 0.685 |
 | gain, differential, reset to the far rail | V/V | 9.85 | 9.865 | 9.828 |
-| phase, differential, reset to the far rail | deg | -0.6181 | -0.6598 | -0.5891 |
-| track time, single-ended, reset to the far rail | us | 1.448 | 1.667 | 1.238 |
+| phase, differential, reset to the far rail | deg | -0.6181 | -0.6597 | -0.5892 |
+| track time, single-ended, reset to the far rail | us | 1.45 | 1.67 | 1.238 |
 | gain, single-ended, reset to the far rail | V/V | 9.851 | 9.868 | 9.829 |
-| phase, single-ended, reset to the far rail | deg | -0.617 | -0.6586 | -0.5878 |
+| phase, single-ended, reset to the far rail | deg | -0.617 | -0.6585 | -0.5878 |
 
 ## 9. Power
 
-Supply current, from the channel and idle benches of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it, is given in the following table. The idle bench stops the clock, then drops en, and reads the current from a transient.
+Supply current, from the channel and idle benches of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 88ef602), every leaf extracted from its layout, as the configuration gives it, is given in the following table. The idle bench stops the clock, then drops en, and reads the current from a transient.
 
 | Figure | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| active supply current after wake | mA | 0.5699 | 0.4223 | 0.7494 |
-| power-down current, en low, clock stopped | uA |  |  | 0.3926 |
+| active supply current after wake | mA | 0.5703 | 0.4226 | 0.7499 |
+| power-down current, en low, clock stopped | uA |  |  | 0.4296 |
 
 ## 10. Sequencer
 
-The sequencer is rtl/seq.sv. Its self-checking testbench runs it beside the model in Icarus, and its reset test holds rst_n low with en and clk unknown. Its layout comes from the kit's stock OpenROAD flow for sky130hd (`make flow`), timed at the slow and the fast corner with a 5 % derate. The figures, from the seq and flow benches of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it, are given in the following table.
+The sequencer is rtl/seq.sv. Its self-checking testbench runs it beside the model in Icarus, and its reset test holds rst_n low with en and clk unknown. Its layout comes from the kit's stock OpenROAD flow for sky130hd (`make flow`), timed at the slow and the fast corner with a 5 % derate. The figures, from the seq and flow benches of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 88ef602), every leaf extracted from its layout, as the configuration gives it, are given in the following table.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -258,14 +276,14 @@ The sequencer is rtl/seq.sv. Its self-checking testbench runs it beside the mode
 
 ## 11. Model
 
-rtl/model.sv is a real-number SystemVerilog model of the channel, woken by the same rtl/seq.sv. Its parameters, the bias start, the boosted stabilizer's settling and the release step among them, are fitted at each corner from short block runs of the leaves by the model bench, which then runs the model and the transistor channel on the same wake tone, with a 1 MHz and with a 4 MHz clock. The model's figures beside the transistors', from the model bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 63bd042), every leaf extracted from its layout, as the configuration gives it, are given in the following table as model / transistors.
+rtl/model.sv is a real-number SystemVerilog model of the channel, woken by the same rtl/seq.sv. Its parameters, the bias start, the boosted stabilizer's settling and the release step among them, are fitted at each corner from short block runs of the leaves by the model bench, which then runs the model and the transistor channel on the same wake, the channel_sensor bench's at tone phase 0 through the series-capacitor sensor, with a 1 MHz and with a 4 MHz clock. The release step is read with that sensor and a full-scale tone too. The model's figures beside the transistors', from the model bench of `signoff run signoff/petacap.toml` in build/signoff/petacap of a clean clone (revision 88ef602), every leaf extracted from its layout, as the configuration gives it, are given in the following table as model / transistors.
 
 | Figure | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | wake | us | 124 / 124 | 124 / 124 | 124 / 124 |
 | gain at 25 kHz | V/V | 9.87 / 9.853 | 9.886 / 9.87 | 9.849 / 9.832 |
-| phase at 8 kHz | deg | -0.1198 / -0.119 | -0.1655 / -0.174 | -0.06416 / -0.063 |
-| phase at 25 kHz | deg | -0.585 / -0.606 | -0.6022 / -0.653 | -0.552 / -0.576 |
+| phase at 8 kHz | deg | -0.1198 / -0.119 | -0.1655 / -0.165 | -0.06415 / -0.063 |
+| phase at 25 kHz | deg | -0.585 / -0.605 | -0.6022 / -0.626 | -0.552 / -0.576 |
 | high-pass corner | Hz | 38.67 / 38.5 | 32.32 / 32.22 | 50.96 / 48.55 |
 | wake error (model_wake, at most 15) | % | 0 | 0 | 0 |
 | wake with a 4 MHz clock | us | 64 / 64 | 64 / 64 | 64 / 64 |
@@ -309,9 +327,9 @@ The drawn leaves, their area and their extracted wiring capacitance (`signoff ru
 | stab_ota | 4.529e4 | 4525 |
 | stab_cm | 1.068e4 | 1082 |
 | pseudo_res | 1264 | 96.94 |
-| in_switch | 1.95e4 | 703.6 |
-| all | 3.209e5 |  |
+| in_switch | 2.292e4 | 1686 |
+| all | 3.243e5 |  |
 
-The leaves add up to 0.321 mm^2 before the channel is assembled, which its placement and wiring will add to. Their layouts, from build/gds of a clean clone, are shown below left to right in the table's order.
+The leaves add up to 0.324 mm^2 before the channel is assembled, which its placement and wiring will add to. Their layouts, from build/gds of a clean clone, are shown below left to right in the table's order.
 
 ![leaves](leaves_layout.png)
