@@ -721,7 +721,7 @@ def write_datasheet(args, config, values):
         "signal of the instant they stop conducting. Cold, it stays for minutes, and the next "
         "wake passes part of it to the outputs as an offset that the stabilizer removes in RUN.\n")
     fit = plot_wake(run_dir, pictures / "datasheet_wake.png")
-    put("The wake waveform at tt, with the first window that passes and its fit "
+    put("The channel bench's wake waveform at tt, with the first window that passes and its fit "
         f"({number(fit.amplitude, 4)} V amplitude), is shown below.\n")
     put("![wake](datasheet_wake.png)\n")
 

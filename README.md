@@ -120,11 +120,11 @@ in the table comes from the `signoff run signoff/petacap.toml` that .ci/run
 ran in a clean clone of revision 88ef602 with an empty HOME. That run passed
 369 tests and ended SIGNOFF PASS for both configurations with signoff/pending
 empty, in 39 minutes on 8 cores with nothing else running, over the 30
-minutes CI aims for; later revisions change only documents and the Makefile's
-corners target, which CI does not run. Every petacap row was met, and only
-the stretch row noise_8k_stretch was missed (38.35 nV/rtHz at fast_hot).
-The two configurations run side by side in `make signoff`. The corners are tt (tt, 1.8 V,
-27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and
+minutes CI aims for; later revisions change only documents, the wording of
+the datasheet generator and the Makefile's corners target, none of which CI
+runs. Every petacap row was met, and only the stretch row noise_8k_stretch
+was missed (38.35 nV/rtHz at fast_hot). The two configurations run side by
+side in `make signoff`. The corners are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and
 fast_hot (ff, 1.98 V, 85 C, low), and the mismatch rows run 20 fixed-seed
 samples at each corner they bind. The results are given in the following
 table, where a blank cell is a corner that the row does not bind. The table
@@ -242,8 +242,8 @@ the logic leaks about 9 nA at ff, 1.98 V and 85 C; that comparison was not
 run again. The run took about 130 s against 39 s. Note that the kit's Liberty
 at ff, 1.95 V and 100 C sums to 774 nW of leakage for the same cells (about
 0.4 uA), so the figure rests on the kit's SPICE models. Even that Liberty
-figure added to the 0.4296 uA of the CI run stays under the 1 uA limit. The other benches keep the sequencer in
-d_cosim (spice/top.spice).
+figure added to the 0.4296 uA of the CI run stays under the 1 uA limit. The
+other benches keep the sequencer in d_cosim (spice/top.spice).
 
 ## 5. Drawn leaves
 

@@ -230,7 +230,7 @@ With the specification's sensor, 2 pF in series with each pin, nothing outside t
 
 The release offsets in the table above are of first wakes. Release stores no sample of the sensor signal. A power-down does, since the pins' diode pairs leave on them the signal of the instant they stop conducting. Cold, it stays for minutes, and the next wake passes part of it to the outputs as an offset that the stabilizer removes in RUN.
 
-The wake waveform at tt, with the first window that passes and its fit (0.5911 V amplitude), is shown below.
+The channel bench's wake waveform at tt, with the first window that passes and its fit (0.5911 V amplitude), is shown below.
 
 ![wake](datasheet_wake.png)
 
